@@ -1,0 +1,60 @@
+# ----------------------------------------------------------------------------
+# cli.py  the gonlay command
+# ----------------------------------------------------------------------------
+import argparse
+import shlex
+import sys
+
+from . import design as design_file
+from .errors import GonlayError
+
+
+def prim_capcc(args):
+    from . import kit
+    from .prim import capcc
+    from .tech import load
+
+    kit.kit_root()
+    design = design_file.load(args.design)
+    c1_f = design_file.number(design, "capacitors", "c1_f", source=args.design)
+    units = args.units if args.units is not None else int(design_file.number(design, "capacitors", "c1_units",
+                                                                             source=args.design))
+    gap = int(design_file.number(design, "capacitors", "unit_gap_nm", source=args.design))
+    command = "gonlay " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    array = capcc.plan(args.ratio, units, c1_f, args.dummy_ring, unit_gap_nm=gap, cell=args.cell,
+                       command=command)
+    gds = capcc.build(array, load(), args.output, args.cache)
+    print(f"{array.cell}: C1 {array.counts[0]} units, C2 {array.counts[1]} units of "
+          f"{array.side_nm / 1000:g} um, {gds}")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="gonlay", description="SG13G2 analog layout on laygo2")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    prim = commands.add_parser("prim", help="draw a primitive cell")
+    prims = prim.add_subparsers(dest="primitive", required=True)
+    capcc = prims.add_parser("capcc", help="common-centroid capacitor pair")
+    capcc.add_argument("--ratio", required=True, help="C1:C2 in units, for example 1:1")
+    capcc.add_argument("--units", type=int, help="units of C1 (default: the design's c1_units)")
+    capcc.add_argument("--dummy-ring", action="store_true", help="surround the array with dummy units on vss")
+    capcc.add_argument("--design", default="designs/integrator.yaml")
+    capcc.add_argument("--cell", default="cap_cc")
+    capcc.add_argument("--cache", default="build/templates", help="harvested template cache")
+    capcc.add_argument("-o", "--output", required=True, help="output prefix; .gds, .spice and .json are written")
+    capcc.set_defaults(run=prim_capcc)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        args.run(args)
+    except GonlayError as error:
+        print(f"gonlay: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,55 @@
+# ----------------------------------------------------------------------------
+# realise.py  layout program to GDS with the kit's PCells
+# ----------------------------------------------------------------------------
+# Run as: klayout -zz -r realise.py -rd program=PROGRAM.json -rd gds=OUT.gds
+import json
+import os
+import sys
+
+import pya
+
+
+def fail(message):
+    sys.stderr.write(f"realise: {message}\n")
+    sys.exit(3)
+
+
+with open(program) as handle:  # noqa: F821 (set by -rd)
+    spec = json.load(handle)
+
+layout = pya.Layout()
+layout.dbu = spec["dbu_um"]
+layout.technology_name = spec["technology"]
+top = layout.create_cell(spec["cell"])
+
+# ---- kit devices
+variants = {}
+for device in spec["pcells"]:
+    key = (device["library"], device["pcell"], json.dumps(device["params"], sort_keys=True))
+    if key not in variants:
+        if pya.Library.library_by_name(device["library"], spec["technology"]) is None:
+            fail(f"PCell library {device['library']} not found; KLAYOUT_PATH must hold the kit's klayout folder")
+        variant = layout.create_cell(device["pcell"], device["library"], device["params"])
+        if variant is None:
+            fail(f"PCell {device['pcell']} refused parameters {device['params']}")
+        variants[key] = variant.cell_index()
+    trans = pya.Trans(device["rotation"] // 90, device["mirror"], device["x"], device["y"])
+    top.insert(pya.CellInstArray(variants[key], trans))
+
+# ---- own shapes
+for rect in spec["rects"]:
+    index = layout.layer(rect["layer"][0], rect["layer"][1])
+    top.shapes(index).insert(pya.Box(*rect["box"]))
+
+for label in spec["labels"]:
+    index = layout.layer(label["layer"][0], label["layer"][1])
+    top.shapes(index).insert(pya.Text(label["text"], pya.Trans(label["x"], label["y"])))
+
+# ---- write
+options = pya.SaveLayoutOptions()
+options.format = "GDS2"
+options.gds2_write_timestamps = False
+options.write_context_info = False
+temporary = gds + ".partial"  # noqa: F821 (set by -rd)
+layout.write(temporary, options)
+os.replace(temporary, gds)  # noqa: F821

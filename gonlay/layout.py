@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------------
+# layout.py  laygo2 design to a KLayout layout program
+# ----------------------------------------------------------------------------
+import numpy as np
+from laygo2.object.physical import Instance, Rect, Text, VirtualInstance
+
+from .errors import GonlayError
+
+ROTATIONS = {"R0": (0, False), "R90": (90, False), "R180": (180, False), "R270": (270, False),
+             "MX": (0, True), "MY": (180, True)}
+
+
+def _box(xy, offset=(0, 0)):
+    (x0, y0), (x1, y1) = np.asarray(xy).tolist()
+    x0, x1 = sorted((x0 + offset[0], x1 + offset[0]))
+    y0, y1 = sorted((y0 + offset[1], y1 + offset[1]))
+    if x0 == x1 or y0 == y1:
+        raise GonlayError(f"zero-area rectangle at {xy}")
+    return [int(x0), int(y0), int(x1), int(y1)]
+
+
+def export(design, tech):
+    """Flatten a laygo2 Design into PCell placements, rectangles and labels."""
+    program = {"cell": design.cellname, "technology": tech.technology, "dbu_um": tech.dbu_um,
+               "pcells": [], "rects": [], "labels": []}
+
+    for instance in design.instances.values():
+        if not isinstance(instance, Instance) or instance.libname != tech.pcell_library:
+            raise GonlayError(f"instance {instance.name} is not a {tech.pcell_library} PCell")
+        rotation, mirror = ROTATIONS[instance.transform]
+        x, y = (int(value) for value in instance.xy)
+        program["pcells"].append({"library": instance.libname, "pcell": instance.cellname,
+                                  "params": instance.params["pcell"], "x": x, "y": y,
+                                  "rotation": rotation, "mirror": mirror, "name": instance.name})
+
+    for virtual in design.virtual_instances.values():
+        if virtual.transform != "R0":
+            raise GonlayError(f"virtual instance {virtual.name} has transform {virtual.transform}")
+        for element in virtual.native_elements.values():
+            if not isinstance(element, Rect):
+                raise GonlayError(f"virtual instance {virtual.name} holds a {type(element).__name__}")
+            program["rects"].append({"layer": list(tech.gds_layer(*element.layer)),
+                                     "box": _box(element.xy, virtual.xy)})
+
+    for rect in design.rects.values():
+        program["rects"].append({"layer": list(tech.gds_layer(*rect.layer)), "box": _box(rect.xy)})
+
+    for text in design.texts.values():
+        x, y = (int(value) for value in np.asarray(text.xy).reshape(-1)[:2])
+        program["labels"].append({"layer": list(tech.gds_layer(text.layer[0], "text")), "text": text.text,
+                                  "x": x, "y": y})
+    return program

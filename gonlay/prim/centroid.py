@@ -1,0 +1,91 @@
+# ----------------------------------------------------------------------------
+# centroid.py  common-centroid unit patterns and ratio parsing
+# ----------------------------------------------------------------------------
+import re
+from fractions import Fraction
+
+from ..errors import GonlayError
+
+RATIO = re.compile(r"^\s*(\d+)\s*:\s*(\d+)\s*$")
+
+
+def parse_ratio(text):
+    match = RATIO.match(str(text))
+    if match is None:
+        raise GonlayError(f"ratio {text!r} must be two whole numbers as M:N, for example 1:2")
+    first, second = int(match.group(1)), int(match.group(2))
+    if first == 0 or second == 0:
+        raise GonlayError(f"ratio {text!r} has a zero part; both capacitors need at least one unit")
+    return first, second
+
+
+def unit_counts(ratio, first_units):
+    """Units of each capacitor for a ratio, given the units of the first."""
+    first, second = ratio
+    if first_units < 1:
+        raise GonlayError(f"C1 needs at least one unit, not {first_units}")
+    second_units = Fraction(first_units * second, first)
+    if second_units.denominator != 1:
+        raise GonlayError(f"{first_units} units of C1 give no whole unit count of C2 at {first}:{second}")
+    return first_units, int(second_units)
+
+
+def array_shape(total):
+    """Rows and columns of the squarest array that holds exactly total units, rows <= columns."""
+    best = (1, total)
+    for rows in range(1, int(total ** 0.5) + 1):
+        if total % rows == 0:
+            best = (rows, total // rows)
+    return best
+
+
+def pattern(count_a, count_b):
+    """Rows of 'A' and 'B', symmetric under a half turn, so both centroids sit at the centre.
+
+    A half turn pairs every cell with another, except the centre cell of an odd array, so at most
+    one capacitor can have an odd unit count.
+    """
+    if count_a < 1 or count_b < 1:
+        raise GonlayError("both capacitors need at least one unit")
+    if count_a % 2 and count_b % 2:
+        raise GonlayError(f"unit counts {count_a} and {count_b} are both odd, so they can't share a centroid")
+
+    rows, columns = array_shape(count_a + count_b)
+    grid = [[None] * columns for _ in range(rows)]
+    remaining = {"A": count_a, "B": count_b}
+
+    if (rows * columns) % 2:
+        odd = "A" if count_a % 2 else "B"
+        grid[rows // 2][columns // 2] = odd
+        remaining[odd] -= 1
+
+    def neighbours(row, column):
+        for dr, dc in ((0, -1), (-1, 0), (0, 1), (1, 0)):
+            r, c = row + dr, column + dc
+            if 0 <= r < rows and 0 <= c < columns and grid[r][c] is not None:
+                yield grid[r][c]
+
+    for index in range(rows * columns):
+        row, column = divmod(index, columns)
+        mirror_row, mirror_column = rows - 1 - row, columns - 1 - column
+        if grid[row][column] is not None or (mirror_row * columns + mirror_column) < index:
+            continue
+        choices = [name for name in ("A", "B") if remaining[name] >= 2]
+
+        # interleave: prefer the capacitor least present next to this cell and its mirror
+        def score(name):
+            same = sum(1 for other in neighbours(row, column) if other == name)
+            same += sum(1 for other in neighbours(mirror_row, mirror_column) if other == name)
+            share = remaining[name] / (count_a if name == "A" else count_b)
+            return (same, -share, name)
+
+        choice = min(choices, key=score)
+        grid[row][column] = grid[mirror_row][mirror_column] = choice
+        remaining[choice] -= 2
+
+    return grid
+
+
+def centroid(grid, name):
+    cells = [(row, column) for row, line in enumerate(grid) for column, value in enumerate(line) if value == name]
+    return (sum(r for r, _ in cells) / len(cells), sum(c for _, c in cells) / len(cells))
