@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------------
+# Makefile  environment, layouts, tests and sign-off of gonlay
+# ----------------------------------------------------------------------------
+# Python 3.12 or later, called by path: `python3` on PATH may be older, and
+# pyenv's versioned shims fail with an empty HOME.
+PYTHON  ?= /usr/bin/python3
+VENV    := .venv
+BIN     := $(VENV)/bin
+GONLAY  := $(BIN)/gonlay
+SIGNOFF ?= signoff
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+
+.PHONY: all venv build test signoff clean
+
+all: signoff
+
+# ---- environment
+venv: $(VENV)/.installed
+
+# The checkout itself is put on the environment's path and the gonlay command
+# is a small launcher, so no build backend is needed.
+$(VENV)/.installed: requirements.txt
+	@$(PYTHON) -c 'import sys; sys.exit(0 if sys.version_info >= (3, 12) else "gonlay needs Python 3.12 or later, not " + sys.version.split()[0])'
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(BIN)/python -c 'import site; print(site.getsitepackages()[0])' > $(VENV)/site
+	echo "$(CURDIR)" > "$$(cat $(VENV)/site)/gonlay.pth"
+	printf '#!/bin/sh\nexec "%s/python" -m gonlay "$$@"\n' "$(abspath $(BIN))" > $(GONLAY)
+	chmod +x $(GONLAY)
+	touch $@
+
+# ---- layouts and netlists
+build: build/cap_cc.gds
+
+build/cap_cc.gds: venv designs/integrator.yaml gonlay/tech/sg13g2.yaml $(wildcard gonlay/*.py gonlay/*/*.py)
+	$(GONLAY) prim capcc --ratio 1:1 --dummy-ring -o build/cap_cc
+
+# ---- tests
+test: build
+	$(BIN)/pytest -q
+
+# ---- sign-off, the main job
+signoff: build
+	$(SIGNOFF) run signoff/prims.toml
+	$(SIGNOFF) run signoff/integrator.toml
+	@echo "---- signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec
