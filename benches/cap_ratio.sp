@@ -15,12 +15,13 @@ vsense2 c2_bottom vcm dc 0
 
 .control
 ac lin 1 1k 1k
+set first = $curplot
 let charge1 = mag(i(vsense1))
 alter @vdrive1[acmag] = 0
 alter @vdrive2[acmag] = 1
 ac lin 1 1k 1k
 let charge2 = mag(i(vsense2))
-let ratio_err_pct = (ac1.charge1 / charge2 / ratio_drawn - 1) * 100
+let ratio_err_pct = ({$first}.charge1 / charge2 / ratio_drawn - 1) * 100
 echo "ratio_err_pct = $&ratio_err_pct"
 .endc
 .end

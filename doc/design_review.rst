@@ -1,0 +1,205 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst  known faults of the plan and their cover
+   ---------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+gonlay turns sized netlists into DRC- and LVS-clean IHP SG13G2 cells, and its first block is a
+stray-insensitive switched-capacitor integrator with a folded-cascode OTA. The plan for it
+(gonlay architecture) was examined against the requirements before design work began, and the
+fourteen findings, DR-1 to DR-14, are given in Design review of the plan, section 1 (Findings).
+Their fixes are part of the plan. This document records for each finding what covers it, which
+is either a test or run that exists now or the step of gonlay architecture, section 9 (Order of
+work) that will build the cover. Steps are cited by number and name (for example step 7, sim).
+The project is at step 1, foundation and the first central cell.
+
+
+1 Findings of the plan review
+=============================
+
+The fourteen findings are listed below with the severity given in Design review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 31 30 26
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - With the switches held in phase 2, vg sees only capacitors and a gate, so leakage sets
+       the operating point of the phase-margin bench. A stand-in OTA sat at 1.060 V of a
+       1.08 V supply at ss and -40 C, and the margin would have been taken around a saturated
+       OTA.
+     - int_loop adds 1 GH from sc_core.vo to vg on the sc_core side of the probe and gives no
+       figure when ``|vout - vcm|`` exceeds 10 mV at the operating point. A test shows that ten
+       times the inductance moves the margin by less than 0.5 deg.
+     - Not built yet (step 6, sc_core and block integrator).
+   * - DR-2
+     - high
+     - A fault patch to designs or generators leaves the copied build as it was, so every
+       fault would pass and the faults check would fail at every landing. A C1 fault drawn in
+       the layout alone fails LVS first, and a bench that took its reference ratio from the
+       build would read the faulted ratio as correct.
+     - Each fault entry has a build step that remakes the netlists and layouts in the copy
+       with relative paths, so the layout and the schematic change together. The reference
+       C1/C2 = 1 is written in the deck, and a test shows that the copy of each non-LVS fault
+       still passes LVS.
+     - For the capacitor array, benches/cap_ratio.sp writes its drawn ratio C1/C2 = 1 in the
+       deck. The fault entries and their build steps come with the parts they test and are
+       not built yet. These are the guard-ring fault (step 3, prim pair), the cascode and
+       short faults (step 5, block ota_fc) and the C1 fault (step 6, sc_core and block
+       integrator).
+   * - DR-3
+     - high
+     - With KLAYOUT_PATH unset or the kit named ``nokit``, every device would be drawn by
+       klayout.db and the run would exit 0. The template cache would later serve that harvest
+       for PCell devices, and an extraction that found almost nothing would still be labelled
+       post-layout.
+     - A missing kit, KLAYOUT_PATH or PCell library is an error. The klayout.db drawers run
+       only on a named list of PCell defects or with ``--draw db``, and the cache key holds
+       the drawer, kit and KLayout versions. pex fails on zero capacitance, a missing port, or
+       a total wiring capacitance outside a band around signoff's CELL.wiring_fF.
+     - tests/test_kit.py covers the errors and the cache key. PDK_ROOT set to the made-up kit
+       name ``nokit``, a missing PCell library and a missing KLAYOUT_PATH folder are errors,
+       and the harvest cache key holds the parameters, drawer, kit version and KLayout
+       version. The db drawers are not built yet (step 10, stretch rows and klayout.db
+       drawers), and neither are the pex checks (step 8, pex).
+   * - DR-4
+     - high
+     - Taken over the whole 10 us phase, ts = Ron C ln(1/eps) allows 1.45 Mohm, but the
+       locked tgate_ron_peak row is 100 kohm at every corner. At ss, 1.08 V and -40 C the
+       measured peak Ron was 814 kohm for Wn = 0.15 um, 223 kohm for 0.5 um and 91 kohm for
+       1 um (Wp = 3.5 Wn).
+     - The sizing requires settling to 0.05 % within a tenth of the phase at that corner,
+       which gives Wn of at least 1 um. Charge injection is then checked at ff and 1.32 V.
+     - Not built yet (step 2, size, and step 4, prim mirror and prim tgate).
+   * - DR-5
+     - high
+     - signoff fails a pending row under which nothing fails, such as a stretch row or a
+       fault not yet written, and it stops with an error on a key that names no check of the
+       configuration. The first landing would have failed.
+     - A row keyed NAME:CHECK stands only while something fails under it. Everything not
+       built is listed under the key ``gonlay:``, which signoff leaves to the project.
+     - signoff/pending and ``signoff run`` in .ci/run.
+   * - DR-6
+     - high
+     - The raw per-step figure carries delta = Vos C1/C2 + Q/C2, which the gain-error budget
+       left out. With A0 = 63 dB, Vos = 0.45 mV and 0.3 mV of injection the pedestal of
+       0.75 mV is met, but the gain error of 0.15 + 0.375 = 0.52 % misses its row.
+     - The sizing holds 1/(alpha A0) + ``|delta|`` / 0.2 V under 0.5 % at the worst corner,
+       with delta at most 0.4 mV and A0 at least 66 dB.
+     - Not built yet (step 2, size).
+   * - DR-7
+     - high
+     - ngspice runs two threads by default, and the kit's .spiceinit does not change that.
+       Eight runs at once on eight cores took 143 s against 21.7 s with one thread each, and
+       two runs on two cores took 899 s against 14.5 s.
+     - Every run that gonlay starts appends ``set num_threads=1`` to its copy of .spiceinit,
+       the worker pool follows ``os.sched_getaffinity``, and a test shows one run's CPU time
+       close to its wall time.
+     - tests/test_sim_run.py checks one ngspice run's CPU time against its wall time and the
+       appended ``set num_threads=1``. The pool comes with step 7, sim.
+   * - DR-8
+     - high
+     - The CI budget was set against the wrong limit. The requirement is 60 minutes, while
+       the parts of the plan added to 280 core-minutes (140 minutes on two cores) for counted
+       work of about 40 core-minutes.
+     - CI has one budget of 60 minutes, measured under ``taskset -c 0,1``, with a
+       core-minute budget per part. .ci/run prints the time of each step.
+     - .ci/run prints the time of each step and is run under ``taskset -c 0,1`` for the
+       budget, which covers step 1. The closing note of the step records the times.
+   * - DR-9
+     - medium
+     - The pedestal contains Vos C1/C2 and the worst step contains the pedestal, so the
+       Verilog-A model counted the offset up to three times. With Vos = 0.4 mV and 0.2 mV of
+       injection it would drift 8.0 mV in 8 cycles against 4.8 mV from the transistors.
+     - The model takes two parameters from one int_step run, g = (d+ - d-) / 0.4 V and
+       delta = (d+ + d-) / 2, and delta is cross-checked against int_ped.
+     - Not built yet (step 9, views).
+   * - DR-10
+     - medium
+     - The gm ro of sg13_lv_nmos at 0.5 uA and L = 2 um fell from 35 at tt, 27 C and
+       Vds 0.25 V to 27 at ff, 85 C and Vds 0.15 V, which limits the folded cascode to about
+       57 to 61 dB. The locked fast corner runs only at 1.32 V, so that point was never
+       simulated.
+     - The sizing budgets the NMOS cascode at 1.08 V with vout at vcm - 0.2 V. ``gonlay sim``
+       sets process, vdd, temperature and passives independently, and the crossings of
+       gonlay architecture, section 6 (Corners closing) are run before the corners close.
+     - Not built yet (step 2, size, step 5, block ota_fc, and step 7, sim).
+   * - DR-11
+     - medium
+     - ``gonlay sim`` was a foreground sweep longer than a shell command may run. Its 174
+       runs, or 720 with mismatch on every bench, take 15 to 40 minutes on eight cores, and
+       with atomic writes an interrupted sweep would leave nothing.
+     - The figures of each run are kept so that a sweep resumes, ``--mc`` applies only to
+       benches with a mismatch row, and the sweep is not part of CI.
+     - Not built yet (step 7, sim).
+   * - DR-12
+     - medium
+     - The first step came to about eight hours of work.
+     - Step 1 covers only the part of the technology that the capacitor array needs. The MOS
+       grids move to the pair step, and simulation, extraction and views are separate steps.
+       At most three whole signoff runs are planned per step, with
+       ``signoff sim BENCH --corner`` between them.
+     - The order of work itself. Step 1 covers only the capacitor array part of the
+       technology.
+   * - DR-13
+     - medium
+     - A budget in seconds hid the time step and the saved vectors. A toy integrator of 41
+       devices over 180 us took 18 s at a 5 ns step and about 80 s at 1 ns, where 160 vectors
+       used 245 MB, and an extracted integrator with about 1000 vectors would need about
+       1.4 GB per run.
+     - Benches use a maximum step of 20 to 50 ns (the output agreed within 1.4 uV across
+       steps) and save only the measured nodes and the vdd current. The budget counts time
+       points and peak memory.
+     - Not built yet (step 6, sc_core and block integrator, and step 7, sim).
+   * - DR-14
+     - none
+     - No fault. The peak Ron of the planned switch is 87 to 91 kohm at the slow cold corner,
+       inside 100 kohm. Cutting cascode L to the kit minimum lowers gm ro about 2.5 times for
+       NMOS and 10 times for PMOS, so the cascode fault should break the gain row. The C1/C2
+       mismatch sigma comes to about 0.055 %, inside 0.1 %.
+     - None is needed, because the plan is sound on all three points.
+     - The Ron figure is to be confirmed by tgate_ron (step 4, prim mirror and prim tgate)
+       and the gm ro figure by ota_ac and the cascode fault (step 5, block ota_fc). For the
+       ratio sigma, the step 1 run of ``signoff run signoff/prims.toml`` measured 0.0583 %
+       over 40 samples against the hand estimate of about 0.055 %.
+
+
+2 Cases of the second review
+============================
+
+A second review of the plan is collected in issue 4. Its cases are listed below, and there is
+one so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 26 34
+
+   * - Case
+     - Failing case
+     - Fix
+     - Status and cover
+   * - Issue 4, case 1
+     - A guard ring or ground rail with no metal path to vss passes every check. If the
+       router leaves out the strap from the ptap ring of the input pair to vss, or the
+       top-level vss strap between sc_core and ota_fc, each piece still taps the substrate.
+       LVS shorts grounds that tap the substrate, the extracted netlist carries the same ideal
+       short, every simulated row passes, and the ring rule asks only for a closed, contacted
+       ring covered by Metal1.
+     - The ring rule also traces metal and vias, without the substrate, and fails any ptap
+       ring or other substrate tap that has no metal path to the vss pin of the cell.
+     - The case holds against the plan and is a real gap. It is not built yet, because the
+       ring rule and the first MOS cells come in step 3, prim pair, and the top-level straps
+       in step 6, sc_core and block integrator. The description of the ring rule must carry
+       the metal-path requirement, and the case stands on signoff/pending under ``gonlay:``.
+
+Note that cap_cc, the only cell built so far, has no substrate tap. Its extraction shows the
+substrate untied, so the case cannot arise in it yet.

@@ -1,0 +1,210 @@
+# ----------------------------------------------------------------------------
+# test_sim_run.py  ngspice runner, corner header and run failures
+# ----------------------------------------------------------------------------
+import os
+import resource
+import shutil
+import subprocess
+import time
+
+import pytest
+
+from gonlay import kit
+from gonlay.errors import GonlayError
+from gonlay.sim.run import compose, header, prepare, run
+
+RESISTOR = ["r1 a 0 1k", "v1 a 0 1"]
+
+
+def control(*commands):
+    return [".control", "op", *commands, ".endc", ".end"]
+
+
+def deck(*lines):
+    return "\n".join(["* gonlay runner test", *lines]) + "\n"
+
+
+def libraries(lines):
+    return [line.split()[1:] for line in lines if line.startswith(".lib")]
+
+
+# ----------------------------------------------------------------------------
+# run folder
+# ----------------------------------------------------------------------------
+def test_spiceinit_ends_with_one_thread(tmp_path):
+    folder = prepare(tmp_path / "run")
+    text = (folder / ".spiceinit").read_text()
+    assert text.startswith(kit.spiceinit().read_text())
+    assert text.splitlines()[-1] == "set num_threads=1"
+
+
+def test_used_folder_is_refused(tmp_path):
+    folder = prepare(tmp_path / "run")
+    with pytest.raises(GonlayError, match="in use"):
+        prepare(folder)
+
+
+def test_unprepared_folder_is_refused(tmp_path):
+    with pytest.raises(GonlayError, match="not prepared"):
+        run(deck(*RESISTOR, *control('echo "x = 1"')), tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# corner header
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("corner, mos, cap", [
+    ({},                                 "mos_tt",          "cap_typ"),
+    ({"process": "ss", "cap": "wcs"},    "mos_ss",          "cap_wcs"),
+    ({"process": "ff", "cap": "bcs"},    "mos_ff",          "cap_bcs"),
+    ({"mismatch": True, "seed": 7},      "mos_tt_mismatch", "cap_typ_mismatch"),
+])
+def test_header_sections(corner, mos, cap):
+    lines = header(**corner)
+    models = kit.models_dir()
+    assert libraries(lines) == [[str(models / "cornerMOSlv.lib"), mos],
+                                [str(models / "cornerCAP.lib"), cap]]
+    assert ".temp 27" in lines
+    assert ".param vdd=1.2" in lines
+    assert (".option seed=7" in lines) == ("seed" in corner)
+
+
+def test_header_values():
+    lines = header(vdd=1.08, temp=-40, seed=12)
+    assert lines[2:] == [".temp -40", ".param vdd=1.08", ".option seed=12"]
+
+
+@pytest.mark.parametrize("corner, message", [
+    ({"process": "nokit"},                "process corner"),
+    ({"process": "sf"},                   "process corner"),
+    ({"cap": "max"},                      "capacitor corner"),
+    ({"mismatch": True, "process": "ss"}, "mismatch"),
+    ({"mismatch": True, "cap": "wcs"},    "mismatch"),
+    ({"seed": -1},                        "seed"),
+    ({"vdd": float("nan")},               "vdd"),
+])
+def test_header_rejects(corner, message):
+    with pytest.raises(GonlayError, match=message):
+        header(**corner)
+
+
+# ----------------------------------------------------------------------------
+# deck text
+# ----------------------------------------------------------------------------
+def test_compose_order(tmp_path):
+    bench = tmp_path / "bench.sp"
+    bench.write_text("* bench title\nx1 a 0 cell\n.end\n")
+    cell = tmp_path / "cell.spice"
+    cell.write_text("* cell\n.subckt cell a b\nr1 a b 1k\n.ends cell\n")
+    lines = compose(bench, [cell], process="ss").splitlines()
+    assert lines[0] == "* bench title"
+    assert lines[1:5] == header(process="ss")
+    assert lines[5:] == [f'.include "{cell}"', "x1 a 0 cell", ".end"]
+
+
+def test_missing_bench(tmp_path):
+    with pytest.raises(GonlayError, match="bench not found"):
+        compose(tmp_path / "nosuch.sp", [])
+
+
+def test_missing_cell(tmp_path):
+    bench = tmp_path / "bench.sp"
+    bench.write_text("* bench title\n.end\n")
+    with pytest.raises(GonlayError, match="cell netlist not found"):
+        compose(bench, [tmp_path / "nosuch.spice"])
+
+
+# ----------------------------------------------------------------------------
+# figures and failures
+# ----------------------------------------------------------------------------
+def test_figures(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    text = deck(*RESISTOR, *control("let current = -i(v1) * 1k",
+                                    'echo "current_ma = $&current"', 'echo "gain = -2.5e-3"'))
+    assert run(text, prepare(tmp_path / "run")) == {"current_ma": 1.0, "gain": -2.5e-3}
+
+
+@pytest.mark.parametrize("echo", [
+    'echo "ratio_err_pct = nan"',
+    'echo "ratio_err_pct = inf"',
+    'echo "x = "',
+    'echo "x = 1.5volt"',
+])
+def test_garbled_figure(tmp_path, echo):
+    text = deck(*RESISTOR, *control('echo "good = 1"', echo))
+    with pytest.raises(GonlayError, match="no finite value"):
+        run(text, prepare(tmp_path / "run"))
+
+
+@pytest.mark.parametrize("fault", [
+    ["r9 a 0", *control('echo "good = 1"')],
+    control("let z = v(nosuch)", 'echo "good = 1"'),
+    control("frobnicate 3", 'echo "good = 1"'),
+])
+def test_ngspice_error_line(tmp_path, fault):
+    text = deck(*RESISTOR, *fault)
+    with pytest.raises(GonlayError, match="ngspice reported"):
+        run(text, prepare(tmp_path / "run"))
+
+
+def test_ngspice_exit_status(tmp_path):
+    text = deck("x1 a 0 nosuch", *RESISTOR, *control('echo "good = 1"'))
+    with pytest.raises(GonlayError, match="exited with"):
+        run(text, prepare(tmp_path / "run"))
+
+
+def test_no_figure(tmp_path):
+    with pytest.raises(GonlayError, match="no figure"):
+        run(deck(*RESISTOR, *control()), prepare(tmp_path / "run"))
+
+
+def test_ngspice_missing(tmp_path, monkeypatch):
+    folder = prepare(tmp_path / "run")
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(GonlayError, match="not on PATH"):
+        run(deck(*RESISTOR, *control('echo "good = 1"')), folder)
+
+
+# ----------------------------------------------------------------------------
+# one thread per run
+# ----------------------------------------------------------------------------
+def chain_deck():
+    stages = []
+    for stage in range(1, 5):
+        stages += [f"XM{stage} d{stage} d{stage - 1} 0 0 sg13_lv_nmos w=1u l=0.13u",
+                   f"r{stage} vdd d{stage} 10k"]
+    return deck(*header(), "vdd vdd 0 {vdd}", "vin d0 0 pulse(0 1.2 0 1n 1n 5n 12n)",
+                *stages, "c4 d4 0 10f",
+                ".control", "tran 20p 1u", "let level = mean(v(d4))",
+                'echo "level = $&level"', ".endc", ".end")
+
+
+def timed(action):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.monotonic()
+    result = action()
+    wall = time.monotonic() - start
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return result, cpu / wall
+
+
+def test_one_thread_per_run(tmp_path):
+    folder = prepare(tmp_path / "one")
+    figures, ratio = timed(lambda: run(chain_deck(), folder))
+    print(f"CPU/wall with set num_threads=1: {ratio:.3f}")
+    assert 0.2 < figures["level"] < 1.0
+    assert ratio < 1.3
+
+    # same deck beside the kit's own .spiceinit, which run() refuses
+    folder = tmp_path / "kit"
+    folder.mkdir()
+    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+    (folder / "deck.sp").write_text(chain_deck())
+    environment = dict(os.environ, PDK_ROOT=str(kit.kit_root().parent), PDK=kit.KIT)
+    result, ratio = timed(lambda: subprocess.run(
+        ["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+        capture_output=True, text=True, timeout=120, check=False))
+    print(f"CPU/wall with the kit's .spiceinit alone: {ratio:.3f}")
+    assert result.returncode == 0
+    assert "level = " in result.stdout
+    assert ratio > 1.5
