@@ -92,11 +92,11 @@ class Tech:
         return UserDefinedTemplate(bbox_func=bbox_func, pins_func=pins_func, generate_func=generate_func,
                                    name=name)
 
-    def via_size(self, name, cuts):
+    def via_pad(self, name):
+        """Half width of the metal pads below and above a single-cut via."""
         spec = self.vias[name]
-        columns, rows = cuts
-        return (columns * spec["size"] + (columns - 1) * spec["space"],
-                rows * spec["size"] + (rows - 1) * spec["space"])
+        below, above = spec["enclosure"]
+        return spec["size"] // 2 + below, spec["size"] // 2 + above
 
     # ---- device templates
     def pcell_template(self, template, cache_dir):
