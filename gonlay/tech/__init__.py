@@ -102,7 +102,6 @@ class Tech:
     def pcell_template(self, template, cache_dir):
         """laygo2 template over a kit PCell, its outline and plates harvested by KLayout."""
         spec = self.templates[template]
-        layer_names = {tuple(purposes["drawing"]): name for name, purposes in self.layers.items()}
 
         def harvested(params):
             return klayout_run.harvest(self, spec["pcell"], pcell_params(params), cache_dir)
@@ -132,7 +131,6 @@ class Tech:
         template_object = ParameterizedInstanceTemplate(libname=self.pcell_library, cellname=spec["pcell"],
                                                         bbox_func=bbox_func, pins_func=pins_func)
         template_object.harvested = harvested
-        template_object.layer_names = layer_names
         return template_object
 
 

@@ -60,16 +60,18 @@ comes first in the schematic.
 | vss       | Metal5    | both plates of every dummy, strapped around the ring |
 
 Every unit has the same plate wiring. A top plate is taken up by a TopMetal1 tab to its TopMetal2
-track and a bottom plate down by a Metal5 tab to its Metal4 track, so the top-plate and
-bottom-plate wires of one capacitor never overlap. The bottom-plate trunks are on the left and
+track and a bottom plate down by a Metal5 tab to its Metal4 track. The two kinds of track lie in
+separate parts of the channel between rows, so the wiring capacitance between the plates of one
+capacitor is small and nearly the same for C1 and C2. The bottom-plate trunks are on the left and
 the top-plate trunks on the right. Other ratios (for example `--ratio 1:2` or `--ratio 2:3`) are
 drawn the same way. A pair of unit counts that are both odd has no common centroid and is
 refused.
 
 ## 3 Measured figures
 
-The figures below are from `signoff run signoff/prims.toml` on the extracted netlist, over the
-typ, slow and fast corners at -40, 27 and 85 C, with 40 fixed-seed mismatch samples at typ.
+The figures below are from `signoff run signoff/prims.toml` at commit 9004b38, on the extracted
+netlist, over the typ, slow and fast corners at -40, 27 and 85 C, with 40 fixed-seed mismatch
+samples at typ.
 
 | row             | limit            | worst      | where            |
 |-----------------|------------------|------------|------------------|
