@@ -85,6 +85,26 @@ extraction (4.751 fF for C1 and 4.664 fF for C2). By hand, 0.087 fF over 1005 fF
 simulation prints. The sigma agrees with 1 % / sqrt(area) per unit, which gives
 sqrt(2) x 1 % / sqrt(4 x 165.4 um2) = 0.055 % for the ratio.
 
+The wiring capacitance of the same extraction is listed below by net pair (185.4 fF in all).
+Magic leaves the substrate of cap_cc untied, because the cell has no substrate tap.
+
+| nets                   | fF    | nets                    | fF    |
+|------------------------|-------|-------------------------|-------|
+| c1_bottom to c1_top    | 4.75  | c2_bottom to c2_top     | 4.66  |
+| c1_bottom to c2_bottom | 28.01 | c1_top to c2_top        | 15.87 |
+| c1_bottom to c2_top    | 0.89  | c1_top to c2_bottom     | 0.82  |
+| c1_bottom to substrate | 15.09 | c2_bottom to substrate  | 15.08 |
+| c1_top to substrate    | 10.84 | c2_top to substrate     | 13.45 |
+| c1_bottom to vss       | 2.57  | c2_bottom to vss        | 2.90  |
+| c1_top to vss          | 3.89  | c2_top to vss           | 3.45  |
+| substrate to vss       | 63.09 |                         |       |
+
+The cap_ratio bench drives one capacitor at a time and reads only its own bottom plate, so the
+couplings between C1 and C2 do not enter its figure. In sc_core they will, depending on which
+plates face the virtual ground. The two cross terms between a top and a bottom plate are each
+about 0.09 % of 1 pF, and the bottom-plate pair couples 28 fF through the adjacent Metal4
+tracks and Metal3 trunks.
+
 ## 4 Layout of the repository
 
 The folders are used as below.
