@@ -34,7 +34,7 @@ $(VENV)/.installed: requirements.txt
 # ---- layouts and netlists
 build: build/cap_cc.gds
 
-build/cap_cc.gds: venv designs/integrator.yaml gonlay/tech/sg13g2.yaml $(wildcard gonlay/*.py gonlay/*/*.py)
+build/cap_cc.gds: $(VENV)/.installed designs/integrator.yaml gonlay/tech/sg13g2.yaml $(wildcard gonlay/*.py gonlay/*/*.py)
 	$(GONLAY) prim capcc --ratio 1:1 --dummy-ring -o build/cap_cc
 
 # ---- tests

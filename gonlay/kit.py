@@ -71,6 +71,13 @@ def klayout_version():
     return version
 
 
+def ngspice_env():
+    env = dict(os.environ)
+    env["PDK_ROOT"] = str(kit_root().parent)
+    env["PDK"] = KIT
+    return env
+
+
 def klayout_env():
     env = dict(os.environ)
     env["KLAYOUT_PATH"] = str(klayout_path())

@@ -108,13 +108,6 @@ def compose(bench, cells, **corner):
 # ----------------------------------------------------------------------------
 # batch run
 # ----------------------------------------------------------------------------
-def _environment():
-    env = dict(os.environ)
-    env["PDK_ROOT"] = str(kit.kit_root().parent)
-    env["PDK"] = kit.KIT
-    return env
-
-
 def run(deck_text, folder, timeout=600):
     """Figures printed by the deck as lines "name = number"."""
     folder = Path(folder)
@@ -130,7 +123,7 @@ def run(deck_text, folder, timeout=600):
     deck.write_text(deck_text)
 
     try:
-        result = subprocess.run([binary, "-b", DECK], cwd=folder, env=_environment(),
+        result = subprocess.run([binary, "-b", DECK], cwd=folder, env=kit.ngspice_env(),
                                 capture_output=True, text=True, timeout=timeout, check=False)
     except subprocess.TimeoutExpired as error:
         raise GonlayError(f"ngspice did not finish in {timeout} s in {folder}") from error
