@@ -32,10 +32,16 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # ---- layouts and netlists
-build: build/cap_cc.gds
+SOURCES := $(VENV)/.installed designs/integrator.yaml $(wildcard gonlay/*.py gonlay/*/*.py)
 
-build/cap_cc.gds: $(VENV)/.installed designs/integrator.yaml gonlay/tech/sg13g2.yaml $(wildcard gonlay/*.py gonlay/*/*.py)
+build: build/cap_cc.gds build/ota_fc.spice
+
+build/cap_cc.gds: $(SOURCES) gonlay/tech/sg13g2.yaml
 	$(GONLAY) prim capcc --ratio 1:1 --dummy-ring -o build/cap_cc
+
+# the sized OTA schematic, which signoff holds to the OTA's rows until it is drawn
+build/ota_fc.spice: $(SOURCES) benches/ota_ac.sp benches/ota_mc.sp benches/ota_loop.sp signoff/integrator.limits.toml signoff/prims.limits.toml
+	$(GONLAY) size integrator --cs 1p --ci 1p --fc 50k --eps 1e-3 --itot 3u
 
 # ---- tests
 test: build

@@ -14,7 +14,8 @@ fourteen findings, DR-1 to DR-14, are given in Design review of the plan, sectio
 Their fixes are part of the plan. This document records for each finding what covers it, which
 is either a test or run that exists now or the step of gonlay architecture, section 9 (Order of
 work) that will build the cover. Steps are cited by number and name (for example step 7, sim).
-The project is at step 1, foundation and the first central cell.
+The project is at step 2, size, whose first part (the relations, the kit constants and the OTA
+sizing) is built. Its second part, the switches and the per-cycle offset budget, is not.
 
 
 1 Findings of the plan review
@@ -95,7 +96,11 @@ The fourteen findings are listed below with the severity given in Design review 
        0.75 mV is met, but the gain error of 0.15 + 0.375 = 0.52 % misses its row.
      - The sizing holds 1/(alpha A0) + ``|delta|`` / 0.2 V under 0.5 % at the worst corner,
        with delta at most 0.4 mV and A0 at least 66 dB.
-     - Not built yet (step 2, size).
+     - ``gonlay size`` budgets A0 for the gain error row as 1 / (alpha (0.5 % - 0.4 mV / 0.2 V))
+       at every corner and temperature with vout at vcm -+ 0.2 V, and reports the OTA's
+       systematic share of delta. tests/test_size_integrator.py checks the budget against a
+       hand value (56.48 dB at alpha 1/2) and that the built budget carries the line. The
+       switch and leakage shares of delta come with part 2 of step 2.
    * - DR-7
      - high
      - ngspice runs two threads by default, and the kit's .spiceinit does not change that.
@@ -132,7 +137,12 @@ The fourteen findings are listed below with the severity given in Design review 
      - The sizing budgets the NMOS cascode at 1.08 V with vout at vcm - 0.2 V. ``gonlay sim``
        sets process, vdd, temperature and passives independently, and the crossings of
        gonlay architecture, section 6 (Corners closing) are run before the corners close.
-     - Not built yet (step 2, size, step 5, block ota_fc, and step 7, sim).
+     - ``gonlay size`` budgets A0 of at least 1 / (alpha eps) at ff, 85 C and 1.08 V with vout
+       at vcm - 0.2 V, vcm and vcm + 0.2 V, and chooses the cascode and mirror lengths from it.
+       It simulates the sized schematic at that point with ota_ac, and
+       tests/test_size_integrator.py checks that the budget line and the three measurements
+       are there. The extracted OTA (step 5, block ota_fc) and the crossings (step 7, sim)
+       are not built yet.
    * - DR-11
      - medium
      - ``gonlay sim`` was a foreground sweep longer than a shell command may run. Its 174
@@ -203,3 +213,70 @@ one so far.
 
 Note that cap_cc, the only cell built so far, has no substrate tap. Its extraction shows the
 substrate untied, so the case cannot arise in it yet.
+
+
+3 Findings of the sizing and primitive review
+=============================================
+
+The sizing and primitive steps were reviewed once more before they were started, and five
+findings, DR-15 to DR-19, are given in Design review of the plan, section 3 (Review of the sizing
+and primitive steps). They are listed below with their cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 31 30 26
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-15
+     - high
+     - Leakage of the off switches into the virtual ground was missing from the per-cycle
+       offset. With an ideal OTA and the planned gates the integrator drifted -1.24 mV per
+       cycle at tt, 1.2 V and 85 C.
+     - delta counts leakage into vg over a whole cycle at 85 C at both supply ends, the
+       vg-side switches are sized for Ron at vcm and leakage together, the tgate gets a droop
+       bench, and ``gonlay size`` runs a zero-input integrator with the sized switches.
+     - Not built yet (step 2, size, part 2, and step 4, prim tgate).
+   * - DR-16
+     - medium
+     - The primitive rows were looser than the offset budget they feed. A pair at +0.45 mV
+       and two switches at +0.3 mV pass every primitive row and give 1.05 mV per cycle.
+     - ``gonlay size`` allots delta to offset, injection and leakage, and each primitive step
+       tightens its rows through [limits] in the project's configuration.
+     - Part 1 of step 2 writes the OTA's systematic share (delta_ota_share_v in
+       build/size/integrator.json). The allotment and the tightened rows are not built yet
+       (step 2, size, part 2, step 3, prim pair, and step 4, prim tgate).
+   * - DR-17
+     - medium
+     - An m:n mirror could not draw the OTA's mirrors, which need one reference feeding several
+       outputs.
+     - The mirror takes one reference and any number of outputs around one centroid, and
+       mirror_p is signed off as the folding-source cell.
+     - The sizing writes the shared references as roles of one unit size with one
+       common-centroid order each (bias, reference:tail:pmos_reference:generator = 6:12:2:1,
+       and fold, reference:a:b = 2:8:8). The mirror primitive is not built yet (step 4, prim
+       mirror).
+   * - DR-18
+     - medium
+     - The primitives read sizes that the sizing did not write, and the cascode bias made
+       inside the OTA left mirror_dc no bias to run at.
+     - build/size/integrator.json has a devices section per role (w, l, ng, unit count and
+       order) and each cascode gate voltage at the hard points, and each primitive names a
+       missing key in its error.
+     - tests/test_size_integrator.py checks that every role of the devices section matches the
+       instances that the netlist groups under its role line, and that the three cascode gates
+       are given at the four compared points. The switch sizes come with part 2 of step 2, and
+       the primitives' errors for a missing key with steps 3 and 4.
+   * - DR-19
+     - medium
+     - The cascode-L fault could not both build and fail its row, because a sizing that keeps
+       choosing L ignores the patch and one that refuses a missed row crashes the build.
+     - A size fixed by the designer is taken as given, the netlist is written and the
+       predicted miss is listed. ``gonlay size`` refuses only when it chooses every size and no
+       choice meets the rows.
+     - tests/test_size_integrator.py fixes both cascode lengths at the kit's minimum (0.13 um)
+       in a copy of the design file and checks that the netlist is written and the gain miss
+       is listed. The fault itself comes with step 5, block ota_fc.

@@ -28,6 +28,15 @@ def prim_capcc(args):
           f"{array.side_nm / 1000:g} um, {gds}")
 
 
+def size_integrator(args):
+    from . import kit
+    from .size import integrator
+
+    kit.kit_root()
+    command = "gonlay " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    integrator.size(args, command)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="gonlay", description="SG13G2 analog layout on laygo2")
     commands = top.add_subparsers(dest="command", required=True)
@@ -43,6 +52,20 @@ def parser():
     capcc.add_argument("--cache", default="build/templates", help="harvested template cache")
     capcc.add_argument("-o", "--output", required=True, help="output prefix; .gds, .spice and .json are written")
     capcc.set_defaults(run=prim_capcc)
+
+    size = commands.add_parser("size", help="hand analysis and sizing")
+    sized = size.add_subparsers(dest="block", required=True)
+    integrator = sized.add_parser("integrator", help="the SC integrator's folded-cascode OTA")
+    integrator.add_argument("--cs", required=True, help="sampling capacitor C1, for example 1p")
+    integrator.add_argument("--ci", required=True, help="integrating capacitor C2, for example 1p")
+    integrator.add_argument("--fc", required=True, help="clock frequency, for example 50k")
+    integrator.add_argument("--eps", required=True, help="static and settling error, for example 1e-3")
+    integrator.add_argument("--itot", required=True, help="supply current budget, for example 3u")
+    integrator.add_argument("--design", default="designs/integrator.yaml")
+    integrator.add_argument("--cache", default="build/size", help="kit constants and comparison runs")
+    integrator.add_argument("--netlist", default="build/ota_fc.spice")
+    integrator.add_argument("--json", default="build/size/integrator.json")
+    integrator.set_defaults(run=size_integrator)
     return top
 
 

@@ -1,0 +1,99 @@
+* ota_loop: phase-2 loop gain around ota_fc, design bench with ideal C1, C2 and load (not signed off)
+
+.param vcm   = 0.55    $ integrator common mode
+.param ibias = 250n    $ OTA reference current
+.param c1    = 1p      $ sampling capacitor
+.param c2    = 1p      $ integrating capacitor
+.param cload = 1p      $ load at OTA output
+.param lbias = 1G      $ DC path to vg
+
+* ---- supplies and common mode
+vdd    vdd    0      {vdd}
+vss    vss    0      0
+iref   vdd    ibias  dc {ibias}
+vcm    vcm    0      {vcm}
+
+* ---- amplifier and load
+xdut   vdd vss ibias vcm vg out ota_fc
+cl     out    0      {cload}
+
+* ---- Tian probe, voltage run first
+vprobe out    fb     dc 0 ac 1
+iprobe 0      out    dc 0 ac 0
+
+* ---- switches held in phase 2
+* Only capacitors reach vg, so lbias gives the operating point. It resonates
+* with C1 and C2 near a few hertz, which is why the crossover is the highest
+* frequency at which |T| falls through 1.
+c1     vg     vcm    {c1}
+c2     vg     fb     {c2}
+lfb    fb     vg     {lbias}
+
+.control
+save v(out) v(fb) v(vcm) i(vprobe)
+
+* ---- operating point
+op
+let vout_offset_mv = (v(out) - v(vcm)) * 1000
+set operating = $curplot
+
+* ---- voltage and current injection
+ac dec 50 1 1g
+let tv = -v(out) / v(fb)
+set voltage = $curplot
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 50 1 1g
+
+* ---- loop gain
+* i(vprobe) flows from out into the network, and the rest of the injected
+* 1 A into the amplifier side.
+let ti = (1 - i(vprobe)) / i(vprobe)
+let tloop = ({$voltage}.tv * ti - 1) / ({$voltage}.tv + ti + 2)
+let tdb = db(tloop)
+let f = real(frequency)
+let vout_offset_mv = {$operating}.vout_offset_mv
+
+* ---- highest fall through 0 dB
+let last = length(tdb) - 1
+let k = last
+let cross = -1
+if tdb[0] >= 0 & tdb[last] < 0
+  while k > 0
+    if tdb[k - 1] >= 0
+      let cross = k
+      break
+    end
+    let k = k - 1
+  end
+end
+
+* ---- crossover, phase margin and figures
+if abs(vout_offset_mv) > 10
+  echo "ota_loop: output $&vout_offset_mv mV off vcm, more than 10 mV, so no phase margin"
+else
+  if cross < 0
+    echo "ota_loop: |T| does not fall through 1 between 1 Hz and 1 GHz, so no phase margin"
+  else
+    let below = cross - 1
+    let share = tdb[below] / (tdb[below] - tdb[cross])
+    let crossover_hz = f[below] * (f[cross] / f[below]) ^ share
+    let phase_low = ph(tloop[below])
+    let step = ph(tloop[cross]) - phase_low
+    if step > pi
+      let step = step - 2 * pi
+    end
+    if step < -pi
+      let step = step + 2 * pi
+    end
+    let phase_margin_deg = 180 + (phase_low + share * step) * 180 / pi
+    if phase_margin_deg > 180
+      let phase_margin_deg = phase_margin_deg - 360
+    end
+    echo "phase_margin_deg = $&phase_margin_deg"
+    echo "crossover_hz = $&crossover_hz"
+    echo "vout_offset_mv = $&vout_offset_mv"
+  end
+end
+.endc
+.end

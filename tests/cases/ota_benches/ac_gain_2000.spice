@@ -1,0 +1,7 @@
+* ideal ota_fc: gain 2000 (66.02 dB) behind 10 Mohm, pole at 10.6 kHz with 1.5 pF
+.subckt ota_fc vdd vss ibias inp inn out
+rbias  ibias  vss    1meg
+eref   ref    vss    inp    vss    1
+eamp   drive  ref    inp    inn    2000
+rout   drive  out    10meg
+.ends ota_fc
