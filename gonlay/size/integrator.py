@@ -109,7 +109,7 @@ def budget_table(lines, measured):
                      for row in rows)
 
 
-def devices(ota, table):
+def devices(ota):
     """Per role the drawn sizes, for the primitives and gonlay block."""
     found = {}
     for name, role in ota.roles:
@@ -226,12 +226,12 @@ def size(args, command):
                          "inside": bool(row.inside)} for row in compared],
         "offset_share_mv": {"pair": evaluation.offset.pair_mv, "fold": evaluation.offset.fold_mv,
                             "load": evaluation.offset.load_mv},
-        "delta_ota_share_v": abs(measured[("systematic_offset_mv", ota_model.TYPICAL.label)])
-                             * 1e-3 * values["cs"] / values["ci"],
+        "delta_ota_share_v": max(abs(value) for (name, _), value in measured.items()
+                                 if name == "systematic_offset_mv") * 1e-3 * values["cs"] / values["ci"],
         "currents_a": {"ibias": plan.ibias, "unit": plan.unit_current,
                        "pair_side": plan.pair_current, "branch": plan.branch_current,
                        "fold": plan.fold_units * plan.unit_current, "supply": plan.supply_current},
-        "devices": devices(evaluation.ota, table),
+        "devices": devices(evaluation.ota),
         "cascode_gates_v": cascode_gates(evaluation.ota, table),
         "misses": misses,
     }

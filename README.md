@@ -5,7 +5,8 @@ into DRC- and LVS-clean cells on laygo2 templates and grids, and the cells are c
 ngspice over corners and mismatch after extraction. The first block is a stray-insensitive
 switched-capacitor integrator with a folded-cascode OTA, clocked at 50 kHz for microwatt sensor
 front ends. Its first cell, the common-centroid capacitor array `cap_cc` that sets the gain
-C1/C2, is drawn and signed off now. The other cells are listed in `signoff/pending`.
+C1/C2, is drawn and signed off now. The OTA is sized by `gonlay size`, and signoff holds its
+schematic to the OTA's rows until it is drawn. The other cells are listed in `signoff/pending`.
 
 ## 1 Set-up
 
@@ -105,7 +106,89 @@ plates face the virtual ground. The two cross terms between a top and a bottom p
 about 0.09 % of 1 pF, and the bottom-plate pair couples 28 fF through the adjacent Metal4
 tracks and Metal3 trunks.
 
-## 4 Layout of the repository
+## 4 Folded-cascode OTA
+
+`gonlay size integrator --cs 1p --ci 1p --fc 50k --eps 1e-3 --itot 3u` sizes the OTA and writes
+the subcircuit `ota_fc` (ports `vdd vss ibias inp inn out`) to `build/ota_fc.spice` and every
+prediction, budget line and device size to `build/size/integrator.json`. Make runs it before
+signoff. The circuit has an NMOS input pair with a cascoded tail, PMOS folding sources with PMOS
+cascodes, and an NMOS cascode mirror load with a single-ended output. Every bias is made inside
+the cell from ibias, which is sunk into a stacked diode pair that also gives the NMOS cascode
+gate. A triode PMOS under a replica of the PMOS cascode holds the folding sources at a Vsd of
+about 0.17 V, which leaves room for the output to swing 0.2 V either side of vcm at 1.08 V.
+
+The designer's choices are in the `ota` section of `designs/integrator.yaml`: vcm of 0.55 V,
+ibias of 250 nA in 6 units of 41.7 nA, a 500 nA tail, 83 nA in each output branch and a gm/Id
+for every role. `gonlay size` takes each width from its role's gm/Id at tt and 27 C and chooses
+the lengths of the folding sources, both cascodes and the load from the lists in the design
+file. A size given under `ota.fixed` is taken as given, and when it makes a row unreachable the
+netlist is still written and the miss is listed. The sizes of the run below are given in the
+following table, with W and L per unit.
+
+| role | kind | W/L (um) | units | order |
+|------|------|----------|-------|-------|
+| pair | nmos | 3.53/4 | a 2, b 2 | ABBA |
+| bias | nmos | 0.71/2 | reference 6, tail 12, PMOS reference 2, generator 1 | TRTTPRTTRTGTRTTRPTTRT |
+| bias_cascode | nmos | 0.35/1 | as bias | as bias |
+| fold | pmos | 0.85/4 | reference 2, a 8, b 8 | ABABRABABBABARBABA |
+| fold_cascode | pmos | 4.23/4 | reference 2, a 2, b 2, replica 1 | ABRVRBA |
+| generator | pmos | 0.26/8 | triode 1 | T |
+| load | nmos | 0.51/4 | a 2, b 2 | ABBA |
+| load_cascode | nmos | 2.41/8 | a 2, b 2 | ABBA |
+
+The widths and lengths come from tables of gm/Id, gm/gds, Vgs, the saturation voltage and the
+capacitances of sg13_lv_nmos and sg13_lv_pmos over L, Vds, Vsb, three process corners and three
+temperatures. They are made by 54 small ngspice runs and cached under `build/size` with a digest
+of the model files in the key. Lengths stay inside the models' stated range of 0.13 to 10 um.
+The Pelgrom constants come from 500 mismatch pairs per device (3.70 mV um for the NMOS and
+2.10 mV um for the PMOS, against 3.9 and 2.2 in the kit's mismatch file).
+
+## 5 Budget and its check by simulation
+
+The budget below is printed by `gonlay size` at commit e994b3d, from the relations of the
+lecture notes and the locked limits. alpha = C2/(C1 + C2 + Cin) is 0.487 with the OTA's 54.6 fF,
+so 1/(alpha eps) asks for 66.25 dB, and the gain error row leaves 1/(alpha A0) what 0.4 mV of
+per-cycle offset does not use, which asks for 56.71 dB with vout at vcm +- 0.2 V. The measured
+column is the same schematic in ngspice.
+
+| row | figure | worst point | predicted | measured | limit |
+|-----|--------|-------------|-----------|----------|-------|
+| ota_dc_gain | A0 at vcm | ff, 85 C, 1.32 V | 71.6 dB | 70.9 dB | at least 60 dB |
+| static error | A0 at vcm and vcm +- 0.2 V | ff, 85 C, 1.08 V, vout + 0.2 V | 66.7 dB | 69.1 dB | at least 66.25 dB |
+| gain_error | A0 at vcm +- 0.2 V | ss, -40 C, 1.08 V, vout - 0.2 V | 60.3 dB | 57.7 dB | at least 56.71 dB |
+| phase_margin | phase-2 loop | ff, -40 C, 1.32 V | 77.2 deg | | at least 55 deg |
+| dynamic error | GBW with the phase-2 load | ss, 85 C, 1.08 V | 610 kHz | | at least 226 kHz |
+| ota_offset_sigma | pair and loads | tt, 27 C | 1.35 mV | 1.44 mV | at most 2 mV |
+| pair_offset_sigma | pair alone | tt, 27 C | 0.98 mV | | at most 1.2 mV, 0.8 of the row |
+| supply_current | OTA with ibias | every corner | 1.04 uA | 1.07 uA | at most 2.25 uA, 0.75 of --itot |
+
+Before it writes anything, `gonlay size` simulates the sized schematic at tt, 27 C and 1.2 V
+and at the three hardest points: ota_ac with vout at vcm and 0.2 V either side, ota_mc nominal
+for the systematic offset and the supply current, 40 fixed-seed mismatch samples at typ, and
+benches/ota_loop.sp, a design bench with ideal C1 and C2 around the OTA in phase 2. Each
+prediction is printed beside its measurement and tolerance, and one outside its tolerance is
+listed. The gain is shown below, and the other figures of the same run agree within these
+bounds: phase margin 1.6 deg, loop crossover 10 %, systematic offset 0.04 mV and supply current
+2.4 %.
+
+| point | predicted A0 (dB), vcm - 0.2, vcm, vcm + 0.2 V | measured A0 (dB) | phase margin, predicted and measured (deg) |
+|-------|------------------------------------------------|------------------|--------------------------------------------|
+| tt, 27 C, 1.2 V | 73.5, 75.3, 76.4 | 74.0, 75.5, 76.3 | 78.4, 76.9 |
+| ss, -40 C, 1.08 V | 60.3, 75.5, 75.7 | 57.7, 76.2, 76.1 | 78.4, 77.0 |
+| ff, 85 C, 1.32 V | 69.8, 71.6, 73.2 | 68.6, 70.9, 72.6 | 78.6, 77.5 |
+| ff, 85 C, 1.08 V | 69.6, 71.1, 66.7 | 68.3, 70.3, 69.1 | 78.6, 77.6 |
+
+The gain model reads gm and gds from the tables at the predicted node voltages and takes
+A0 = gm1 (R_up || R_down). It is least sure where an output cascode runs out of Vds, which is
+why the two ends of the swing at 1.08 V differ most. The thinnest real margin is the gain at
+ss, -40 C with vout at vcm - 0.2 V, 57.7 dB against 56.71 dB, where the tail cascode also runs
+short of Vds and the output branches carry about 11 % more current than planned.
+
+`signoff run signoff/integrator.toml` holds the schematic to the OTA's rows until the layout
+exists. At commit e994b3d it gave ota_dc_gain/schematic 70.89 dB at worst (fast, 85 C) and
+ota_offset_sigma/schematic 1.449 mV at worst (typ, 85 C, 40 samples), both met.
+
+## 6 Layout of the repository
 
 The folders are used as below.
 
@@ -114,7 +197,7 @@ The folders are used as below.
 | gonlay/tech    | SG13G2 layers, rule values with their rule names, track grids and via templates |
 | gonlay/klayout | scripts run by `klayout -zz -r` (harvest, realise) and their callers |
 | gonlay/prim    | primitive generators (capcc) and the common-centroid patterns |
-| gonlay/size    | kit constants read from the model files |
+| gonlay/size    | relations of the notes and their worked values, MOS tables and Pelgrom constants, OTA sizing, budget and its comparison with ngspice |
 | gonlay/sim     | the project's own ngspice runs (headers, run folders, one thread each) |
 | designs        | designer's choices |
 | cells          | committed schematics, generated ones marked with their generator |
