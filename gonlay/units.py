@@ -48,21 +48,21 @@ def quantity(text, name):
 # ----------------------------------------------------------------------------
 # range checks
 # ----------------------------------------------------------------------------
-def _finite(value, name):
+def finite(value, name):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise GonlayError(f"{name} must be a finite number, not {value!r}")
     return float(value)
 
 
 def positive(value, name):
-    number = _finite(value, name)
+    number = finite(value, name)
     if number <= 0:
         raise GonlayError(f"{name} must be positive, not {number:.12g}")
     return number
 
 
 def fraction(value, name):
-    number = _finite(value, name)
+    number = finite(value, name)
     if not 0 < number < 1:
         raise GonlayError(f"{name} must lie between 0 and 1, exclusive, not {number:.12g}")
     return number

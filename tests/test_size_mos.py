@@ -114,6 +114,16 @@ def test_table_against_op(table, tmp_path, device):
     assert figures["cdd_ac"] == pytest.approx(point.cdd * 2, rel=0.02)
 
 
+def test_between_grid_points_at_the_saturation_edge(table, tmp_path):
+    # Vds 0.0625 V lies half way between two grid points where gm/gds rises
+    # steeply; the log blend reads 2 % low here, where a straight line read
+    # 9.5 % high
+    point = table.at("nmos", "tt", 27, 8, 0.0625, 0.0, 2e-8)
+    figures = run(op_deck("nmos", 8, point.vgs, 0.0625, 0.0), prepare(tmp_path / "edge"))
+    measured = figures["gm_op"] / figures["gds_op"]
+    assert point.gm_gds == pytest.approx(measured, rel=0.05)
+
+
 # ----------------------------------------------------------------------------
 # hand values
 # ----------------------------------------------------------------------------
@@ -455,3 +465,19 @@ def test_garbled_pelgrom_cache(mismatch, cache, tmp_path):
 def test_shared_draws_are_refused(differences):
     with pytest.raises(GonlayError, match="share their mismatch draws"):
         mos.pair_sigma(differences)
+
+
+# ----------------------------------------------------------------------------
+# current density at a given Vgs
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("device, vds, vsb", [("nmos", 0.3, 0.0), ("pmos", 0.0625, 0.1)])
+def test_density_at_inverts_at(table, device, vds, vsb):
+    for density in (3e-10, 2e-8, 1e-6):
+        gate = table.at(device, "tt", 27, 2, vds, vsb, density).vgs
+        assert table.density_at(device, "tt", 27, 2, vds, vsb, gate) == pytest.approx(density,
+                                                                                     rel=1e-3)
+
+
+def test_density_outside_the_sweep(table):
+    assert table.density_at("nmos", "tt", 27, 2, 0.3, 0, -0.5) == 0.0
+    assert table.density_at("nmos", "tt", 27, 2, 0.3, 0, 1.5) == math.inf

@@ -5,6 +5,7 @@ import itertools
 import math
 import tomllib
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 from ..errors import GonlayError
@@ -112,10 +113,10 @@ class Evaluation:
         return all(line.met for line in self.lines)
 
 
-def evaluate(table, ota, mismatch, goal):
-    """Every line of the budget that the sizes decide, at its hardest point."""
-    plan = ota.plan
-    swing = plan.swing
+@lru_cache(maxsize=None)
+def _analyse(table, ota, mismatch, c1, c2, cload):
+    """Networks at every budget point, the phase-2 loops and the offset of one set of sizes."""
+    swing = ota.plan.swing
     networks, loops = {}, {}
     for point in (*ota_model.LOCKED, ota_model.GAIN_POINT):
         if point.label in loops:
@@ -124,8 +125,15 @@ def evaluate(table, ota, mismatch, goal):
         for shift in (-swing, 0.0, swing):
             shifted = point.shifted(shift)
             networks[shifted.label] = ota_model.network(table, ota, shifted, bias)
-        loops[point.label] = ota_model.loop(networks[point.label], goal.c1, goal.c2, goal.cload)
-    offset = ota_model.offset_sigma(table, ota, mismatch)
+        loops[point.label] = ota_model.loop(networks[point.label], c1, c2, cload)
+    return networks, loops, ota_model.offset_sigma(table, ota, dict(mismatch))
+
+
+def evaluate(table, ota, mismatch, goal):
+    """Every line of the budget that the sizes decide, at its hardest point."""
+    swing = ota.plan.swing
+    networks, loops, offset = _analyse(table, ota, tuple(sorted(mismatch.items())), goal.c1,
+                                       goal.c2, goal.cload)
 
     def worst(labels, key):
         label = min(labels, key=key)

@@ -75,8 +75,9 @@ FLOOR           = 1e-11
 FIELDS = ("id", "gm_id", "gm_gds", "gmb_gm", "vdsat", "cgg", "cgs", "cgd", "cdd")
 
 # Between grid points in Vds and Vsb these blend in the log, because gm/gds
-# grows nearly exponentially as a device enters saturation and a straight line
-# read it 60 % high half way between 0.05 and 0.1 V.
+# grows nearly exponentially as a device enters saturation. A straight line
+# across 0.05 to 0.1 V read it 60 % high at 0.067 V for a long NMOS at ss and
+# -40 C.
 GEOMETRIC = ("gm_gds",)
 
 
@@ -556,6 +557,29 @@ class Table:
             raise GonlayError(f"gm/Id does not fall with current density near "
                               f"{math.exp(knots[rising[0]]):.3g} A/um {where}")
         return knots, curve, where
+
+    def density_at(self, device, process, temp, l_um, vds, vsb, vgs):
+        """Current density (A/um) at this Vgs: 0 below the sweep and infinity above it."""
+        corners = self._corners(device, process, temp, l_um, vds, vsb)
+        axes = [np.log(curves["id"].astype(float)) for _, curves in corners]
+        low = max(axis[0] for axis in axes)
+        high = min(axis[-1] for axis in axes)
+        if low >= high:
+            raise GonlayError(f"the sweeps around this bias share no current density "
+                              f"{_where(device, process, temp, l_um, vds, vsb)}")
+        knots = np.unique(np.concatenate([axis[(axis >= low) & (axis <= high)]
+                                          for axis in axes] + [np.array([low, high])]))
+        curve = np.zeros_like(knots)
+        for (weight, curves), axis in zip(corners, axes):
+            curve += weight * np.interp(knots, axis, curves["vgs"])
+        if np.any(np.diff(curve) <= 0):
+            raise GonlayError(f"Vgs does not rise with current density "
+                              f"{_where(device, process, temp, l_um, vds, vsb)}")
+        if vgs < curve[0]:
+            return 0.0
+        if vgs > curve[-1]:
+            return math.inf
+        return math.exp(float(np.interp(vgs, curve, knots)))
 
     def gm_id_range(self, device, process, temp, l_um, vds, vsb):
         """Lowest and highest gm/Id that the table reaches at this bias."""

@@ -311,6 +311,17 @@ def _vsb(value):
     return min(max(value, 0.0), VSB_CEILING)
 
 
+def _bisect(low, high, rises, steps):
+    """The interval, halved steps times, in which rises(x) turns from False to True."""
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if rises(middle):
+            high = middle
+        else:
+            low = middle
+    return low, high
+
+
 @lru_cache(maxsize=None)
 def _diode(table, role, process, temp, current, vsb=0.0):
     """Vgs of a diode-connected unit, where Vds equals Vgs."""
@@ -325,43 +336,9 @@ def _diode(table, role, process, temp, current, vsb=0.0):
 
 @lru_cache(maxsize=None)
 def _density(table, role, process, temp, vgs, vds, vsb):
-    """Current density of a unit at the given Vgs, found on the table's sweep.
-
-    A Vgs above the sweep gives infinity and one below it zero, so a search over
-    bias can step back inside.
-    """
-    def gate(log_density):
-        return table.at(role.kind, process, temp, role.l_um, _vds(vds), _vsb(vsb),
-                        math.exp(log_density)).vgs
-
-    low, high = math.log(1e-14), math.log(1e-3)
-    while True:
-        try:
-            floor = gate(low)
-            break
-        except GonlayError:
-            low += 0.5
-            if low >= high:
-                raise
-    while True:
-        try:
-            ceiling = gate(high)
-            break
-        except GonlayError:
-            high -= 0.5
-            if high <= low:
-                raise
-    if vgs > ceiling:
-        return math.inf
-    if vgs < floor:
-        return 0.0
-    for _ in range(36):
-        middle = (low + high) / 2
-        if gate(middle) > vgs:
-            high = middle
-        else:
-            low = middle
-    return math.exp((low + high) / 2)
+    """Current density of a unit at the given Vgs, zero below the table's sweep and
+    infinity above it, so a search over bias can step back inside."""
+    return table.density_at(role.kind, process, temp, role.l_um, _vds(vds), _vsb(vsb), vgs)
 
 
 @lru_cache(maxsize=None)
@@ -380,12 +357,7 @@ def generator(table, replica, triode, current, process, temp):
     if triode_current(high) <= current:
         raise GonlayError(f"the cascode gate generator can't carry {current * 1e9:.1f} nA "
                           f"at {process}, {temp} C")
-    for _ in range(24):
-        middle = (low + high) / 2
-        if triode_current(middle) > current:
-            high = middle
-        else:
-            low = middle
+    low, high = _bisect(low, high, lambda vsd: triode_current(vsd) > current, 24)
     vsd = (low + high) / 2
     return vsd, replica_vsg(vsd)
 
@@ -428,13 +400,8 @@ def _tail_unit(table, ota, point, bias_gate, cascode_gate, tail):
         return _density(table, cascode, process, temp, round(cascode_gate - mid, 5),
                         round(tail - mid, 5), round(mid, 5)) * cascode.w_um
 
-    low, high = 0.01, min(tail, cascode_gate)
-    for _ in range(20):
-        middle = (low + high) / 2
-        if through_bottom(middle) < through_cascode(middle):
-            low = middle
-        else:
-            high = middle
+    low, high = _bisect(0.01, min(tail, cascode_gate),
+                        lambda mid: through_bottom(mid) >= through_cascode(mid), 20)
     return through_bottom((low + high) / 2)
 
 
@@ -545,15 +512,9 @@ def squeezed_source(table, role, point, current, gate, drain, source, body):
 
     if passes(source) >= current:
         return source
-    low, high = VDS_FLOOR, source
-    if passes(low) < current:
-        return low
-    for _ in range(16):
-        middle = (low + high) / 2
-        if passes(middle) >= current:
-            low = middle
-        else:
-            high = middle
+    if passes(VDS_FLOOR) < current:
+        return VDS_FLOOR
+    low, _ = _bisect(VDS_FLOOR, source, lambda at: passes(at) < current, 16)
     return low
 
 

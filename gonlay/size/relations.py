@@ -4,9 +4,9 @@
 # Every docstring names its section of Switched Capacitor Circuits (lecture
 # notes). Values are in SI units throughout.
 import math
-from numbers import Real
 
 from ..errors import GonlayError
+from ..units import finite, fraction, positive
 
 BOLTZMANN    = 1.380649e-23     # J/K
 ZERO_CELSIUS = 273.15           # K
@@ -15,35 +15,15 @@ ZERO_CELSIUS = 273.15           # K
 # ----------------------------------------------------------------------------
 # argument checks
 # ----------------------------------------------------------------------------
-def _finite(name, value):
-    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
-        raise GonlayError(f"{name} must be a finite number, not {value!r}")
-    return float(value)
-
-
-def _positive(name, value):
-    number = _finite(name, value)
-    if number <= 0:
-        raise GonlayError(f"{name} must be positive, not {number:.12g}")
-    return number
-
-
 def _non_negative(name, value):
-    number = _finite(name, value)
+    number = finite(value, name)
     if number < 0:
         raise GonlayError(f"{name} must not be negative, not {number:.12g}")
     return number
 
 
-def _error(name, value):
-    number = _finite(name, value)
-    if not 0 < number < 1:
-        raise GonlayError(f"{name} must lie between 0 and 1, exclusive, not {number:.12g}")
-    return number
-
-
 def _portion(name, value):
-    number = _finite(name, value)
+    number = finite(value, name)
     if not 0 < number <= 1:
         raise GonlayError(f"{name} must lie above 0 and at most 1, not {number:.12g}")
     return number
@@ -54,33 +34,33 @@ def _portion(name, value):
 # ----------------------------------------------------------------------------
 def equivalent_resistance(c, fs):
     """R_eq = 1 / (C fs), section Introduction."""
-    return 1 / (_positive("c", c) * _positive("fs", fs))
+    return 1 / (positive(c, "c") * positive(fs, "fs"))
 
 
 def time_constants(eps):
     """ln(1/eps) time constants to settle within eps, section Simple Calculations."""
-    return math.log(1 / _error("eps", eps))
+    return math.log(1 / fraction(eps, "eps"))
 
 
 def settling_time(ron, c, eps):
     """ts = Ron C ln(1/eps), section Simple Calculations."""
-    return _positive("ron", ron) * _positive("c", c) * time_constants(eps)
+    return positive(ron, "ron") * positive(c, "c") * time_constants(eps)
 
 
 def ron_max(c, ts, eps):
     """Largest Ron that settles C within eps in ts, section Simple Calculations."""
-    return _positive("ts", ts) / (_positive("c", c) * time_constants(eps))
+    return positive(ts, "ts") / (positive(c, "c") * time_constants(eps))
 
 
 def feedthrough_step(cov, c, swing):
     """Clock step coupled through Cov onto C, section Simple Calculations."""
-    cov = _positive("cov", cov)
-    return _finite("swing", swing) * cov / (cov + _positive("c", c))
+    cov = positive(cov, "cov")
+    return finite(swing, "swing") * cov / (cov + positive(c, "c"))
 
 
 def injection_step(charge, c, share=0.5):
     """Step on C from its share of the channel charge, section Simple Calculations."""
-    return _portion("share", share) * _finite("charge", charge) / _positive("c", c)
+    return _portion("share", share) * finite(charge, "charge") / positive(c, "c")
 
 
 # ----------------------------------------------------------------------------
@@ -88,29 +68,29 @@ def injection_step(charge, c, share=0.5):
 # ----------------------------------------------------------------------------
 def feedback_factor(c1, c2, cin=0.0):
     """alpha = C2 / (C2 + C1 + Cin) in phase 2, section Switched Capacitor OPAMP Requirements."""
-    c2 = _positive("c2", c2)
-    return c2 / (c2 + _positive("c1", c1) + _non_negative("cin", cin))
+    c2 = positive(c2, "c2")
+    return c2 / (c2 + positive(c1, "c1") + _non_negative("cin", cin))
 
 
 def static_gain_min(alpha, eps):
     """A0 > 1 / (alpha eps), section Switched Capacitor OPAMP Requirements."""
-    return 1 / (_portion("alpha", alpha) * _error("eps", eps))
+    return 1 / (_portion("alpha", alpha) * fraction(eps, "eps"))
 
 
 def static_error(a0, alpha):
     """Exact static error 1 / (1 + alpha A0), section Switched Capacitor OPAMP Requirements."""
-    return 1 / (1 + _portion("alpha", alpha) * _positive("a0", a0))
+    return 1 / (1 + _portion("alpha", alpha) * positive(a0, "a0"))
 
 
 def gbw_min(fc, alpha, eps_d):
     """GBW > fc / (pi alpha) ln(1/eps_d), section Switched Capacitor OPAMP Requirements."""
     # settling gets half a clock period, ts = 1 / (2 fc)
-    return _positive("fc", fc) / (math.pi * _portion("alpha", alpha)) * time_constants(eps_d)
+    return positive(fc, "fc") / (math.pi * _portion("alpha", alpha)) * time_constants(eps_d)
 
 
 def dynamic_error(gbw, alpha, ts):
     """eps_d = exp(-alpha 2 pi GBW ts), section Switched Capacitor OPAMP Requirements."""
-    return math.exp(-_portion("alpha", alpha) * 2 * math.pi * _positive("gbw", gbw) * _positive("ts", ts))
+    return math.exp(-_portion("alpha", alpha) * 2 * math.pi * positive(gbw, "gbw") * positive(ts, "ts"))
 
 
 # ----------------------------------------------------------------------------
@@ -118,10 +98,10 @@ def dynamic_error(gbw, alpha, ts):
 # ----------------------------------------------------------------------------
 def sampled_noise(c, gbw, fc, temp_c=27.0):
     """Folded noise kT/C GBW / (fc/2) in V^2, section Switched Capacitor Noise."""
-    kelvin = _finite("temp_c", temp_c) + ZERO_CELSIUS
+    kelvin = finite(temp_c, "temp_c") + ZERO_CELSIUS
     if kelvin <= 0:
         raise GonlayError(f"temp_c must lie above absolute zero, not {temp_c:.12g}")
-    return BOLTZMANN * kelvin / _positive("c", c) * _positive("gbw", gbw) / (_positive("fc", fc) / 2)
+    return BOLTZMANN * kelvin / positive(c, "c") * positive(gbw, "gbw") / (positive(fc, "fc") / 2)
 
 
 # ----------------------------------------------------------------------------
@@ -129,7 +109,7 @@ def sampled_noise(c, gbw, fc, temp_c=27.0):
 # ----------------------------------------------------------------------------
 def sinc(x):
     """sin(x) / x, 1 at 0, section Switched Capacitor Integrator."""
-    x = _finite("x", x)
+    x = finite(x, "x")
     return 1.0 if x == 0 else math.sin(x) / x
 
 
