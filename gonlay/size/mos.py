@@ -533,20 +533,8 @@ class Table:
 
     def _gm_id_branch(self, device, process, temp, l_um, vds, vsb):
         """gm/Id against log current density, falling from its weak-inversion peak."""
-        corners = self._corners(device, process, temp, l_um, vds, vsb)
         where = _where(device, process, temp, l_um, vds, vsb)
-
-        # breakpoints of the blended curve, over the current range common to all corners
-        axes = [np.log(curves["id"].astype(float)) for _, curves in corners]
-        low = max(axis[0] for axis in axes)
-        high = min(axis[-1] for axis in axes)
-        if low >= high:
-            raise GonlayError(f"the sweeps around this bias share no current density {where}")
-        knots = np.unique(np.concatenate([axis[(axis >= low) & (axis <= high)]
-                                          for axis in axes] + [np.array([low, high])]))
-        curve = np.zeros_like(knots)
-        for (weight, curves), axis in zip(corners, axes):
-            curve += weight * np.interp(knots, axis, curves["gm_id"].astype(float))
+        knots, curve = self._blended(device, process, temp, l_um, vds, vsb, "gm_id", where)
 
         # gm/Id falls with current density from its peak in weak inversion, where
         # the stored values can repeat, so the branch starts at the last maximum
@@ -558,23 +546,29 @@ class Table:
                               f"{math.exp(knots[rising[0]]):.3g} A/um {where}")
         return knots, curve, where
 
-    def density_at(self, device, process, temp, l_um, vds, vsb, vgs):
-        """Current density (A/um) at this Vgs: 0 below the sweep and infinity above it."""
+    def _blended(self, device, process, temp, l_um, vds, vsb, field, where):
+        """One quantity against log current density, blended over the surrounding grid."""
         corners = self._corners(device, process, temp, l_um, vds, vsb)
+
+        # breakpoints of the blended curve, over the current range common to all corners
         axes = [np.log(curves["id"].astype(float)) for _, curves in corners]
         low = max(axis[0] for axis in axes)
         high = min(axis[-1] for axis in axes)
         if low >= high:
-            raise GonlayError(f"the sweeps around this bias share no current density "
-                              f"{_where(device, process, temp, l_um, vds, vsb)}")
+            raise GonlayError(f"the sweeps around this bias share no current density {where}")
         knots = np.unique(np.concatenate([axis[(axis >= low) & (axis <= high)]
                                           for axis in axes] + [np.array([low, high])]))
         curve = np.zeros_like(knots)
         for (weight, curves), axis in zip(corners, axes):
-            curve += weight * np.interp(knots, axis, curves["vgs"])
+            curve += weight * np.interp(knots, axis, curves[field].astype(float))
+        return knots, curve
+
+    def density_at(self, device, process, temp, l_um, vds, vsb, vgs):
+        """Current density (A/um) at this Vgs: 0 below the sweep and infinity above it."""
+        where = _where(device, process, temp, l_um, vds, vsb)
+        knots, curve = self._blended(device, process, temp, l_um, vds, vsb, "vgs", where)
         if np.any(np.diff(curve) <= 0):
-            raise GonlayError(f"Vgs does not rise with current density "
-                              f"{_where(device, process, temp, l_um, vds, vsb)}")
+            raise GonlayError(f"Vgs does not rise with current density {where}")
         if vgs < curve[0]:
             return 0.0
         if vgs > curve[-1]:
