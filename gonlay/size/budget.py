@@ -179,7 +179,6 @@ def current_line(plan, goal):
 class Choice:
     evaluation: Evaluation
     tried: int
-    chosen_by_search: bool
 
 
 def _sized(plan, table, lengths):
@@ -228,9 +227,9 @@ def choose(plan, table, mismatch, goal):
     met = [evaluation for evaluation in candidates if evaluation.met]
     if met:
         best = min(met, key=lambda evaluation: evaluation.ota.area_um2)
-        return Choice(best, len(candidates), True)
+        return Choice(best, len(candidates))
 
     # nothing meets every line: keep the one that misses least
     best = max(candidates, key=lambda evaluation: evaluation.worst.margin
                / max(abs(evaluation.worst.limit), 1e-30))
-    return Choice(best, len(candidates), False)
+    return Choice(best, len(candidates))

@@ -46,9 +46,9 @@ def inputs(args):
 # ----------------------------------------------------------------------------
 # predictions
 # ----------------------------------------------------------------------------
-def predictions(evaluation, table, goal):
-    ota = evaluation.ota
-    plan = ota.plan
+def predictions(evaluation):
+    """The compared points' figures, read from the budget's own analysis."""
+    plan = evaluation.ota.plan
     found = []
 
     def add(name, point, value):
@@ -56,15 +56,14 @@ def predictions(evaluation, table, goal):
         found.append(compare.Prediction(name, point, value, UNITS[name], tolerance, relative))
 
     for point in ota_model.COMPARED:
-        bias = ota_model.operating_point(table, ota, point)
         for shift in (-plan.swing, 0.0, plan.swing):
-            add("a0_db", point.shifted(shift).label,
-                ota_model.network(table, ota, point.shifted(shift), bias).a0_db)
-        net = ota_model.network(table, ota, point, bias)
-        result = ota_model.loop(net, goal.c1, goal.c2, goal.cload)
+            label = point.shifted(shift).label
+            add("a0_db", label, evaluation.networks[label].a0_db)
+        result = evaluation.loops[point.label]
         add("phase_margin_deg", point.label, result.phase_margin_deg)
         add("crossover_hz", point.label, result.crossover_hz)
-        add("systematic_offset_mv", point.label, ota_model.systematic_offset_mv(net))
+        add("systematic_offset_mv", point.label,
+            ota_model.systematic_offset_mv(evaluation.networks[point.label]))
         add("supply_ua", point.label, plan.supply_current * 1e6)
 
     typical = ota_model.TYPICAL.label
@@ -72,7 +71,7 @@ def predictions(evaluation, table, goal):
     add("offset_sigma_mv", typical, sigma)
 
     # the mean of 40 samples wanders by sigma / sqrt(40) about the systematic offset
-    mean = ota_model.systematic_offset_mv(ota_model.network(table, ota, ota_model.TYPICAL))
+    mean = ota_model.systematic_offset_mv(evaluation.networks[typical])
     found.append(compare.Prediction("offset_mean_mv", typical, mean, "mV",
                                     3 * sigma / math.sqrt(simulate.SAMPLES) + 0.1, False))
     return found
@@ -119,13 +118,13 @@ def devices(ota):
     return found
 
 
-def cascode_gates(ota, table):
+def cascode_gates(evaluation):
     gates = {"bias_cascode": "ibias pin, the stacked reference diode",
              "fold_cascode": "pmos_cascode_gate, from the triode generator",
              "load_cascode": "mirror_in, the diode-connected side a"}
     found = {name: {"node": node, "volts": {}} for name, node in gates.items()}
     for point in ota_model.COMPARED:
-        bias = ota_model.operating_point(table, ota, point)
+        bias = evaluation.networks[point.label].bias
         found["bias_cascode"]["volts"][point.label] = round(bias.bias_cascode_gate, 4)
         found["fold_cascode"]["volts"][point.label] = round(bias.pmos_cascode_gate, 4)
         found["load_cascode"]["volts"][point.label] = round(bias.mirror_in, 4)
@@ -156,7 +155,7 @@ def size(args, command):
 
     # alpha includes the OTA's own input capacitance once the pair is known
     choice = budget.choose(plan, table, mismatch, goal)
-    c_in = ota_model.network(table, choice.evaluation.ota, ota_model.TYPICAL).c_in
+    c_in = choice.evaluation.networks[ota_model.TYPICAL.label].c_in
     goal = budget.targets(values["cs"], values["ci"], values["fc"], values["eps"], values["itot"],
                           rows, c_in=c_in)
     choice = budget.choose(plan, table, mismatch, goal)
@@ -180,7 +179,7 @@ def size(args, command):
     work.mkdir(parents=True, exist_ok=True)
     command_text = command
     draft = netlist.write(evaluation.ota, work / "ota_fc.spice", command_text)
-    expected = predictions(evaluation, table, goal)
+    expected = predictions(evaluation)
     figures = simulate.run_jobs(simulate.comparison_jobs(ota_model.COMPARED, plan.swing), draft,
                                 work / "runs",
                                 params_fixed=(("vcm", plan.vcm), ("ibias", plan.ibias)))
@@ -232,7 +231,7 @@ def size(args, command):
                        "pair_side": plan.pair_current, "branch": plan.branch_current,
                        "fold": plan.fold_units * plan.unit_current, "supply": plan.supply_current},
         "devices": devices(evaluation.ota),
-        "cascode_gates_v": cascode_gates(evaluation.ota, table),
+        "cascode_gates_v": cascode_gates(evaluation),
         "misses": misses,
     }
     _write(args.json, json.dumps(report, indent=1) + "\n")

@@ -476,6 +476,16 @@ def _where(device, process, temp, l_um, vds, vsb):
     return f"for {device} L {l_um:g} um at {process}, {temp:g} C, Vds {vds:g} V, Vsb {vsb:g} V"
 
 
+def _positive_number(value, what):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        number = math.nan
+    if isinstance(value, bool) or not math.isfinite(number) or number <= 0:
+        raise GonlayError(f"{what} must be a positive number, not {value!r}")
+    return number
+
+
 class Table:
     """gm/Id lookup over the characterisation points."""
 
@@ -520,12 +530,7 @@ class Table:
         return values
 
     def at(self, device, process, temp, l_um, vds, vsb, id_per_um):
-        try:
-            density = float(id_per_um)
-        except (TypeError, ValueError):
-            density = math.nan
-        if isinstance(id_per_um, bool) or not math.isfinite(density) or density <= 0:
-            raise GonlayError(f"current density must be a positive number, not {id_per_um!r}")
+        density = _positive_number(id_per_um, "current density")
         corners = self._corners(device, process, temp, l_um, vds, vsb)
         where = _where(device, process, temp, l_um, vds, vsb)
         return OperatingPoint(**self._blend(corners, math.log(density), where),
@@ -581,12 +586,7 @@ class Table:
         return float(curve[-1]), float(curve[0])
 
     def by_gm_id(self, device, process, temp, l_um, vds, vsb, gm_id):
-        try:
-            target = float(gm_id)
-        except (TypeError, ValueError):
-            target = math.nan
-        if isinstance(gm_id, bool) or not math.isfinite(target) or target <= 0:
-            raise GonlayError(f"gm/Id must be a positive number, not {gm_id!r}")
+        target = _positive_number(gm_id, "gm/Id")
         knots, curve, where = self._gm_id_branch(device, process, temp, l_um, vds, vsb)
         if not curve[-1] <= target <= curve[0]:
             raise GonlayError(f"gm/Id {target:g} /V is not reachable {where}; the table reaches "

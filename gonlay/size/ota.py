@@ -222,10 +222,6 @@ class Role:
     fixed: bool = False
 
     @property
-    def count(self):
-        return dict(self.units)
-
-    @property
     def total_units(self):
         return sum(count for _, count in self.units)
 
@@ -294,10 +290,6 @@ class Ota:
     @property
     def area_um2(self):
         return sum(role.area_um2 for _, role in self.roles)
-
-    def with_role(self, role):
-        return replace(self, roles=tuple((name, role if name == role.name else old)
-                                         for name, old in self.roles))
 
 
 # ----------------------------------------------------------------------------
