@@ -28,6 +28,20 @@ def prim_capcc(args):
           f"{array.side_nm / 1000:g} um, {gds}")
 
 
+def prim_pair(args):
+    from . import kit
+    from .prim import pair
+    from .tech import load
+
+    kit.kit_root()
+    command = "gonlay " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    plan = pair.plan(args.sizing, pattern=args.interdigitate, guard=args.guard, units=args.units,
+                     w_um=args.w, l_um=args.l, cell=args.cell, command=command)
+    gds = pair.build(plan, load(), args.output, args.cache)
+    print(f"{plan.cell}: {plan.units} units per device of {plan.unit_nm / 1000:g}/{plan.length_nm / 1000:g} um "
+          f"in D{plan.order}D, {plan.guard} ring, {gds}")
+
+
 def size_integrator(args):
     from . import kit
     from .size import integrator
@@ -52,6 +66,19 @@ def parser():
     capcc.add_argument("--cache", default="build/templates", help="harvested template cache")
     capcc.add_argument("-o", "--output", required=True, help="output prefix; .gds, .spice and .json are written")
     capcc.set_defaults(run=prim_capcc)
+
+    pair = prims.add_parser("pair", help="interdigitated NMOS input pair in a guard ring")
+    pair.add_argument("--interdigitate", help="unit pattern of devices A and B, for example ABBA "
+                      "(default: the sizing's order)")
+    pair.add_argument("--guard", default="ptap", help="guard ring kind (ptap)")
+    pair.add_argument("--sizing", default="build/size/integrator.json", help="devices section of gonlay size")
+    pair.add_argument("--units", type=int, help="units per device (default: the sizing's)")
+    pair.add_argument("--w", type=float, help="width of one unit in um (default: the sizing's)")
+    pair.add_argument("--l", type=float, help="gate length in um (default: the sizing's)")
+    pair.add_argument("--cell", default="pair")
+    pair.add_argument("--cache", default="build/templates", help="harvested template cache")
+    pair.add_argument("-o", "--output", default="build/pair", help="output prefix; .gds, .spice and .json are written")
+    pair.set_defaults(run=prim_pair)
 
     size = commands.add_parser("size", help="hand analysis and sizing")
     sized = size.add_subparsers(dest="block", required=True)

@@ -2,7 +2,7 @@
 # layout.py  laygo2 design to a KLayout layout program
 # ----------------------------------------------------------------------------
 import numpy as np
-from laygo2.object.physical import Instance, Rect, Text, VirtualInstance
+from laygo2.object.physical import Instance, Rect, Text
 
 from .errors import GonlayError
 
@@ -10,13 +10,19 @@ ROTATIONS = {"R0": (0, False), "R90": (90, False), "R180": (180, False), "R270":
              "MX": (0, True), "MY": (180, True)}
 
 
-def _box(xy, offset=(0, 0)):
+def _box(xy, offset=(0, 0), extension=(0, 0)):
     (x0, y0), (x1, y1) = np.asarray(xy).tolist()
     x0, x1 = sorted((x0 + offset[0], x1 + offset[0]))
     y0, y1 = sorted((y0 + offset[1], y1 + offset[1]))
+    x0, x1 = x0 - extension[0], x1 + extension[0]
+    y0, y1 = y0 - extension[1], y1 + extension[1]
     if x0 == x1 or y0 == y1:
         raise GonlayError(f"zero-area rectangle at {xy}")
     return [int(x0), int(y0), int(x1), int(y1)]
+
+
+def _extension(rect):
+    return int(rect.hextension or 0), int(rect.vextension or 0)
 
 
 def export(design, tech):
@@ -40,10 +46,19 @@ def export(design, tech):
             if not isinstance(element, Rect):
                 raise GonlayError(f"virtual instance {virtual.name} holds a {type(element).__name__}")
             program["rects"].append({"layer": list(tech.gds_layer(*element.layer)),
-                                     "box": _box(element.xy, virtual.xy)})
+                                     "box": _box(element.xy, virtual.xy, _extension(element))})
 
     for rect in design.rects.values():
-        program["rects"].append({"layer": list(tech.gds_layer(*rect.layer)), "box": _box(rect.xy)})
+        program["rects"].append({"layer": list(tech.gds_layer(*rect.layer)),
+                                 "box": _box(rect.xy, extension=_extension(rect))})
+
+    # ---- pins, each a shape on the pin layer and a label at its centre
+    for pin in design.pins.values():
+        box = _box(pin.xy)
+        metal = pin.layer[0]
+        program["rects"].append({"layer": list(tech.gds_layer(metal, "pin")), "box": box})
+        program["labels"].append({"layer": list(tech.gds_layer(metal, "text")), "text": pin.netname,
+                                  "x": (box[0] + box[2]) // 2, "y": (box[1] + box[3]) // 2})
 
     for text in design.texts.values():
         x, y = (int(value) for value in np.asarray(text.xy).reshape(-1)[:2])

@@ -1,10 +1,7 @@
 # ----------------------------------------------------------------------------
 # capcc.py  common-centroid MIM capacitor pair with a dummy ring
 # ----------------------------------------------------------------------------
-import json
-import os
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect, Text
@@ -12,9 +9,9 @@ from laygo2.object.physical import Rect, Text
 from .. import __version__
 from .. import layout as layout_export
 from ..errors import GonlayError
-from ..klayout import run as klayout_run
 from ..size.kit_constants import cmim_capacitance, cmim_side_nm
 from . import centroid
+from . import output as output_files
 
 NETS = {"A": ("c1_top", "c1_bottom"), "B": ("c2_top", "c2_bottom")}
 PORTS_RING = ["c1_top", "c1_bottom", "c2_top", "c2_bottom", "vss"]
@@ -271,29 +268,9 @@ def draw(array, tech, cache_dir):
 
 
 def build(array, tech, output, cache_dir):
-    """Draw, then write GDS, netlist and summary; nothing is left behind on failure."""
-    output = Path(output)
+    """Draw, then write GDS, netlist and summary."""
     program, _ = draw(array, tech, cache_dir)
-    text = netlist(array)
-    summary = summarise(array)
-
-    output.parent.mkdir(parents=True, exist_ok=True)
-    gds = output.with_suffix(".gds")
-    written = []
-    try:
-        klayout_run.realise(program, gds)
-        written.append(gds)
-        for suffix, content in ((".spice", text), (".json", json.dumps(summary, indent=1, sort_keys=True) + "\n")):
-            path = output.with_suffix(suffix)
-            partial = path.with_name(path.name + ".partial")
-            partial.write_text(content)
-            os.replace(partial, path)
-            written.append(path)
-    except Exception:
-        for path in written:
-            path.unlink(missing_ok=True)
-        raise
-    return gds
+    return output_files.write_cell(program, output, netlist(array), summarise(array))
 
 
 def summarise(array):

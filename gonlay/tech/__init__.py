@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import yaml
-from laygo2.object.grid import OneDimGrid, PlacementGrid
+from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import ParameterizedInstanceTemplate, UserDefinedTemplate
 
@@ -44,11 +44,53 @@ class Tech:
     def grid(self, name):
         return self.grids[name]
 
+    def gds_key(self, layer):
+        return "%d/%d" % self.gds_layer(layer)
+
     # ---- placement grid
     def placement_grid(self, name, pitch_x, pitch_y):
         vgrid = OneDimGrid(name=f"{name}_x", scope=[0, pitch_x], elements=[0])
         hgrid = OneDimGrid(name=f"{name}_y", scope=[0, pitch_y], elements=[0])
         return PlacementGrid(name=name, vgrid=vgrid, hgrid=hgrid)
+
+    # ---- routing grid
+    def routing_grid(self, name, columns, rows, via, vertical_layer, horizontal_layer):
+        """laygo2 RoutingGrid over explicit track centres.
+
+        columns and rows are lists of (centre, width) in nm, ascending. Every
+        crossing carries the via template named by via. laygo2 wraps an index
+        past the last track into a next period, so callers check indices
+        against column_count and row_count.
+        """
+        for label, tracks in (("column", columns), ("row", rows)):
+            centres = [centre for centre, _ in tracks]
+            if not centres or centres != sorted(set(centres)):
+                raise GonlayError(f"routing grid {name}: {label} centres must be distinct and ascending, not {centres}")
+        vertical = OneDimGrid(name=f"{name}_x", scope=[columns[0][0], columns[-1][0] + 1],
+                              elements=[centre for centre, _ in columns])
+        horizontal = OneDimGrid(name=f"{name}_y", scope=[rows[0][0], rows[-1][0] + 1],
+                                elements=[centre for centre, _ in rows])
+
+        def mapping(values):
+            return CircularMapping(elements=list(values), dtype=object)
+
+        vertical_width = [width for _, width in columns]
+        horizontal_width = [width for _, width in rows]
+        template = self.via_template(via)
+        grid = RoutingGrid(
+            name=name, vgrid=vertical, hgrid=horizontal,
+            vwidth=CircularMapping(vertical_width), hwidth=CircularMapping(horizontal_width),
+            vextension=CircularMapping([width // 2 for width in vertical_width]),
+            hextension=CircularMapping([width // 2 for width in horizontal_width]),
+            vlayer=mapping([[vertical_layer, "drawing"]] * len(columns)),
+            hlayer=mapping([[horizontal_layer, "drawing"]] * len(rows)),
+            pin_vlayer=mapping([[vertical_layer, "pin"]] * len(columns)),
+            pin_hlayer=mapping([[horizontal_layer, "pin"]] * len(rows)),
+            viamap=CircularMappingArray(elements=[[template] * len(rows) for _ in columns], dtype=object),
+            primary_grid="horizontal",
+        )
+        grid.column_count, grid.row_count = len(columns), len(rows)
+        return grid
 
     # ---- via templates
     def via_template(self, name):
@@ -119,13 +161,19 @@ class Tech:
         def pins_func(params):
             shapes = harvested(params)["shapes"]
             pins = {}
-            for role, layer in spec["plates"].items():
-                gds = "%d/%d" % tuple(self.layers[layer]["drawing"])
-                boxes = shapes.get(gds)
+            for role, layer in spec.get("plates", {}).items():
+                boxes = shapes.get(self.gds_key(layer))
                 if not boxes:
                     raise GonlayError(f"PCell {spec['pcell']} drew no {layer} for its {role} plate")
                 box = boxes[0]
                 pins[role] = Pin(xy=[[box[0], box[1]], [box[2], box[3]]], layer=[layer, "drawing"], netname=role)
+            for prefix, layer in spec.get("stripes", {}).items():
+                boxes = sorted(shapes.get(self.gds_key(layer), []))
+                if not boxes:
+                    raise GonlayError(f"PCell {spec['pcell']} drew no {layer} stripes")
+                for index, box in enumerate(boxes):
+                    pins[f"{prefix}{index}"] = Pin(xy=[[box[0], box[1]], [box[2], box[3]]], layer=[layer, "drawing"],
+                                                   netname=f"{prefix}{index}")
             return pins
 
         template_object = ParameterizedInstanceTemplate(libname=self.pcell_library, cellname=spec["pcell"],

@@ -1,0 +1,81 @@
+# ----------------------------------------------------------------------------
+# ring.py  closed tap guard rings around a cell's devices
+# ----------------------------------------------------------------------------
+from dataclasses import dataclass
+
+from ..errors import GonlayError
+from .mos import microns, placement_grid
+from .wiring import Wiring
+
+KINDS = {"ptap": "ptap1"}
+
+BAR_NM = 780            # tap width, two contact columns
+CLEARANCE_NM = 1000     # from the ring's inner Activ edge to anything inside
+STEP = 10
+
+
+@dataclass
+class Ring:
+    kind: str
+    left: int           # centre lines of the bars
+    right: int
+    bottom: int
+    top: int
+
+    @property
+    def columns(self):
+        return [self.left, self.right]
+
+
+def check_kind(kind):
+    if kind not in KINDS:
+        raise GonlayError(f"guard kind {kind!r} is unknown; gonlay draws {', '.join(sorted(KINDS))}")
+    return kind
+
+
+def _snap_down(value):
+    return (value // STEP) * STEP
+
+
+def _snap_up(value):
+    return -((-value) // STEP) * STEP
+
+
+def around(kind, inner):
+    """Centre lines of a ring that keeps CLEARANCE_NM from the box inner = (x0, y0, x1, y1)."""
+    check_kind(kind)
+    x0, y0, x1, y1 = inner
+    reach = CLEARANCE_NM + BAR_NM // 2
+    return Ring(kind=kind, left=_snap_down(x0 - reach), right=_snap_up(x1 + reach),
+                bottom=_snap_down(y0 - reach), top=_snap_up(y1 + reach))
+
+
+def draw(design, tech, cache_dir, ring, net):
+    """Four tap bars that butt at the corners, one closed Metal1 loop over them."""
+    template = tech.pcell_template(KINDS[ring.kind], cache_dir)
+    half = BAR_NM // 2
+    width = ring.right - ring.left + BAR_NM
+    height = ring.top - ring.bottom - BAR_NM
+    if height <= 0:
+        raise GonlayError(f"ring of {ring} is too short to close")
+    bars = [
+        ("bottom", ring.left - half, ring.bottom - half, width, BAR_NM),
+        ("top", ring.left - half, ring.top - half, width, BAR_NM),
+        ("left", ring.left - half, ring.bottom + half, BAR_NM, height),
+        ("right", ring.right - half, ring.bottom + half, BAR_NM, height),
+    ]
+    grid = placement_grid(f"{ring.kind}_ring", STEP, 0)
+    for name, x, y, bar_width, bar_height in bars:
+        params = {"w": microns(bar_width), "l": microns(bar_height)}
+        instance = template.generate(name=f"{ring.kind}_{name}", params=params)
+        instance.params = {"pcell": params}
+        design.place(inst=instance, grid=grid, mn=[x // STEP, y // STEP])
+        if [int(value) for value in instance.xy] != [x, y]:
+            raise GonlayError(f"ring bar {name} placed at {instance.xy}, not {(x, y)}")
+
+    track = tech.grid("tap_ring")
+    loop = tech.routing_grid(f"{ring.kind}_loop", [(ring.left, track["width"]), (ring.right, track["width"])],
+                             [(ring.bottom, track["width"]), (ring.top, track["width"])], "via1",
+                             track["layer"], track["layer"])
+    Wiring(design, loop).route([(0, 0), (1, 0), (1, 1), (0, 1), (0, 0)], net)
+    return ring
