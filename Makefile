@@ -12,7 +12,7 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all venv build test signoff clean
+.PHONY: all venv build rules test signoff clean
 
 all: signoff
 
@@ -34,7 +34,9 @@ $(VENV)/.installed: requirements.txt
 # ---- layouts and netlists
 SOURCES := $(VENV)/.installed designs/integrator.yaml $(wildcard gonlay/*.py gonlay/*/*.py)
 
-build: build/cap_cc.gds build/ota_fc.spice
+MOS_CELLS := pair
+
+build: build/cap_cc.gds build/ota_fc.spice $(MOS_CELLS:%=build/%.gds)
 
 build/cap_cc.gds: $(SOURCES) gonlay/tech/sg13g2.yaml
 	$(GONLAY) prim capcc --ratio 1:1 --dummy-ring -o build/cap_cc
@@ -43,12 +45,19 @@ build/cap_cc.gds: $(SOURCES) gonlay/tech/sg13g2.yaml
 build/ota_fc.spice: $(SOURCES) benches/ota_ac.sp benches/ota_mc.sp benches/ota_loop.sp signoff/integrator.limits.toml signoff/prims.limits.toml
 	$(GONLAY) size integrator --cs 1p --ci 1p --fc 50k --eps 1e-3 --itot 3u
 
+build/pair.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
+	$(GONLAY) prim pair --interdigitate ABBA --guard ptap -o build/pair
+
+# ---- guard-ring rules on every MOS cell
+rules: $(MOS_CELLS:%=build/%.gds)
+	@for cell in $(MOS_CELLS); do $(BIN)/python rules/ptap_ring.py build/$$cell.gds $$cell || exit 1; done
+
 # ---- tests
 test: build
 	$(BIN)/pytest -q
 
 # ---- sign-off, the main job
-signoff: build
+signoff: build rules
 	$(SIGNOFF) run signoff/prims.toml
 	$(SIGNOFF) run signoff/integrator.toml
 	@echo "---- signoff/pending"

@@ -1,8 +1,9 @@
 # Guard-ring rule
 
-The guard-ring rule is the project's own check of the MOS cells, because the kit's deck that
-signoff runs has no such rule. It will be a KLayout Python script in this folder, written with
-the first MOS cell (prim pair). This page holds its requirements until then.
+The guard-ring rules are the project's own checks of the MOS cells, because the kit's deck that
+signoff runs has no such rule. Each kind of ring has a KLayout Python script of its own in this
+folder. The ptap ring rule (ptap_ring.py) is written. The ntap ring rule is not written yet, and
+it will reuse the ring and metal-path functions of ptap_ring.py.
 
 ## 1 Requirements
 
@@ -19,3 +20,99 @@ A cell passes only when all of the following hold.
 
 The script prints each violation with its place in the cell's own um. A missing or unreadable
 GDS, or a missing cell, is a failure.
+
+## 2 ptap ring rule
+
+The rule reads the GDS with the klayout.db module, flattens the named cell and merges each layer
+before it checks anything. It is run from the repository's root.
+
+    .venv/bin/python rules/ptap_ring.py build/pair.gds pair
+
+### 2.1 Shapes
+
+The rule derives the shapes of the following table from the drawn layers.
+
+| Shape            | Derivation                                                                              |
+|------------------|-----------------------------------------------------------------------------------------|
+| NMOS gate        | GatPoly and Activ, not pSD, not NWell                                                   |
+| ptap             | Activ and pSD, not NWell, not GatPoly (one merged polygon is one tap)                   |
+| closed ptap ring | a ptap with at least one hole                                                           |
+| ring contact     | a Cont wholly inside the ring's Activ                                                   |
+| Metal1 loop      | a polygon of Metal1 clipped to the ring's Activ whose holes hold every hole of the ring |
+| vss pin          | a metal polygon (datatype 0) under a `vss` text on datatype 25 of that metal            |
+
+GatPoly is cut out of the ptap as in the kit's LVS deck, so a poly line across a ring opens it.
+Metal1 is clipped to the ring's Activ before the loop is sought, so straps that leave the ring
+and source fingers that reach into the hole neither close nor break the loop.
+
+Only texts placed in the cell itself are read, because the labels of a PCell do not name the nets
+of the cell that places it. The text must read `vss` exactly. A text on the drawing or pin
+datatype is not accepted, because the kit's LVS deck attaches labels from datatype 25 alone
+(`metal1_text = labels(8, 25)`). Pin shapes (datatype 2) are markers and are not read as metal.
+
+### 2.2 Checks
+
+A cell passes only when every check of the following table holds.
+
+| Check             | Holds when                                                                                    |
+|-------------------|-----------------------------------------------------------------------------------------------|
+| Gate in a ring    | every NMOS gate lies wholly inside a hole of a closed ptap ring                               |
+| Contacted         | every point of the ring's Activ lies within 1 um of a ring contact, in x and in y             |
+| Covered by Metal1 | the ring has a Metal1 loop, and every ring contact lies wholly inside it                      |
+| Strapped to vss   | every ptap, ring or not, has a Cont that overlaps both the tap and Metal1 joined to a vss pin |
+
+A gate that touches the edge of a hole is inside it. The kit's ptap1 places its contacts at a
+0.34 um pitch and no farther than 0.21 um from its Activ edges, well inside the 1 um reach.
+A contact that only crosses the edge of the ring is no ring contact, but it still joins the
+ring to Metal1, as it does in LVS.
+
+Metal is joined to metal only by the vias of the following table. A via joins two metals only
+when it overlaps both with some area, so a via that meets a metal edge to edge is no joint.
+
+| Via     | Below     | Above     |
+|---------|-----------|-----------|
+| Via1    | Metal1    | Metal2    |
+| Via2    | Metal2    | Metal3    |
+| Via3    | Metal3    | Metal4    |
+| Via4    | Metal4    | Metal5    |
+| TopVia1 | Metal5    | TopMetal1 |
+| TopVia2 | TopMetal1 | TopMetal2 |
+
+Activ, GatPoly, NWell, the substrate and the Substrate marker (40/0) are never part of a path. A
+tap is the end of a path and never a step in it, so a ring tied to vss only through the
+substrate, or through another tap, fails. A cell without any ptap needs no vss text.
+
+### 2.3 Output
+
+Each violation is printed on a line of its own that starts with `ptap ring:`, followed by its
+kind and the bounding box of the offending shape in um of the cell. The kinds are listed in the
+following table.
+
+| Kind                                          | Place                          |
+|-----------------------------------------------|--------------------------------|
+| `NMOS gate outside every closed ptap ring`    | the gate                       |
+| `ring without contacts`                       | the ring                       |
+| `ring Activ farther than 1 um from a contact` | each piece out of reach        |
+| `ring without a closed Metal1 loop`           | the ring                       |
+| `ring contact off its Metal1 loop`            | the contact                    |
+| `ring with no metal path to vss`              | the ring                       |
+| `substrate tap with no metal path to vss`     | the tap                        |
+| `cell has no vss text`                        | the cell, when it holds a ptap |
+| `vss text off its metal (Metal2)`             | the text, with its metal named |
+
+A cell without its ring gives, for example:
+
+    ptap ring: NMOS gate outside every closed ptap ring at (0.340, -2.105)-(4.340, -0.340) um
+
+The planted fault guard_ring_removed is matched on `NMOS gate outside every closed ptap ring`.
+The exit codes are given in the following table.
+
+| Exit | Result              | Output                                                       |
+|------|---------------------|--------------------------------------------------------------|
+| 0    | pass                | one line on stdout, with the counts of gates, rings and taps |
+| 1    | violations          | one line per violation on stdout, their count on stderr      |
+| 2    | the rule cannot run | the reason on stderr and nothing on stdout                   |
+
+The rule cannot run on wrong arguments, a missing or unreadable GDS, a missing cell, a cell
+without shapes, or a crash of the script. tests/test_ptap_ring_rule.py draws each failing case
+with klayout.db, next to a case just inside each limit.
