@@ -87,6 +87,38 @@ def test_no_ring_has_no_vss(tmp_path, template_cache):
     assert ".subckt cap_cc c1_top c1_bottom c2_top c2_bottom\n" in text
 
 
+# ---- wiring on routing grids
+@pytest.mark.parametrize("ratio, units, ring", [("1:1", 2, True), ("1:2", 1, False)], ids=["ring", "one_row"])
+def test_wiring_on_grids(template_cache, ratio, units, ring):
+    from gonlay.tech import load
+
+    array = capcc.plan(ratio, units, units * 250e-15, ring)
+    _, design, grids = capcc.draw(array, load(), template_cache)
+    tracks = {"TopMetal2": (grids["top"], "rows"), "TopMetal1": (grids["top"], "columns"),
+              "Metal4": (grids["bottom"], "rows"), "Metal3": (grids["bottom"], "columns"),
+              "Metal5": (grids["bottom_tab"], "columns")}
+
+    def widths(grid, axis):
+        centres, sizes = (grid.hgrid, grid.hwidth) if axis == "rows" else (grid.vgrid, grid.vwidth)
+        return {int(centre): int(size) for centre, size in zip(centres.elements, sizes.elements)}
+
+    # every track, tab and trunk centred on its grid line, as wide as that line
+    seen = set()
+    for rect in design.rects.values():
+        layer = rect.layer[0]
+        if rect.netname == "vss" or layer not in tracks:
+            continue
+        grid, axis = tracks[layer]
+        (x0, y0), (x1, y1) = rect.xy.tolist()
+        if axis == "rows":
+            assert y0 == y1 and 2 * rect.vextension == widths(grid, axis)[y0], (layer, rect.xy)
+        else:
+            assert x0 == x1 and 2 * rect.hextension == widths(grid, axis)[x0], (layer, rect.xy)
+        seen.add(layer)
+    assert seen == set(tracks)
+    assert sorted(design.pins) == sorted(array.ports)
+
+
 # ---- patterns
 @pytest.mark.parametrize("counts", [(4, 4), (2, 3), (3, 2), (6, 9), (1, 2), (8, 16), (5, 4)])
 def test_pattern_centroids(counts):

@@ -4,7 +4,7 @@
 from dataclasses import dataclass, field
 
 from laygo2.object.database import Design
-from laygo2.object.physical import Rect, Text
+from laygo2.object.physical import Pin, Rect
 
 from .. import __version__
 from .. import layout as layout_export
@@ -12,6 +12,7 @@ from ..errors import GonlayError
 from ..size.kit_constants import cmim_capacitance, cmim_side_nm
 from . import centroid
 from . import output as output_files
+from .wiring import Wiring
 
 NETS = {"A": ("c1_top", "c1_bottom"), "B": ("c2_top", "c2_bottom")}
 PORTS_RING = ["c1_top", "c1_bottom", "c2_top", "c2_bottom", "vss"]
@@ -87,6 +88,12 @@ def netlist(array):
     return "\n".join(lines)
 
 
+def tracks(named):
+    """Grid tracks from {key: (centre, width)}, in ascending order, and the index of each key."""
+    ordered = sorted(named.items(), key=lambda item: item[1][0])
+    return [track for _, track in ordered], {key: index for index, (key, _) in enumerate(ordered)}
+
+
 def draw(array, tech, cache_dir):
     template = tech.pcell_template("cmim", cache_dir)
     size = f"{array.side_nm / 1000:g}u"
@@ -126,9 +133,6 @@ def draw(array, tech, cache_dir):
     if pitch_x - side - 2 * et < tech.rule("TM1.b"):
         raise GonlayError("unit gap leaves less than TM1.b between top plates")
 
-    top_pad = max(tech.via_pad("topvia2"))
-    bottom_pad = max(tech.via_pad("via4"))
-    trunk_pad = max(tech.via_pad("via3"))
     tv1 = tech.vias["topvia1"]
     tm1_reach = TIE_EXTENSION // 2 + tv1["size"] // 2 + tv1["enclosure"][1]
 
@@ -139,10 +143,10 @@ def draw(array, tech, cache_dir):
     def rect(x0, y0, x1, y1, layer, net=None):
         design.append(Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, "drawing"], netname=net))
 
-    vias = {name: tech.via_template(name) for name in ("via3", "via4", "topvia1", "topvia2")}
+    tie_via = tech.via_template("topvia1")
 
-    def via(name, x, y, net):
-        instance = vias[name].generate(name=None, params={"cuts": [1, 1], "netname": net})
+    def via(x, y, net):
+        instance = tie_via.generate(name=None, params={"cuts": [1, 1], "netname": net})
         instance.xy = [x, y]
         design.append(instance)
 
@@ -163,35 +167,9 @@ def draw(array, tech, cache_dir):
             if [int(value) for value in instance.xy] != [x, y]:
                 raise GonlayError(f"unit {instance.name} placed at {instance.xy}, not {(x, y)}")
             array.placements.append({"kind": kind, "row": row, "column": column, "x": x, "y": y})
+    units = [placed for placed in array.placements if placed["kind"] != "D"]
 
-    # ---- channel tabs, tracks and trunks
-    top_tracks = {}      # (channel, kind) -> [x list]
-    bottom_tracks = {}
-    for row in range(rows):
-        for column in range(columns):
-            kind = array.grid[row][column]
-            if kind == "D":
-                continue
-            x, y = origin(row, column)
-            # top plate up into the channel above the row
-            channel_index = row + 1
-            base = y + side + e5
-            ty = base + top_slot(SLOT[kind])
-            tx = x + side // 4
-            half = top_tab["width"] // 2
-            rect(tx - half, y + side - TAB_OVERLAP, tx + half, ty + top_pad, "TopMetal1", NETS[kind][0])
-            via("topvia2", tx, ty, NETS[kind][0])
-            top_tracks.setdefault((channel_index, kind), []).append(tx)
-            # bottom plate down into the channel below the row
-            channel_index = row
-            base = y - e5 - channel
-            by = base + bottom_slot(SLOT[kind])
-            bx = x + side - side // 4
-            half = bottom_tab["width"] // 2
-            rect(bx - half, by - bottom_pad, bx + half, y - e5 + TAB_OVERLAP, "Metal5", NETS[kind][1])
-            via("via4", bx, by, NETS[kind][1])
-            bottom_tracks.setdefault((channel_index, kind), []).append(bx)
-
+    # ---- routing grids
     left_edge = -e5 - (TIE_EXTENSION if array.ring else 0)
     right_edge = (columns - 1) * pitch_x + side + (e5 + tm1_reach if array.ring else et)
     bottom_trunk_x = {kind: left_edge - TRUNK_CLEARANCE - SLOT[kind] * (bottom_trunk["width"] + bottom_trunk["space"])
@@ -199,32 +177,84 @@ def draw(array, tech, cache_dir):
     top_trunk_x = {kind: right_edge + TRUNK_CLEARANCE + SLOT[kind] * (top_trunk["width"] + top_trunk["space"])
                    for kind in SLOT}
 
-    spans = {}
-    for (channel_index, kind), xs in sorted(top_tracks.items()):
-        y = (channel_index - 1) * pitch_y + side + e5 + top_slot(SLOT[kind])
-        half = top_track["width"] // 2
-        rect(min(xs) - half, y - half, top_trunk_x[kind] + half, y + half, "TopMetal2", NETS[kind][0])
-        via("topvia2", top_trunk_x[kind], y, NETS[kind][0])
-        spans.setdefault(NETS[kind][0], []).append(y)
-    for (channel_index, kind), xs in sorted(bottom_tracks.items()):
-        y = channel_index * pitch_y - e5 - channel + bottom_slot(SLOT[kind])
-        half = bottom_track["width"] // 2
-        rect(bottom_trunk_x[kind] - trunk_pad, y - half, max(xs) + bottom_pad, y + half, "Metal4", NETS[kind][1])
-        via("via3", bottom_trunk_x[kind], y, NETS[kind][1])
-        spans.setdefault(NETS[kind][1], []).append(y)
+    # Tabs start on a plate row, placed so that a tab keeps its TAB_OVERLAP into the plate
+    # after laygo2 extends it by half its width.
+    top_x, top_y, bottom_x, bottom_y = {}, {}, {}, {}
+    for kind in SLOT:
+        top_x[("trunk", kind)] = (top_trunk_x[kind], top_trunk["width"])
+        bottom_x[("trunk", kind)] = (bottom_trunk_x[kind], bottom_trunk["width"])
+    for placed in units:
+        row, column = placed["row"], placed["column"]
+        x, y = origin(row, column)
+        top_x[("tab", column)] = (x + side // 4, top_tab["width"])
+        bottom_x[("tab", column)] = (x + side - side // 4, bottom_tab["width"])
+        top_y[("plate", row)] = (y + side - TAB_OVERLAP + top_tab["width"] // 2, top_track["width"])
+        bottom_y[("plate", row)] = (y - e5 + TAB_OVERLAP - bottom_tab["width"] // 2, bottom_track["width"])
+        for kind in SLOT:
+            top_y[("track", row + 1, kind)] = (y + side + e5 + top_slot(SLOT[kind]), top_track["width"])
+            bottom_y[("track", row, kind)] = (y - e5 - channel + bottom_slot(SLOT[kind]), bottom_track["width"])
 
+    top_columns, top_column = tracks(top_x)
+    top_rows, top_row = tracks(top_y)
+    bottom_columns, bottom_column = tracks(bottom_x)
+    bottom_rows, bottom_row = tracks(bottom_y)
+    grids = {
+        "top": tech.routing_grid("cap_top", top_columns, top_rows, "topvia2",
+                                 top_trunk["layer"], top_track["layer"]),
+        "bottom": tech.routing_grid("cap_bottom", bottom_columns, bottom_rows, "via3",
+                                    bottom_trunk["layer"], bottom_track["layer"]),
+        "bottom_tab": tech.routing_grid("cap_bottom_tab", bottom_columns, bottom_rows, "via4",
+                                        bottom_tab["layer"], bottom_track["layer"]),
+    }
+    top = Wiring(design, grids["top"])
+    bottom = Wiring(design, grids["bottom"])
+    bottom_tabs = Wiring(design, grids["bottom_tab"])
+
+    # ---- tabs, top plates up and bottom plates down into their channels
+    top_tracks = {}      # (channel, kind) -> tab columns
+    bottom_tracks = {}
+    for placed in units:
+        kind, row, column = placed["kind"], placed["row"], placed["column"]
+        top_net, bottom_net = NETS[kind]
+        tab = top_column[("tab", column)]
+        top.route([(tab, top_row[("plate", row)]), (tab, top_row[("track", row + 1, kind)])], top_net,
+                  vias=[False, True])
+        top_tracks.setdefault((row + 1, kind), []).append(tab)
+        tab = bottom_column[("tab", column)]
+        bottom_tabs.route([(tab, bottom_row[("track", row, kind)]), (tab, bottom_row[("plate", row)])], bottom_net,
+                          vias=[True, False])
+        bottom_tracks.setdefault((row, kind), []).append(tab)
+
+    # ---- channel tracks
+    spans = {}
+    for (channel_index, kind), found in sorted(top_tracks.items()):
+        track = top_row[("track", channel_index, kind)]
+        top.route([(min(found), track), (top_column[("trunk", kind)], track)], NETS[kind][0], vias=[False, True])
+        spans.setdefault(NETS[kind][0], []).append(track)
+    for (channel_index, kind), found in sorted(bottom_tracks.items()):
+        track = bottom_row[("track", channel_index, kind)]
+        bottom.route([(bottom_column[("trunk", kind)], track), (max(found), track)], NETS[kind][1], vias=[True, False])
+        spans.setdefault(NETS[kind][1], []).append(track)
+
+    # ---- trunks and their pins
     for kind in SLOT:
         top_net, bottom_net = NETS[kind]
-        half = top_trunk["width"] // 2
-        low, high = min(spans[top_net]) - half, max(spans[top_net]) + half
-        x = top_trunk_x[kind]
-        rect(x - half, low, x + half, high, "TopMetal1", top_net)
-        design.append(Text(xy=[x, (low + high) // 2], layer=["TopMetal1", "text"], text=top_net))
-        half = bottom_trunk["width"] // 2
-        low, high = min(spans[bottom_net]) - half, max(spans[bottom_net]) + half
-        x = bottom_trunk_x[kind]
-        rect(x - half, low, x + half, high, "Metal3", bottom_net)
-        design.append(Text(xy=[x, (low + high) // 2], layer=["Metal3", "text"], text=bottom_net))
+        for wiring, column, net in ((top, top_column[("trunk", kind)], top_net),
+                                    (bottom, bottom_column[("trunk", kind)], bottom_net)):
+            low, high = (column, min(spans[net])), (column, max(spans[net]))
+            if low != high:
+                wiring.route([low, high], net)
+                wiring.pin(net, low, high)
+                continue
+            # A net with one track has a square trunk. Wiring can't draw or pin a single grid point
+            # on the vertical layer, so the square and its pin are drawn at the grid point here.
+            x, y = (int(value) for value in wiring.grid[low])
+            half = int(wiring.grid.vwidth[column]) // 2
+            layer = wiring.grid.vlayer[column][0]
+            design.append(Rect(xy=[[x, y], [x, y]], layer=[layer, "drawing"], hextension=half, vextension=half,
+                               netname=net))
+            design.append(Pin(xy=[[x - half, y - half], [x + half, y + half]], layer=[layer, "pin"], name=net,
+                              netname=net))
 
     # ---- dummy ring, plates tied to vss and strapped in Metal5
     if array.ring:
@@ -235,41 +265,38 @@ def draw(array, tech, cache_dir):
             if row == 0:
                 rect(x - e5, y - e5 - TIE_EXTENSION, x + side + e5, y - e5 + JOIN_OVERLAP, "Metal5", "vss")
                 rect(x - et, y - e5 - tm1_reach, x + side + et, y + TAB_OVERLAP, "TopMetal1", "vss")
-                via("topvia1", x + side // 2, y - e5 - TIE_EXTENSION // 2, "vss")
+                via(x + side // 2, y - e5 - TIE_EXTENSION // 2, "vss")
             elif row == rows - 1:
                 rect(x - e5, y + side + e5 - JOIN_OVERLAP, x + side + e5, y + side + e5 + TIE_EXTENSION, "Metal5", "vss")
                 rect(x - et, y + side - TAB_OVERLAP, x + side + et, y + side + e5 + tm1_reach, "TopMetal1", "vss")
-                via("topvia1", x + side // 2, y + side + e5 + TIE_EXTENSION // 2, "vss")
+                via(x + side // 2, y + side + e5 + TIE_EXTENSION // 2, "vss")
             elif column == 0:
                 rect(x - e5 - TIE_EXTENSION, y - e5, x - e5 + JOIN_OVERLAP, y + side + e5, "Metal5", "vss")
                 rect(x - e5 - tm1_reach, y - et, x + TAB_OVERLAP, y + side + et, "TopMetal1", "vss")
-                via("topvia1", x - e5 - TIE_EXTENSION // 2, y + side // 2, "vss")
+                via(x - e5 - TIE_EXTENSION // 2, y + side // 2, "vss")
             else:
                 rect(x + side + e5 - JOIN_OVERLAP, y - e5, x + side + e5 + TIE_EXTENSION, y + side + e5, "Metal5", "vss")
                 rect(x + side - TAB_OVERLAP, y - et, x + side + e5 + tm1_reach, y + side + et, "TopMetal1", "vss")
-                via("topvia1", x + side + e5 + TIE_EXTENSION // 2, y + side // 2, "vss")
+                via(x + side + e5 + TIE_EXTENSION // 2, y + side // 2, "vss")
 
-        half = strap["width"] // 2
-        for row in (0, rows - 1):
-            for column in range(columns - 1):
-                x, y = origin(row, column)
-                rect(x + side + e5 - JOIN_OVERLAP, y + side // 2 - half, x + pitch_x - e5 + JOIN_OVERLAP, y + side // 2 + half,
-                     "Metal5", "vss")
-        for column in (0, columns - 1):
-            for row in range(rows - 1):
-                x, y = origin(row, column)
-                rect(x + side // 2 - half, y + side + e5 - JOIN_OVERLAP, x + side // 2 + half, y + pitch_y - e5 + JOIN_OVERLAP,
-                     "Metal5", "vss")
-        x, y = origin(0, 0)
-        design.append(Text(xy=[x + side // 2, y + side + e5 + channel // 2], layer=["Metal5", "text"], text="vss"))
+        # Metal5 loop through the corner dummies
+        first_x, first_y = origin(0, 0)
+        last_x, last_y = origin(rows - 1, columns - 1)
+        grids["ring"] = tech.routing_grid(
+            "cap_ring", [(first_x + side // 2, strap["width"]), (last_x + side // 2, strap["width"])],
+            [(first_y + side // 2, strap["width"]), (last_y + side // 2, strap["width"])], "topvia1",
+            strap["layer"], strap["layer"])
+        loop = Wiring(design, grids["ring"])
+        loop.route([(0, 0), (1, 0), (1, 1), (0, 1), (0, 0)], "vss")
+        loop.pin("vss", (0, 0), (0, 1))
 
     program = layout_export.export(design, tech)
-    return program, design
+    return program, design, grids
 
 
 def build(array, tech, output, cache_dir):
     """Draw, then write GDS, netlist and summary."""
-    program, _ = draw(array, tech, cache_dir)
+    program, _, _ = draw(array, tech, cache_dir)
     return output_files.write_cell(program, output, netlist(array), summarise(array))
 
 
