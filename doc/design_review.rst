@@ -14,8 +14,9 @@ fourteen findings, DR-1 to DR-14, are given in Design review of the plan, sectio
 Their fixes are part of the plan. This document records for each finding what covers it, which
 is either a test or run that exists now or the step of gonlay architecture, section 9 (Order of
 work) that will build the cover. Steps are cited by number and name (for example step 7, sim).
-The project is at step 2, size, whose first part (the relations, the kit constants and the OTA
-sizing) is built. Its second part, the switches and the per-cycle offset budget, is not.
+The project is at step 3, prim pair. The first part of step 2, size (the relations, the kit
+constants and the OTA sizing), is built, and its second part, the switches and the per-cycle
+offset budget, is not.
 
 
 1 Findings of the plan review
@@ -53,10 +54,12 @@ The fourteen findings are listed below with the severity given in Design review 
        C1/C2 = 1 is written in the deck, and a test shows that the copy of each non-LVS fault
        still passes LVS.
      - For the capacitor array, benches/cap_ratio.sp writes its drawn ratio C1/C2 = 1 in the
-       deck. The fault entries and their build steps come with the parts they test and are
-       not built yet. These are the guard-ring fault (step 3, prim pair), the cascode and
-       short faults (step 5, block ota_fc) and the C1 fault (step 6, sc_core and block
-       integrator).
+       deck. The guard-ring fault (guard_ring_removed in signoff/prims.toml) remakes
+       build/pair.gds in the copy with ``.venv/bin/gonlay prim pair ... -o build/pair``, a
+       relative path, and signoff's faults check runs the ptap ring rule on it. Its copy fails
+       LVS as well, because the ring is the pair's only substrate tie (see section 4, Cover
+       added with the input pair). The cascode and short faults (step 5, block ota_fc) and
+       the C1 fault (step 6, sc_core and block integrator) are not built yet.
    * - DR-3
      - high
      - With KLAYOUT_PATH unset or the kit named ``nokit``, every device would be drawn by
@@ -158,8 +161,8 @@ The fourteen findings are listed below with the severity given in Design review 
        grids move to the pair step, and simulation, extraction and views are separate steps.
        At most three whole signoff runs are planned per step, with
        ``signoff sim BENCH --corner`` between them.
-     - The order of work itself. Step 1 covers only the capacitor array part of the
-       technology.
+     - The order of work itself. Step 1 covered only the capacitor array part of the
+       technology, and the MOS templates and routing grids came with step 3, prim pair.
    * - DR-13
      - medium
      - A budget in seconds hid the time step and the saved vectors. A toy integrator of 41
@@ -206,13 +209,15 @@ one so far.
        ring covered by Metal1.
      - The ring rule also traces metal and vias, without the substrate, and fails any ptap
        ring or other substrate tap that has no metal path to the vss pin of the cell.
-     - The case holds against the plan and is a real gap. It is not built yet, because the
-       ring rule and the first MOS cells come in step 3, prim pair, and the top-level straps
-       in step 6, sc_core and block integrator. The description of the ring rule must carry
-       the metal-path requirement, and the case stands on signoff/pending under ``gonlay:``.
+     - The ptap ring rule (rules/ptap_ring.py) traces Cont, the metals and their vias from
+       every ptap, ring or not, to a metal shape under the cell's ``vss`` label, and never
+       through Activ, GatPoly or the substrate. tests/test_ptap_ring_rule.py fails a ring tied
+       only through the substrate, a lone tap without metal to vss, a ring tied only through
+       Activ or GatPoly and each missing via of the stack. Make and CI run the rule on every
+       MOS cell. The top-level straps come with step 6, sc_core and block integrator.
 
-Note that cap_cc, the only cell built so far, has no substrate tap. Its extraction shows the
-substrate untied, so the case cannot arise in it yet.
+Note that cap_cc has no substrate tap, so its extraction shows the substrate untied. The pair's
+ptap ring is strapped to its vss track at both ends.
 
 
 3 Findings of the sizing and primitive review
@@ -248,7 +253,8 @@ and primitive steps). They are listed below with their cover.
        tightens its rows through [limits] in the project's configuration.
      - Part 1 of step 2 writes the OTA's systematic share (delta_ota_share_v in
        build/size/integrator.json). The allotment and the tightened rows are not built yet
-       (step 2, size, part 2, step 3, prim pair, and step 4, prim tgate).
+       (step 2, size, part 2, and step 4, prim tgate). pair_offset stands at the locked
+       -0.5 to 0.5 mV until part 2 gives the OTA's share.
    * - DR-17
      - medium
      - An m:n mirror could not draw the OTA's mirrors, which need one reference feeding several
@@ -268,8 +274,11 @@ and primitive steps). They are listed below with their cover.
        missing key in its error.
      - tests/test_size_integrator.py checks that every role of the devices section matches the
        instances that the netlist groups under its role line, and that the three cascode gates
-       are given at the four compared points. The switch sizes come with part 2 of step 2, and
-       the primitives' errors for a missing key with steps 3 and 4.
+       are given at the four compared points. ``gonlay prim pair`` reads devices.pair (kind,
+       model, w_um, l_um, units and order), and tests/test_pair.py runs the refused inputs of
+       tests/cases/pair_bad_input.yaml, among them a missing sizing file and one without
+       devices.pair.w_um, whose error names the key. The switch sizes come with part 2 of
+       step 2, and the mirror's and tgate's errors with step 4.
    * - DR-19
      - medium
      - The cascode-L fault could not both build and fail its row, because a sizing that keeps
@@ -280,3 +289,17 @@ and primitive steps). They are listed below with their cover.
      - tests/test_size_integrator.py fixes both cascode lengths at the kit's minimum (0.13 um)
        in a copy of the design file and checks that the netlist is written and the gain miss
        is listed. The fault itself comes with step 5, block ota_fc.
+
+
+4 Cover added with the input pair
+=================================
+
+The guard-ring fault removes the ring and its strap from the pair's generator. The ptap ring rule
+then prints ``NMOS gate outside every closed ptap ring`` for each of the ten gate fingers, which is
+what signoff's faults check looks for. The faulted layout does not pass LVS. The patch was applied
+to a copy of the generator outside signoff, the pair was drawn from it, and signoff's drc and lvs
+were run on that layout. LVS reported ``untied_substrate``, an extra net that holds the bodies of
+the pair, because the ring is the only substrate tie of the cell, and the kit's deck reported
+LU.b. A check
+that only looked at LVS would thus also catch this fault, but it is the ring rule that the fault
+entry names.

@@ -4,9 +4,10 @@ gonlay is a Python layout library for IHP SG13G2 analog blocks. Sized SPICE netl
 into DRC- and LVS-clean cells on laygo2 templates and grids, and the cells are characterised with
 ngspice over corners and mismatch after extraction. The first block is a stray-insensitive
 switched-capacitor integrator with a folded-cascode OTA, clocked at 50 kHz for microwatt sensor
-front ends. Its first cell, the common-centroid capacitor array `cap_cc` that sets the gain
-C1/C2, is drawn and signed off now. The OTA is sized by `gonlay size`, and signoff holds its
-schematic to the OTA's rows until it is drawn. The other cells are listed in `signoff/pending`.
+front ends. The common-centroid capacitor array `cap_cc` that sets the gain C1/C2 and the
+OTA's input pair `pair` are drawn and signed off now. The OTA is sized by `gonlay size`, and
+signoff holds its schematic to the OTA's rows until it is drawn. The other cells are listed in
+`signoff/pending`.
 
 ## 1 Set-up
 
@@ -188,7 +189,78 @@ short of Vds and the output branches carry about 11 % more current than planned.
 exists. At commit e994b3d it gave ota_dc_gain/schematic 70.89 dB at worst (fast, 85 C) and
 ota_offset_sigma/schematic 1.449 mV at worst (typ, 85 C, 40 samples), both met.
 
-## 6 Layout of the repository
+## 6 Input pair
+
+`gonlay prim pair --interdigitate ABBA --guard ptap` draws the OTA's NMOS input pair from the
+pair's role in the devices section of `build/size/integrator.json` and writes `build/pair.gds`,
+`build/pair.spice` and `build/pair.json`. Each device has two units of 3.53/4 um. A unit is
+drawn as two fingers of 1.765 um on either side of its drain, so the two devices have the same
+drain area and neighbouring units share their sources. The whole row is one SG13_dev nmos of ten
+fingers, whose gates are wired as separate devices. The units follow the pattern, and a dummy
+finger with its gate on vss and both sides on tail closes each end.
+
+    fingers   D  A A  B B  B B  A A  D
+    stripes  t  t  a  t  b  t  b  t  a  t  t     (t tail, a drain_a, b drain_b)
+
+`--units`, `--w` and `--l` override the sizing, and `--interdigitate` defaults to the sizing's
+order. A longer row repeats the pattern mirrored (ABAB with 4 units per device is ABABBABA). A
+pattern with letters other than A and B, unequal counts of A and B, a unit count that the
+pattern does not divide, or two centroids that differ is refused, as is an unknown guard kind.
+A missing sizing file names `gonlay size integrator`, and a missing key is named in full (for
+example devices.pair.w_um).
+
+The ports are listed below in the order of the subcircuit. All are labelled on Metal2 tracks.
+
+| port    | connection |
+|---------|------------|
+| inp     | gates of A |
+| inn     | gates of B |
+| drain_a | drains of A |
+| drain_b | drains of B |
+| tail    | every source and both sides of the dummies |
+| vss     | gates of the dummies and the ptap ring |
+
+The cell is placed and routed on laygo2 grids. The row's routing grid takes its columns from the
+source, drain and gate stripes that the harvested PCell reports and from the ring's two sides,
+and its rows from the Metal2 track pitch of 0.6 um in `gonlay/tech/sg13g2.yaml`. Gates are
+contacted on the row just above the Activ and run up in Metal1 to the inp, inn and vss tracks.
+Sources and drains run down to the tail, drain_a and drain_b tracks. A closed ring of four
+ptap1 bars, 0.78 um wide, surrounds the cell at 1 um from everything inside, and a Metal1 loop
+on a grid of its own joins them. The vss track crosses the ring on both sides and is strapped
+to the loop there by Via1.
+
+The figures below are from `signoff run signoff/prims.toml` at commit 53eb3e5, on the
+extracted netlist, over the typ, slow and fast corners at -40, 27 and 85 C, with 40 fixed-seed
+mismatch samples at typ.
+
+| row               | limit           | worst                 | where                      |
+|-------------------|-----------------|-----------------------|----------------------------|
+| pair_offset       | -0.5 to 0.5 mV  | below 1e-9 mV         | every corner              |
+| pair_offset_sigma | at most 1.5 mV  | 0.979 mV              | typ, -40 C, 40 samples     |
+| pair area         | none            | 473 um2               | layout                     |
+
+The sigma agrees with the 0.984 mV that `gonlay size` predicts from its Pelgrom constant. The
+nominal offset is zero because the layout is symmetric and the extraction carries no wiring
+resistance. The pair_dc bench holds both drains at vdd - 0.17 V, sinks 500 nA from tail, and
+moves inn by an ideal loop until the drain currents are equal. It gives no figure unless the
+drains carry the tail current within 1 % and inn follows a 1 mV step of inp. Part 2 of
+`gonlay size` will tighten pair_offset to the OTA's share of the per-cycle offset.
+
+## 7 Guard rings and the kit's rules
+
+The ptap ring rule, `rules/ptap_ring.py`, is the project's own check of every MOS cell, and
+`make rules` runs it (CI does too). It passes only when every NMOS gate lies in the hole of a
+closed, contacted ptap ring with a closed Metal1 loop, and when every ptap reaches the cell's vss
+label through metal and vias alone, never through the substrate. `rules/README.md` gives its
+definitions and messages. The planted fault guard_ring_removed (`tests/faults/`) removes the
+pair's ring, and signoff's faults check requires the rule to fail on it.
+
+The kit's latch-up rule LU.b (every NMOS Activ within 20 um of a ptap tie) and its wide-line
+spacing rules are judged by signoff's DRC, which runs the kit's own deck. The project writes no
+check of its own for a rule of that deck. The generators place substrate ties so that LU.b
+holds by construction: every NMOS of the pair lies within 3.3 um of its ring.
+
+## 8 Layout of the repository
 
 The folders are used as below.
 
@@ -196,12 +268,13 @@ The folders are used as below.
 |----------------|----------|
 | gonlay/tech    | SG13G2 layers, rule values with their rule names, track grids and via templates |
 | gonlay/klayout | scripts run by `klayout -zz -r` (harvest, realise) and their callers |
-| gonlay/prim    | primitive generators (capcc) and the common-centroid patterns |
+| gonlay/prim    | primitive generators (capcc, pair), MOS rows, tap rings, routing on grids, common-centroid patterns |
 | gonlay/size    | relations of the notes and their worked values, MOS tables and Pelgrom constants, OTA sizing, budget and its comparison with ngspice |
 | gonlay/sim     | the project's own ngspice runs (headers, run folders, one thread each) |
 | designs        | designer's choices |
 | cells          | committed schematics, generated ones marked with their generator |
 | benches        | ngspice decks shared by signoff and the tests |
+| rules          | the ptap ring rule |
 | signoff        | configurations, the locked limits and `pending` |
 | doc            | the table of the design review |
-| tests          | pytest, with own inputs in tests/cases |
+| tests          | pytest, with own inputs in tests/cases and planted faults in tests/faults |
