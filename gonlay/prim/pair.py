@@ -67,10 +67,10 @@ def unit_order(pattern, units):
     return order
 
 
-def nm(value_um, name):
+def nm(value_um, name, step):
     value = round(value_um * 1000)
-    if abs(value - value_um * 1000) > 1e-6 or value % (2 * mos.MANUFACTURING_GRID):
-        raise GonlayError(f"{name} of {value_um} um must be a multiple of 10 nm, so that each half finger is on grid")
+    if abs(value - value_um * 1000) > 1e-6 or value % step:
+        raise GonlayError(f"{name} of {value_um} um must be a multiple of {step} nm")
     return value
 
 
@@ -102,16 +102,16 @@ def plan(sizing_path, pattern=None, guard="ptap", units=None, w_um=None, l_um=No
 
     pattern = str(pattern).upper()
     order = unit_order(pattern, units)
-    pair = Pair(cell=cell, pattern=pattern, order=order, units=units, unit_nm=nm(w_um, "unit width"),
-                length_nm=nm(l_um, "gate length"), model=model, guard=guard, command=command,
-                source=str(sizing_path) if data is not None else "")
+    # a unit is two fingers, so its width takes twice the manufacturing grid
+    pair = Pair(cell=cell, pattern=pattern, order=order, units=units,
+                unit_nm=nm(w_um, "unit width", 2 * mos.MANUFACTURING_GRID),
+                length_nm=nm(l_um, "gate length", mos.MANUFACTURING_GRID), model=model, guard=guard,
+                command=command, source=str(sizing_path) if data is not None else "")
 
-    # each unit is source, drain, source; neighbours share their sources
+    # each unit is source, drain, source, and neighbours share their sources
     pair.fingers = ["D"] + [letter for letter in order for _ in range(2)] + ["D"]
-    pair.stripes = [SOURCE]
-    for letter in order:
-        pair.stripes += [DRAIN[letter], SOURCE]
-    pair.stripes = [SOURCE] + pair.stripes + [SOURCE]
+    units_stripes = [SOURCE] + [net for letter in order for net in (DRAIN[letter], SOURCE)]
+    pair.stripes = [SOURCE] + units_stripes + [SOURCE]
     return pair
 
 
@@ -225,10 +225,10 @@ def draw(pair, tech, cache_dir):
         wiring.route([(low, row_index[net]), (high, row_index[net])], net)
         wiring.pin(net, (low, row_index[net]), (high, row_index[net]))
 
-    return layout_export.export(design, tech), design, row, guard
+    return layout_export.export(design, tech), design, guard
 
 
-def summarise(pair, row, guard):
+def summarise(pair, guard):
     positions = {letter: [index for index, value in enumerate(pair.order) if value == letter] for letter in LETTERS}
     return {
         "cell": pair.cell,
@@ -250,5 +250,5 @@ def summarise(pair, row, guard):
 
 
 def build(pair, tech, output, cache_dir):
-    program, _, row, guard = draw(pair, tech, cache_dir)
-    return output_files.write_cell(program, output, netlist(pair), summarise(pair, row, guard))
+    program, _, guard = draw(pair, tech, cache_dir)
+    return output_files.write_cell(program, output, netlist(pair), summarise(pair, guard))

@@ -54,3 +54,7 @@
   args:     [--interdigitate, ABBA]
   env:      {PDK_ROOT: nokit}
   message:  kit ihp-sg13g2 not found
+
+- name:     length_off_grid
+  args:     [--l, "4.003"]
+  message:  gate length of 4.003 um must be a multiple of 5 nm
