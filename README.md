@@ -81,6 +81,12 @@ samples at typ.
 | cap_ratio_sigma | at most 0.1 %    | 0.0583 %   | typ, 40 samples  |
 | cap_cc area     | none             | 9015 um2   | layout           |
 
+At commit b02bd56 the channel tracks, tabs and trunks moved onto laygo2 routing grids, and a
+track end now reaches half the track width past its via instead of the via pad. The CI run of
+that commit (`.ci/run` on a clean clone under `taskset -c 0,1`) gave 0.0097 % at fast, -40 C
+(0.0087 % at typ) for cap_ratio_error, the same sigma and area, and 185.4 fF of wiring
+capacitance. The net-pair table below is from commit 9004b38.
+
 The systematic error comes from the plate-to-plate wiring capacitance of each capacitor in the
 extraction (4.751 fF for C1 and 4.664 fF for C2). By hand, 0.087 fF over 1005 fF gives
 0.0087 % at typ and 0.0096 % at fast (cap_cmim at 0.9 times typical), which is what the
