@@ -9,6 +9,11 @@ from . import design as design_file
 from .errors import GonlayError
 
 
+def command_line():
+    """The command as typed, for the headers of generated files."""
+    return "gonlay " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+
+
 def prim_capcc(args):
     from . import kit
     from .prim import capcc
@@ -20,7 +25,7 @@ def prim_capcc(args):
     units = args.units if args.units is not None else int(design_file.number(design, "capacitors", "c1_units",
                                                                              source=args.design))
     gap = int(design_file.number(design, "capacitors", "unit_gap_nm", source=args.design))
-    command = "gonlay " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    command = command_line()
     array = capcc.plan(args.ratio, units, c1_f, args.dummy_ring, unit_gap_nm=gap, cell=args.cell,
                        command=command)
     gds = capcc.build(array, load(), args.output, args.cache)
@@ -34,7 +39,7 @@ def prim_pair(args):
     from .tech import load
 
     kit.kit_root()
-    command = "gonlay " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    command = command_line()
     plan = pair.plan(args.sizing, pattern=args.interdigitate, guard=args.guard, units=args.units,
                      w_um=args.w, l_um=args.l, cell=args.cell, command=command)
     gds = pair.build(plan, load(), args.output, args.cache)
@@ -47,7 +52,7 @@ def size_integrator(args):
     from .size import integrator
 
     kit.kit_root()
-    command = "gonlay " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    command = command_line()
     integrator.size(args, command)
 
 

@@ -4,7 +4,7 @@
 from dataclasses import dataclass, field
 
 from laygo2.object.database import Design
-from laygo2.object.physical import Pin, Rect
+from laygo2.object.physical import Rect
 
 from .. import __version__
 from .. import layout as layout_export
@@ -99,7 +99,7 @@ def draw(array, tech, cache_dir):
     size = f"{array.side_nm / 1000:g}u"
     params = {"w": size, "l": size}
     shapes = template.harvested(params)["shapes"]
-    mim = shapes["%d/%d" % tech.gds_layer("MIM")][0]
+    mim = shapes[tech.gds_key("MIM")][0]
     plate5 = template.pins(params)["bottom"].xy.tolist()
     plate_top = template.pins(params)["top"].xy.tolist()
     side = array.side_nm
@@ -242,19 +242,8 @@ def draw(array, tech, cache_dir):
         for wiring, column, net in ((top, top_column[("trunk", kind)], top_net),
                                     (bottom, bottom_column[("trunk", kind)], bottom_net)):
             low, high = (column, min(spans[net])), (column, max(spans[net]))
-            if low != high:
-                wiring.route([low, high], net)
-                wiring.pin(net, low, high)
-                continue
-            # A net with one track has a square trunk. Wiring can't draw or pin a single grid point
-            # on the vertical layer, so the square and its pin are drawn at the grid point here.
-            x, y = (int(value) for value in wiring.grid[low])
-            half = int(wiring.grid.vwidth[column]) // 2
-            layer = wiring.grid.vlayer[column][0]
-            design.append(Rect(xy=[[x, y], [x, y]], layer=[layer, "drawing"], hextension=half, vextension=half,
-                               netname=net))
-            design.append(Pin(xy=[[x - half, y - half], [x + half, y + half]], layer=[layer, "pin"], name=net,
-                              netname=net))
+            wiring.route([low, high], net, direction="vertical")
+            wiring.pin(net, low, high, direction="vertical")
 
     # ---- dummy ring, plates tied to vss and strapped in Metal5
     if array.ring:

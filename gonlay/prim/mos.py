@@ -1,10 +1,9 @@
 # ----------------------------------------------------------------------------
-# mos.py  MOS finger rows and their routing grids
+# mos.py  MOS finger rows harvested from the kit's PCells
 # ----------------------------------------------------------------------------
 from dataclasses import dataclass, field
 
 import numpy as np
-from laygo2.object.grid import OneDimGrid, PlacementGrid
 
 from ..errors import GonlayError
 
@@ -73,10 +72,3 @@ def harvest_row(tech, template, row):
     box = template.bbox(params)
     row.bbox = [int(box[0][0]), int(box[0][1]), int(box[1][0]), int(box[1][1])]
     return row
-
-
-def placement_grid(name, pitch_y, offset_y):
-    """Placement on the 10 nm step in x and on the track pitch, shifted by offset_y, in y."""
-    horizontal = OneDimGrid(name=f"{name}_x", scope=[0, PLACEMENT_STEP], elements=[0])
-    vertical = OneDimGrid(name=f"{name}_y", scope=[0, pitch_y], elements=[offset_y % pitch_y])
-    return PlacementGrid(name=name, vgrid=horizontal, hgrid=vertical)

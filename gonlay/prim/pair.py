@@ -188,7 +188,7 @@ def draw(pair, tech, cache_dir):
     contacts = Wiring(design, tech.routing_grid("gate", columns, grid_rows, "gate", stripe["layer"], "GatPoly"))
 
     # ---- device row
-    placement = mos.placement_grid("row", pitch, row.y)
+    placement = tech.placement_grid("row", mos.PLACEMENT_STEP, pitch, offset_y=row.y)
     instance = template.generate(name="row", params=row.params)
     instance.params = {"pcell": row.params}
     design.place(inst=instance, grid=placement, mn=[row.x // mos.PLACEMENT_STEP, (row.y - row.y % pitch) // pitch])

@@ -4,7 +4,7 @@
 from dataclasses import dataclass
 
 from ..errors import GonlayError
-from .mos import microns, placement_grid
+from .mos import microns
 from .wiring import Wiring
 
 KINDS = {"ptap": "ptap1"}
@@ -64,7 +64,7 @@ def draw(design, tech, cache_dir, ring, net):
         ("left", ring.left - half, ring.bottom + half, BAR_NM, height),
         ("right", ring.right - half, ring.bottom + half, BAR_NM, height),
     ]
-    grid = placement_grid(f"{ring.kind}_ring", STEP, 0)
+    grid = tech.placement_grid(f"{ring.kind}_ring", STEP, STEP)
     for name, x, y, bar_width, bar_height in bars:
         params = {"w": microns(bar_width), "l": microns(bar_height)}
         instance = template.generate(name=f"{ring.kind}_{name}", params=params)

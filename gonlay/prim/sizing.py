@@ -4,6 +4,7 @@
 import json
 from pathlib import Path
 
+from .. import units
 from ..errors import GonlayError
 
 COMMAND = "gonlay size integrator"
@@ -35,7 +36,4 @@ def value(data, *keys):
 
 
 def number(data, *keys):
-    found = value(data, *keys)
-    if isinstance(found, bool) or not isinstance(found, (int, float)) or not found > 0:
-        raise GonlayError(f"sizing key {'.'.join(keys)} must be a positive number, not {found!r}")
-    return float(found)
+    return units.positive(value(data, *keys), f"sizing key {'.'.join(keys)}")

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # wiring.py  checked routes, vias and pins on a laygo2 RoutingGrid
 # ----------------------------------------------------------------------------
-from laygo2.object.physical import Rect
+from laygo2.object.physical import Pin, Rect
 
 from ..errors import GonlayError
 
@@ -19,10 +19,10 @@ class Wiring:
             raise GonlayError(f"grid point {point} is outside routing grid {self.grid.name} "
                               f"({self.grid.column_count} columns, {self.grid.row_count} rows)")
 
-    def route(self, points, net, vias=None):
+    def route(self, points, net, vias=None, direction=None):
         for point in points:
             self._check(point)
-        made = self.design.route(grid=self.grid, mn=[list(point) for point in points],
+        made = self.design.route(grid=self.grid, mn=[list(point) for point in points], direction=direction,
                                  via_tag=vias if vias is not None else [False] * len(points))
         for element in made if isinstance(made, list) else [made]:
             if isinstance(element, Rect):
@@ -34,7 +34,20 @@ class Wiring:
         made = self.design.via(grid=self.grid, mn=list(point), params={"netname": net})
         return made
 
-    def pin(self, net, start, end):
+    def pin(self, net, start, end, direction=None):
         self._check(start)
         self._check(end)
-        return self.design.pin(name=net, grid=self.grid, mn=[list(start), list(end)], netname=net)
+        if tuple(start) != tuple(end):
+            return self.design.pin(name=net, grid=self.grid, mn=[list(start), list(end)], direction=direction,
+                                   netname=net)
+
+        # laygo2 gives a one-point pin no length along its track, so it takes the track's square
+        column, row = start
+        vertical = direction == "vertical" or (direction is None and self.grid.primary_grid == "vertical")
+        width = self.grid.vwidth[column] if vertical else self.grid.hwidth[row]
+        layer = self.grid.pin_vlayer[column] if vertical else self.grid.pin_hlayer[row]
+        x, y = (int(value) for value in self.grid[column, row])
+        half = int(width) // 2
+        pin = Pin(xy=[[x - half, y - half], [x + half, y + half]], layer=list(layer), name=net, netname=net)
+        self.design.append(pin)
+        return pin

@@ -48,9 +48,9 @@ class Tech:
         return "%d/%d" % self.gds_layer(layer)
 
     # ---- placement grid
-    def placement_grid(self, name, pitch_x, pitch_y):
+    def placement_grid(self, name, pitch_x, pitch_y, offset_y=0):
         vgrid = OneDimGrid(name=f"{name}_x", scope=[0, pitch_x], elements=[0])
-        hgrid = OneDimGrid(name=f"{name}_y", scope=[0, pitch_y], elements=[0])
+        hgrid = OneDimGrid(name=f"{name}_y", scope=[0, pitch_y], elements=[offset_y % pitch_y])
         return PlacementGrid(name=name, vgrid=vgrid, hgrid=hgrid)
 
     # ---- routing grid
