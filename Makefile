@@ -34,7 +34,7 @@ $(VENV)/.installed: requirements.txt
 # ---- layouts and netlists
 SOURCES := $(VENV)/.installed designs/integrator.yaml $(wildcard gonlay/*.py gonlay/*/*.py)
 
-MOS_CELLS := pair
+MOS_CELLS := pair mirror mirror_p
 
 build: build/cap_cc.gds build/ota_fc.spice $(MOS_CELLS:%=build/%.gds)
 
@@ -48,9 +48,18 @@ build/ota_fc.spice: $(SOURCES) benches/ota_ac.sp benches/ota_mc.sp benches/ota_l
 build/pair.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
 	$(GONLAY) prim pair --interdigitate ABBA --guard ptap -o build/pair
 
+# the OTA's tail mirror from ibias, and its folding sources on one reference
+build/mirror.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
+	$(GONLAY) prim mirror --ratio 1:2 --cascode --dummies 1 -o build/mirror
+
+build/mirror_p.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
+	$(GONLAY) prim mirror --type pmos --cascode --dummies 1 -o build/mirror_p
+
 # ---- guard-ring rules on every MOS cell
 rules: $(MOS_CELLS:%=build/%.gds)
-	@for cell in $(MOS_CELLS); do $(BIN)/python rules/ptap_ring.py build/$$cell.gds $$cell || exit 1; done
+	@for cell in $(MOS_CELLS); do \
+	  for rule in ptap_ring ntap_ring; do $(BIN)/python rules/$$rule.py build/$$cell.gds $$cell || exit 1; done; \
+	done
 
 # ---- tests
 test: build

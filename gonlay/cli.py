@@ -47,6 +47,25 @@ def prim_pair(args):
           f"in D{plan.order}D, {plan.guard} ring, {gds}")
 
 
+def prim_mirror(args):
+    from . import kit
+    from .prim import mirror
+    from .tech import load
+
+    kit.kit_root()
+    command = command_line()
+    plan = mirror.plan(args.sizing, kind=args.type, ratio=args.ratio, cascode=args.cascode, dummies=args.dummies,
+                       role=args.role, units=args.units, cascode_ratio=args.cascode_ratio, replica=args.replica,
+                       gate=args.cascode_gate, w_um=args.w, l_um=args.l, cascode_w_um=args.cascode_w,
+                       cascode_l_um=args.cascode_l, cell=args.cell, command=command)
+    output = args.output or f"build/{plan.cell}"
+    gds = mirror.build(plan, load(), output, args.cache)
+    ratio = ":".join(str(device.units) for device in plan.devices)
+    cascode = f", cascodes {plan.gate} in {plan.cascode_order}" if plan.cascode else ""
+    print(f"{plan.cell}: {plan.kind} {ratio} units of {plan.unit_nm / 1000:g}/{plan.length_nm / 1000:g} um "
+          f"in {plan.order}{cascode}, {plan.dummies} dummies per end, {plan.guard} ring, {gds}")
+
+
 def size_integrator(args):
     from . import kit
     from .size import integrator
@@ -84,6 +103,28 @@ def parser():
     pair.add_argument("--cache", default="build/templates", help="harvested template cache")
     pair.add_argument("-o", "--output", default="build/pair", help="output prefix; .gds, .spice and .json are written")
     pair.set_defaults(run=prim_pair)
+
+    mirror = prims.add_parser("mirror", help="current mirror with one reference, optional cascodes, in a guard ring")
+    mirror.add_argument("--type", default="nmos", choices=["nmos", "pmos"],
+                        help="nmos in a ptap ring, pmos in an n-well with an ntap ring")
+    mirror.add_argument("--ratio", help="reference:output:... in units, for example 1:2 (default: the sizing's units)")
+    mirror.add_argument("--units", type=int, help="units of the reference under --ratio (default: the sizing's)")
+    mirror.add_argument("--cascode", action="store_true", help="add a cascode row in the same order")
+    mirror.add_argument("--cascode-ratio", help="unit ratio of the cascode row (default: --ratio)")
+    mirror.add_argument("--cascode-gate", help="stacked (gates on ref) or port (gates on cg) "
+                        "(default: the sizing's)")
+    mirror.add_argument("--replica", type=int, help="diode-connected cascode units on cg, sources on rep")
+    mirror.add_argument("--dummies", type=int, default=1, help="dummy units at each end of each row")
+    mirror.add_argument("--role", help="devices section role (default: bias for nmos, fold for pmos)")
+    mirror.add_argument("--sizing", default="build/size/integrator.json", help="devices section of gonlay size")
+    mirror.add_argument("--w", type=float, help="unit width in um (default: the sizing's)")
+    mirror.add_argument("--l", type=float, help="gate length in um (default: the sizing's)")
+    mirror.add_argument("--cascode-w", type=float, help="cascode unit width in um (default: the sizing's)")
+    mirror.add_argument("--cascode-l", type=float, help="cascode gate length in um (default: the sizing's)")
+    mirror.add_argument("--cell", help="cell name (default: mirror for nmos, mirror_p for pmos)")
+    mirror.add_argument("--cache", default="build/templates", help="harvested template cache")
+    mirror.add_argument("-o", "--output", help="output prefix (default: build/CELL)")
+    mirror.set_defaults(run=prim_mirror)
 
     size = commands.add_parser("size", help="hand analysis and sizing")
     sized = size.add_subparsers(dest="block", required=True)

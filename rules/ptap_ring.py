@@ -2,44 +2,19 @@
 # ptap_ring.py  closed, contacted ptap rings strapped to vss
 # ----------------------------------------------------------------------------
 import sys
-import traceback
-from dataclasses import dataclass
 from pathlib import Path
 
-import klayout.db as db
+# The tests load this script by its path, so its own folder is put on the
+# path for the shared module beside it.
+FOLDER = str(Path(__file__).resolve().parent)
+if FOLDER not in sys.path:
+    sys.path.insert(0, FOLDER)
 
-# ============================================================================
-# Layers (GDS layer, datatype)
-# ============================================================================
-ACTIV   = (1, 0)
-GATPOLY = (5, 0)
-CONT    = (6, 0)
-PSD     = (14, 0)
-NWELL   = (31, 0)
-
-METALS = {
-    "Metal1":    8,
-    "Metal2":    10,
-    "Metal3":    30,
-    "Metal4":    50,
-    "Metal5":    67,
-    "TopMetal1": 126,
-    "TopMetal2": 134,
-}
-DRAWING = 0
-LABEL   = 25
-
-# via, metal below, metal above
-VIAS = (
-    ((19, 0),  "Metal1",    "Metal2"),
-    ((29, 0),  "Metal2",    "Metal3"),
-    ((49, 0),  "Metal3",    "Metal4"),
-    ((66, 0),  "Metal4",    "Metal5"),
-    ((125, 0), "Metal5",    "TopMetal1"),
-    ((133, 0), "TopMetal1", "TopMetal2"),
+import rings  # noqa: E402
+from rings import (  # noqa: E402, F401
+    ACTIV, CONT, CONTACT_OFF, CONTACT_REACH_UM, DRAWING, GATPOLY, METALS, NO_CONTACTS,
+    NO_LOOP, NWELL, PSD, SPARSE, RuleError,
 )
-
-CONTACT_REACH_UM = 1.0
 
 # ============================================================================
 # Violations
@@ -48,219 +23,17 @@ RULE   = "ptap ring"
 SUPPLY = "vss"
 TAP    = "substrate tap"
 
-GATE_OUTSIDE = "NMOS gate outside every closed ptap ring"
-NO_CONTACTS  = "ring without contacts"
-SPARSE       = f"ring Activ farther than {CONTACT_REACH_UM:g} um from a contact"
-NO_LOOP      = "ring without a closed Metal1 loop"
-CONTACT_OFF  = "ring contact off its Metal1 loop"
+PTAP = rings.Rule(RULE, "ptap_ring.py", "NMOS gate", "closed ptap ring", TAP, SUPPLY)
 
-
-def ring_unstrapped(supply):
-    return f"ring with no metal path to {supply}"
-
-
-def tap_unstrapped(tap, supply):
-    return f"{tap} with no metal path to {supply}"
-
-
-def no_supply_text(supply):
-    return f"cell has no {supply} text"
-
-
-def supply_text_off(supply):
-    return f"{supply} text off its metal"
-
-
-RING_UNSTRAPPED = ring_unstrapped(SUPPLY)
-TAP_UNSTRAPPED  = tap_unstrapped(TAP, SUPPLY)
-NO_SUPPLY_TEXT  = no_supply_text(SUPPLY)
-SUPPLY_TEXT_OFF = supply_text_off(SUPPLY)
-
-
-class RuleError(Exception):
-    pass
-
-
-@dataclass
-class Violation:
-    rule: str
-    kind: str
-    box: db.DBox
-
-    def __str__(self):
-        box = self.box
-        return (f"{self.rule}: {self.kind} at ({box.left:.3f}, {box.bottom:.3f})"
-                f"-({box.right:.3f}, {box.top:.3f}) um")
-
-
-@dataclass
-class Report:
-    cell: str
-    violations: list
-    gates: int
-    rings: int
-    taps: int
+GATE_OUTSIDE    = "NMOS gate outside every closed ptap ring"
+RING_UNSTRAPPED = rings.ring_unstrapped(SUPPLY)
+TAP_UNSTRAPPED  = rings.tap_unstrapped(TAP, SUPPLY)
+NO_SUPPLY_TEXT  = rings.no_supply_text(SUPPLY)
+SUPPLY_TEXT_OFF = rings.supply_text_off(SUPPLY)
 
 
 # ============================================================================
-# Cell geometry
-# ============================================================================
-class Geometry:
-    """Flattened, merged shapes of one cell and the texts of the cell itself."""
-
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-        self.dbu = layout.dbu
-
-    def region(self, layer):
-        index = self.layout.find_layer(*layer)
-        if index is None:
-            return db.Region()
-        return db.Region(self.cell.begin_shapes_rec(index)).merged()
-
-    def texts(self, layer, string):
-        # Texts of subcells are left out, because the labels of a PCell do not
-        # name the nets of the cell that places it.
-        index = self.layout.find_layer(*layer)
-        if index is None:
-            return []
-        return [shape.text for shape in self.cell.shapes(index).each(db.Shapes.STexts)
-                if shape.text.string == string]
-
-    def um(self, box):
-        return box.to_dtype(self.dbu)
-
-
-def read_cell(path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise RuleError(f"{path}: no such GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RuleError(f"{path}: unreadable layout ({error})") from error
-    cell = layout.cell(name)
-    if cell is None:
-        raise RuleError(f"{path}: no cell named {name}")
-    if cell.bbox().empty():
-        raise RuleError(f"{path}: cell {name} holds no shapes")
-    return Geometry(layout, cell)
-
-
-# ============================================================================
-# Rings, shared by every tap kind
-# ============================================================================
-def holes(polygon):
-    region = db.Region()
-    for number in range(polygon.holes()):
-        region.insert(db.Polygon(list(polygon.each_point_hole(number))))
-    return region.merged()
-
-
-def closed_rings(taps):
-    return [polygon for polygon in taps.each() if polygon.holes() > 0]
-
-
-def ring_holes(rings):
-    region = db.Region()
-    for ring in rings:
-        region += holes(ring)
-    return region.merged()
-
-
-def metal_loop(ring, metal1):
-    # Metal1 is clipped to the ring's Activ, so straps leaving the ring and
-    # fingers reaching into the hole neither close nor split the loop.
-    band = db.Region(ring)
-    openings = holes(ring)
-    for piece in (metal1 & band).merged().each():
-        if openings.not_inside(holes(piece)).is_empty():
-            return piece
-    return None
-
-
-def ring_faults(ring, cont, metal1, reach):
-    """Kinds and boxes (dbu) of the contact and Metal1 faults of one ring."""
-    faults = []
-    band = db.Region(ring)
-    contacts = cont.inside(band)
-
-    # contacts
-    if contacts.is_empty():
-        faults.append((NO_CONTACTS, ring.bbox()))
-    else:
-        for piece in (band - contacts.sized(reach)).each():
-            faults.append((SPARSE, piece.bbox()))
-
-    # Metal1 loop
-    loop = metal_loop(ring, metal1)
-    if loop is None:
-        faults.append((NO_LOOP, ring.bbox()))
-    elif not contacts.is_empty():
-        for contact in contacts.not_inside(db.Region(loop)).each():
-            faults.append((CONTACT_OFF, contact.bbox()))
-    return faults
-
-
-# ============================================================================
-# Metal path to a supply, shared by every tap kind
-# ============================================================================
-def supply_net(geometry, supply):
-    """Metal polygons joined to a supply text through metal and vias alone."""
-    metals = {name: geometry.region((number, DRAWING)) for name, number in METALS.items()}
-    reached = {}
-    faults = []
-
-    # seeds
-    labels = 0
-    for name, number in METALS.items():
-        marks = geometry.texts((number, LABEL), supply)
-        labels += len(marks)
-        for mark in marks:
-            if metals[name].interacting(db.Texts(mark)).is_empty():
-                point = mark.trans.disp
-                faults.append((f"{supply_text_off(supply)} ({name})", db.Box(point, point)))
-        reached[name] = metals[name].interacting(db.Texts(marks)) if marks else db.Region()
-    if labels == 0:
-        faults.append((no_supply_text(supply), geometry.cell.bbox()))
-
-    # flood through the vias
-    vias = [(geometry.region(layer), lower, upper) for layer, lower, upper in VIAS]
-    grown = True
-    while grown:
-        grown = False
-        for via, lower, upper in vias:
-            for near, far in ((lower, upper), (upper, lower)):
-                joining = via.overlapping(reached[near])
-                if joining.is_empty():
-                    continue
-                wider = metals[far].overlapping(joining + reached[far])
-                if wider.count() > reached[far].count():
-                    reached[far] = wider
-                    grown = True
-    return reached, faults
-
-
-def unstrapped(taps, cont, metal1):
-    """Taps with no contact under Metal1 of the supply net."""
-    return taps.not_overlapping(cont.overlapping(metal1))
-
-
-def supply_faults(geometry, taps, cont, tap, supply):
-    # A cell without taps has nothing to strap and needs no supply text.
-    if taps.is_empty():
-        return []
-    reached, faults = supply_net(geometry, supply)
-    for polygon in unstrapped(taps, cont, reached["Metal1"]).each():
-        kind = ring_unstrapped(supply) if polygon.holes() else tap_unstrapped(tap, supply)
-        faults.append((kind, polygon.bbox()))
-    return faults
-
-
-# ============================================================================
-# ptap rule
+# Shapes
 # ============================================================================
 def ptap_taps(geometry):
     # GatPoly is cut out as in the kit's LVS, so a gate across a ring opens it.
@@ -273,72 +46,39 @@ def nmos_gates(geometry):
     return (gates - geometry.region(PSD) - geometry.region(NWELL)).merged()
 
 
+# ============================================================================
+# Checks
+# ============================================================================
 def check(gds, cell):
-    geometry = read_cell(gds, cell)
+    geometry = rings.read_cell(gds, cell)
     taps = ptap_taps(geometry)
     gates = nmos_gates(geometry)
     cont = geometry.region(CONT)
     metal1 = geometry.region((METALS["Metal1"], DRAWING))
-    rings = closed_rings(taps)
+    closed = rings.closed_rings(taps)
     reach = round(CONTACT_REACH_UM / geometry.dbu)
     faults = []
 
     # gates in ring holes
-    for gate in gates.not_inside(ring_holes(rings)).each():
+    for gate in gates.not_inside(rings.ring_holes(closed)).each():
         faults.append((GATE_OUTSIDE, gate.bbox()))
 
     # ring contacts and Metal1
-    for ring in rings:
-        faults += ring_faults(ring, cont, metal1, reach)
+    for ring in closed:
+        faults += rings.ring_faults(ring, cont, metal1, reach)
 
     # metal path to vss
-    faults += supply_faults(geometry, taps, cont, TAP, SUPPLY)
+    faults += rings.supply_faults(geometry, taps, cont, TAP, SUPPLY)
 
-    # kinds in the order found, places from lower left
-    order = {}
-    for kind, _ in faults:
-        order.setdefault(kind, len(order))
-    faults.sort(key=lambda fault: (order[fault[0]], fault[1].bottom, fault[1].left))
-    violations = [Violation(RULE, kind, geometry.um(box)) for kind, box in faults]
-    return Report(cell, violations, gates.count(), len(rings), taps.count())
+    return rings.report(geometry, PTAP, faults, gates.count(), len(closed), taps.count())
 
 
 def violations(gds, cell):
     return check(gds, cell).violations
 
 
-# ============================================================================
-# Command line
-# ============================================================================
-def plural(count, word):
-    return f"{count} {word}" if count == 1 else f"{count} {word}s"
-
-
 def main(arguments):
-    if len(arguments) != 2:
-        print("usage: ptap_ring.py GDS CELL", file=sys.stderr)
-        return 2
-    gds, cell = arguments
-    try:
-        report = check(gds, cell)
-    except RuleError as error:
-        print(f"ptap_ring.py: {error}", file=sys.stderr)
-        return 2
-    except Exception:
-        # A crash must not read as a list of violations, so it exits 2.
-        traceback.print_exc()
-        print(f"ptap_ring.py: {gds} {cell}: the rule crashed", file=sys.stderr)
-        return 2
-
-    if report.violations:
-        for violation in report.violations:
-            print(violation)
-        print(f"{cell}: {plural(len(report.violations), 'ptap ring violation')}", file=sys.stderr)
-        return 1
-    print(f"{cell}: passed the ptap ring rule, {plural(report.gates, 'NMOS gate')} in "
-          f"{plural(report.rings, 'closed ptap ring')}, {plural(report.taps, 'substrate tap')} "
-          f"strapped to {SUPPLY}")
-    return 0
+    return rings.main(arguments, PTAP, check)
 
 
 if __name__ == "__main__":

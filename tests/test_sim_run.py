@@ -139,6 +139,7 @@ def test_garbled_figure(tmp_path, echo):
     ["r9 a 0", *control('echo "good = 1"')],
     control("let z = v(nosuch)", 'echo "good = 1"'),
     control("frobnicate 3", 'echo "good = 1"'),
+    control("if nosuch > 0", 'echo "bad = 1"', "end", 'echo "good = 1"'),
 ])
 def test_ngspice_error_line(tmp_path, fault):
     text = deck(*RESISTOR, *fault)

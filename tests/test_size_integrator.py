@@ -166,6 +166,34 @@ def test_pair_offset_share_by_hand(built):
     assert report["offset_share_mv"]["pair"] == pytest.approx(a_vt * math.sqrt(2 / side), rel=1e-6)
 
 
+# the bias mirror takes the shortest length of the design's list that meets
+# its share of mirror_ratio_sigma, and the next shorter one misses it
+def test_bias_length_from_the_mirror_share(built, kit_cache):
+    from gonlay.size import mos
+
+    report, _ = built
+    line = next(line for line in report["budget"] if line["row"] == "mirror_ratio_sigma")
+    assert line["met"] and line["limit"] == pytest.approx(budget.MIRROR_SIGMA_SHARE * 2.0)
+
+    design = yaml.safe_load((ROOT / "designs" / "integrator.yaml").read_text())
+    plan = ota.plan(design)
+    table = mos.characterise(kit_cache)
+    mismatch = report["kit"]["a_vt_mv_um"]
+    chosen = report["devices"]["bias"]["l_um"]
+    lengths = design["ota"]["lengths_um"]["bias"]
+    assert chosen in lengths and lengths.index(chosen) > 0
+    for length, meets in ((chosen, True), (lengths[lengths.index(chosen) - 1], False)):
+        role = ota.size_role(plan, table, "bias", length)
+        _, sigma = budget.mirror_sigma(table, role, "tail", plan, mismatch)
+        assert (sigma <= line["limit"]) is meets, (length, sigma)
+
+
+def test_cascode_gate_styles(built):
+    report, _ = built
+    styles = {name: gate["gate"] for name, gate in report["cascode_gates_v"].items()}
+    assert styles == {"bias_cascode": "stacked", "fold_cascode": "port", "load_cascode": "stacked"}
+
+
 def test_netlist_is_generated_and_says_so(built):
     _, text = built
     first = text.splitlines()[0]

@@ -147,3 +147,36 @@ def test_systematic_offset_follows_the_mirror_input(mirror_in, sign):
     expected = (mirror_in - 0.55) / (1 + 1e4) * 1e3
     assert ota.systematic_offset_mv(net) == pytest.approx(expected)
     assert math.copysign(1, ota.systematic_offset_mv(net)) == sign
+
+
+# ----------------------------------------------------------------------------
+# mirror ratio sigma
+# ----------------------------------------------------------------------------
+class FixedGmId:
+    """A table stub whose every operating point has one gm/Id."""
+
+    def __init__(self, gm_id):
+        self.gm_id = gm_id
+        self.asked = []
+
+    def at(self, device, process, temp, l_um, vds, vsb, id_per_um):
+        self.asked.append((device, process, temp, l_um, id_per_um))
+        return type("Op", (), {"gm_id": self.gm_id})()
+
+
+# 6 and 12 units of 2 x 10 um: 3.7 mV um x sqrt(1/120 + 1/240) / um = 0.4136 mV,
+# times gm/Id 25 gives 1.034 %
+def test_mirror_sigma_by_hand():
+    role = ota.Role("bias", "nmos", 2.0, 10.0, (("reference", 6), ("tail", 12)))
+    table = FixedGmId(25.0)
+    sigma = ota.mirror_sigma_pct(table, role, "tail", 3.7, 40e-9, ota.Point("tt", -40, 1.2))
+    assert sigma == pytest.approx(1.034, abs=0.001)
+    assert table.asked == [("nmos", "tt", -40, 10.0, 20e-9)]
+
+
+def test_mirror_sigma_falls_with_the_output_units():
+    role = ota.Role("bias", "nmos", 2.0, 10.0, (("reference", 6), ("tail", 12), ("generator", 1)))
+    table = FixedGmId(25.0)
+    point = ota.Point("tt", 27, 1.2)
+    assert ota.mirror_sigma_pct(table, role, "generator", 3.7, 40e-9, point) > \
+        ota.mirror_sigma_pct(table, role, "tail", 3.7, 40e-9, point)

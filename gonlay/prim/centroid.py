@@ -89,3 +89,16 @@ def pattern(count_a, count_b):
 def centroid(grid, name):
     cells = [(row, column) for row, line in enumerate(grid) for column, value in enumerate(line) if value == name]
     return (sum(r for r, _ in cells) / len(cells), sum(c for _, c in cells) / len(cells))
+
+
+def centroid_order(counts):
+    """One row of units, mirror-symmetric, so every device shares one centroid."""
+    odd = [letter for letter, count in counts.items() if count % 2]
+    if len(odd) > 1:
+        raise GonlayError(f"unit counts {counts} hold more than one odd count, so no common centroid")
+    slots = []
+    for letter, count in counts.items():
+        half = count // 2
+        slots += [((index + 0.5) / half, letter) for index in range(half)]
+    left = "".join(letter for _, letter in sorted(slots))
+    return left + "".join(odd) + left[::-1]

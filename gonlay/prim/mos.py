@@ -37,6 +37,7 @@ class Row:
     stripes: list = field(default_factory=list)     # x centres of source and drain stripes
     gates: list = field(default_factory=list)       # (x0, x1) of each gate finger
     bbox: list = field(default_factory=list)
+    activ_width: int = 0
 
     @property
     def params(self):
@@ -67,6 +68,7 @@ def harvest_row(tech, template, row):
     activ = template.harvested(params)["shapes"][tech.gds_key("Activ")]
     if len(activ) != 1 or activ[0][1] != 0 or activ[0][3] != row.finger_nm:
         raise GonlayError(f"{row.device} PCell drew its Activ at {activ}, not one box of height {row.finger_nm} at y = 0")
+    row.activ_width = int(activ[0][2] - activ[0][0])
     row.stripes = [int(np.mean(pin.xy[:, 0])) for pin in stripes]
     row.gates = [(int(pin.xy[0][0]), int(pin.xy[1][0])) for pin in gates]
     box = template.bbox(params)

@@ -170,7 +170,7 @@ def draw(pair, tech, cache_dir):
     inner = (row.bbox[0], rows_y[ROWS_BELOW[-1]] - track["width"] // 2,
              row.bbox[2], rows_y[ROWS_ABOVE[-1]] + track["width"] // 2)
     guard = ring.around(pair.guard, inner)
-    columns = [(guard.left, tech.grid("tap_ring")["width"])]
+    columns = [(guard.left, tech.grid(guard.track)["width"])]
     stripe_column, gate_column = [], []
     for index, x in enumerate(row.stripes):
         stripe_column.append(len(columns))
@@ -178,7 +178,7 @@ def draw(pair, tech, cache_dir):
         if index < len(row.gates):
             gate_column.append(len(columns))
             columns.append((row.gate_centre(index), stripe["width"]))
-    columns.append((guard.right, tech.grid("tap_ring")["width"]))
+    columns.append((guard.right, tech.grid(guard.track)["width"]))
     ordered_rows = sorted(rows_y.items(), key=lambda item: item[1])
     row_index = {name: index for index, (name, _) in enumerate(ordered_rows)}
     grid_rows = [(y, track["width"]) for _, y in ordered_rows]

@@ -7,9 +7,10 @@ from ..errors import GonlayError
 from .mos import microns
 from .wiring import Wiring
 
-KINDS = {"ptap": "ptap1"}
+# tap template, bar width and Metal1 loop; an ntap bar carries nBuLay, which
+# must be 1 um wide
+KINDS = {"ptap": ("ptap1", 780, "tap_ring"), "ntap": ("ntap1", 1000, "ntap_ring")}
 
-BAR_NM = 780            # tap width, two contact columns
 CLEARANCE_NM = 1000     # from the ring's inner Activ edge to anything inside
 STEP = 10
 
@@ -25,6 +26,19 @@ class Ring:
     @property
     def columns(self):
         return [self.left, self.right]
+
+    @property
+    def bar(self):
+        return KINDS[self.kind][1]
+
+    @property
+    def track(self):
+        return KINDS[self.kind][2]
+
+    @property
+    def outer(self):
+        half = self.bar // 2
+        return (self.left - half, self.bottom - half, self.right + half, self.top + half)
 
 
 def check_kind(kind):
@@ -45,24 +59,25 @@ def around(kind, inner):
     """Centre lines of a ring that keeps CLEARANCE_NM from the box inner = (x0, y0, x1, y1)."""
     check_kind(kind)
     x0, y0, x1, y1 = inner
-    reach = CLEARANCE_NM + BAR_NM // 2
+    reach = CLEARANCE_NM + KINDS[kind][1] // 2
     return Ring(kind=kind, left=_snap_down(x0 - reach), right=_snap_up(x1 + reach),
                 bottom=_snap_down(y0 - reach), top=_snap_up(y1 + reach))
 
 
 def draw(design, tech, cache_dir, ring, net):
     """Four tap bars that butt at the corners, one closed Metal1 loop over them."""
-    template = tech.pcell_template(KINDS[ring.kind], cache_dir)
-    half = BAR_NM // 2
-    width = ring.right - ring.left + BAR_NM
-    height = ring.top - ring.bottom - BAR_NM
+    template = tech.pcell_template(KINDS[ring.kind][0], cache_dir)
+    bar = ring.bar
+    half = bar // 2
+    width = ring.right - ring.left + bar
+    height = ring.top - ring.bottom - bar
     if height <= 0:
         raise GonlayError(f"ring of {ring} is too short to close")
     bars = [
-        ("bottom", ring.left - half, ring.bottom - half, width, BAR_NM),
-        ("top", ring.left - half, ring.top - half, width, BAR_NM),
-        ("left", ring.left - half, ring.bottom + half, BAR_NM, height),
-        ("right", ring.right - half, ring.bottom + half, BAR_NM, height),
+        ("bottom", ring.left - half, ring.bottom - half, width, bar),
+        ("top", ring.left - half, ring.top - half, width, bar),
+        ("left", ring.left - half, ring.bottom + half, bar, height),
+        ("right", ring.right - half, ring.bottom + half, bar, height),
     ]
     grid = tech.placement_grid(f"{ring.kind}_ring", STEP, STEP)
     for name, x, y, bar_width, bar_height in bars:
@@ -73,7 +88,7 @@ def draw(design, tech, cache_dir, ring, net):
         if [int(value) for value in instance.xy] != [x, y]:
             raise GonlayError(f"ring bar {name} placed at {instance.xy}, not {(x, y)}")
 
-    track = tech.grid("tap_ring")
+    track = tech.grid(ring.track)
     loop = tech.routing_grid(f"{ring.kind}_loop", [(ring.left, track["width"]), (ring.right, track["width"])],
                              [(ring.bottom, track["width"]), (ring.top, track["width"])], "via1",
                              track["layer"], track["layer"])

@@ -21,7 +21,9 @@ MOS_MISMATCH = "mos_tt_mismatch"
 CAP_MISMATCH = "cap_typ_mismatch"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
-FAULT = re.compile(r"\berror\b|no such command|aborted|timestep too small|line, ignored",
+# An `if` on a vector that does not exist only warns "is not available" and
+# takes the false branch, so a deck's check would silently never run.
+FAULT = re.compile(r"\berror\b|no such command|aborted|timestep too small|line, ignored|is not available",
                    re.IGNORECASE)
 
 

@@ -22,6 +22,11 @@ DELTA_MAX_V = 0.4e-3
 # in the OTA's row and for the tolerance of the prediction.
 PAIR_SIGMA_SHARE = 0.8
 
+# The bias mirror takes this share of the mirror's sigma row. Pelgrom's VT term
+# alone read 16 % under the simulated ratio sigma, because it leaves out the
+# current factor's own mismatch.
+MIRROR_SIGMA_SHARE = 0.8
+
 
 # ----------------------------------------------------------------------------
 # limits of the specification
@@ -40,7 +45,7 @@ def limits(root="."):
         for spec in data.get("spec", []):
             rows[spec["name"]] = {key: spec[key] for key in ("min", "max") if key in spec}
     needed = ("ota_dc_gain", "phase_margin", "gain_error", "ota_offset_sigma", "supply_current",
-              "pair_offset_sigma")
+              "pair_offset_sigma", "mirror_ratio_sigma")
     missing = [row for row in needed if row not in rows]
     if missing:
         raise GonlayError(f"the locked limits have no row {missing[0]}")
@@ -163,7 +168,23 @@ def evaluate(table, ota, mismatch, goal):
     lines.append(Line("pair_offset_sigma", f"pair, {PAIR_SIGMA_SHARE:g} of the row",
                       ota_model.TYPICAL.label, offset.pair_mv,
                       PAIR_SIGMA_SHARE * rows["pair_offset_sigma"]["max"], "mV", True))
+    limit = MIRROR_SIGMA_SHARE * rows["mirror_ratio_sigma"]["max"]
+    label, value = mirror_sigma(table, ota["bias"], "tail", ota.plan, mismatch)
+    lines.append(Line("mirror_ratio_sigma", f"bias mirror, reference to tail, {MIRROR_SIGMA_SHARE:g} of the row",
+                      label, value, limit, "%", True))
+    label, value = mirror_sigma(table, ota["fold"], "a", ota.plan, mismatch)
+    lines.append(Line("mirror_p_ratio_sigma", f"folding sources, reference to side a, {MIRROR_SIGMA_SHARE:g} "
+                      f"of the stretch row", label, value, limit, "%", True))
     return Evaluation(ota=ota, networks=networks, loops=loops, offset=offset, lines=lines)
+
+
+def mirror_sigma(table, role, output, plan, mismatch):
+    """A mirror's output-to-reference sigma at its worst temperature."""
+    found = {point.label: ota_model.mirror_sigma_pct(table, role, output, mismatch[role.kind], plan.unit_current,
+                                                     point)
+             for point in ota_model.MIRROR_POINTS}
+    label = max(found, key=found.get)
+    return label, found[label]
 
 
 def current_line(plan, goal):
@@ -209,11 +230,20 @@ def choose(plan, table, mismatch, goal):
             break
     pair_length = length
 
+    # and the bias mirror's length from its share of the mirror rows
+    limit = MIRROR_SIGMA_SHARE * goal.rows["mirror_ratio_sigma"]["max"]
+    for length in lengths["bias"]:
+        role = ota_model.size_role(plan, table, "bias", length)
+        if mirror_sigma(table, role, "tail", plan, mismatch)[1] <= limit:
+            break
+    bias_length = length
+
     searched = [lengths[role] for role in ota_model.SEARCHED]
     candidates = []
     for combination in itertools.product(*searched):
         chosen = {role: lengths[role][0] for role in ota_model.SIZED}
         chosen["pair"] = pair_length
+        chosen["bias"] = bias_length
         chosen.update(zip(ota_model.SEARCHED, combination))
         ota = _sized(plan, table, chosen)
         try:

@@ -119,10 +119,11 @@ def devices(ota):
 
 
 def cascode_gates(evaluation):
-    gates = {"bias_cascode": "ibias pin, the stacked reference diode",
-             "fold_cascode": "pmos_cascode_gate, from the triode generator",
-             "load_cascode": "mirror_in, the diode-connected side a"}
-    found = {name: {"node": node, "volts": {}} for name, node in gates.items()}
+    # stacked: the cascodes' gates are the reference's own drain; port: driven from outside the mirror
+    gates = {"bias_cascode": ("ibias pin, the stacked reference diode", "stacked"),
+             "fold_cascode": ("pmos_cascode_gate, from the triode generator", "port"),
+             "load_cascode": ("mirror_in, the diode-connected side a", "stacked")}
+    found = {name: {"node": node, "gate": gate, "volts": {}} for name, (node, gate) in gates.items()}
     for point in ota_model.COMPARED:
         bias = evaluation.networks[point.label].bias
         found["bias_cascode"]["volts"][point.label] = round(bias.bias_cascode_gate, 4)

@@ -8,6 +8,7 @@ from functools import lru_cache
 import numpy as np
 
 from ..errors import GonlayError
+from ..prim.centroid import centroid_order
 
 # ----------------------------------------------------------------------------
 # roles and their units
@@ -72,6 +73,7 @@ LOCKED = tuple(Point(process, temp, vdd) for process, vdd in (("tt", 1.2), ("ss"
 TYPICAL = Point("tt", 27, 1.2)
 HARDEST = (Point("ss", -40, 1.08), Point("ff", 85, 1.32), Point("ff", 85, 1.08))
 COMPARED = (TYPICAL, *HARDEST)
+MIRROR_POINTS = tuple(point for point in LOCKED if point.process == "tt")
 GAIN_POINT = Point("ff", 85, 1.08)
 
 
@@ -199,19 +201,6 @@ def plan(design, source="design"):
 # ----------------------------------------------------------------------------
 # sized devices
 # ----------------------------------------------------------------------------
-def centroid_order(counts):
-    """One row of units, mirror-symmetric, so every device shares one centroid."""
-    odd = [letter for letter, count in counts.items() if count % 2]
-    if len(odd) > 1:
-        raise GonlayError(f"unit counts {counts} hold more than one odd count, so no common centroid")
-    slots = []
-    for letter, count in counts.items():
-        half = count // 2
-        slots += [((index + 0.5) / half, letter) for index in range(half)]
-    left = "".join(letter for _, letter in sorted(slots))
-    return left + "".join(odd) + left[::-1]
-
-
 @dataclass(frozen=True)
 class Role:
     name: str
@@ -625,6 +614,16 @@ def offset_sigma(table, ota, mismatch, point=TYPICAL):
     return Offset(pair_mv=pair,
                   fold_mv=pair_sigma("fold", mismatch["pmos"]) * fold_side.gm / net.gm1,
                   load_mv=pair_sigma("load", mismatch["nmos"]) * load_side.gm / net.gm1)
+
+
+def mirror_sigma_pct(table, role, output, a_vt_mv_um, current, point):
+    """Sigma of one output's current over its reference's, from the Pelgrom constant, in %."""
+    units = dict(role.units)
+    op = table.at(role.kind, point.process, point.temp, role.l_um, NOMINAL_BIAS[role.name][0], 0.0,
+                  current / role.w_um)
+    area = role.w_um * role.l_um
+    sigma_vt = a_vt_mv_um * 1e-3 * math.sqrt(1 / (units["reference"] * area) + 1 / (units[output] * area))
+    return 100 * op.gm_id * sigma_vt
 
 
 def systematic_offset_mv(net):
