@@ -263,8 +263,11 @@ and primitive steps). They are listed below with their cover.
        mirror_p is signed off as the folding-source cell.
      - The sizing writes the shared references as roles of one unit size with one
        common-centroid order each (bias, reference:tail:pmos_reference:generator = 6:12:2:1,
-       and fold, reference:a:b = 2:8:8). The mirror primitive is not built yet (step 4, prim
-       mirror).
+       and fold, reference:a:b = 2:8:8). ``gonlay prim mirror`` draws any ratio with one
+       reference (tests/test_mirror.py draws 1:1, 1:3, 2:3, 1:2:2 and 3:1 and checks unit
+       counts and equal centroids in both rows, and reads the sizing's 6:12:2:1 and 2:8:8 whole).
+       signoff/prims.toml signs off mirror (6:12) and mirror_p (2:8:8 with cascodes 2:2:2 and
+       the replica) with drc, lvs and pex, and the mirror_dc and mirror_p_dc benches.
    * - DR-18
      - medium
      - The primitives read sizes that the sizing did not write, and the cascode bias made
@@ -277,8 +280,14 @@ and primitive steps). They are listed below with their cover.
        are given at the four compared points. ``gonlay prim pair`` reads devices.pair (kind,
        model, w_um, l_um, units and order), and tests/test_pair.py runs the refused inputs of
        tests/cases/pair_bad_input.yaml, among them a missing sizing file and one without
-       devices.pair.w_um, whose error names the key. The switch sizes come with part 2 of
-       step 2, and the mirror's and tgate's errors with step 4.
+       devices.pair.w_um, whose error names the key. ``gonlay prim mirror`` reads the role and
+       its cascode role and the cascode gate's wiring (cascode_gates_v.ROLE.gate, stacked or
+       port), and tests/cases/mirror_bad_input.yaml refuses a sizing without that key and one
+       without devices.fold_cascode.w_um, each named in full. mirror_dc runs the mirror at the
+       sizing's ibias with its stacked cascode gates on the reference, and mirror_p_dc feeds
+       cg from the sizing's triode generator under the cell's replica unit, so both benches
+       bias the cascodes as the OTA does. The switch sizes come with part 2 of step 2, and the
+       tgate's errors with step 4.
    * - DR-19
      - medium
      - The cascode-L fault could not both build and fail its row, because a sizing that keeps
@@ -303,3 +312,22 @@ the pair, because the ring is the only substrate tie of the cell, and the kit's 
 LU.b. A check
 that only looked at LVS would thus also catch this fault, but it is the ring rule that the fault
 entry names.
+
+
+5 Cover added with the mirrors
+==============================
+
+The n-well ring rule, rules/ntap_ring.py, shares rules/rings.py with the ptap ring rule and is
+run by ``make rules`` on every MOS cell. tests/test_ntap_ring_rule.py draws an ntap ring with a
+gap, a ring whose Activ leaves the NWell, a ring with no contacts, a PMOS gate outside every
+ring, a ring with no strap to vdd, a missing GDS and a missing cell, each of which fails, and a
+clean ring, which passes. A ring of ntap1 bars whose NWell covers only the bars fails the rule
+too, because the PMOS gates inside then sit in another well, so the generator draws one NWell
+over the ring and everything inside it.
+
+The first sizing of the bias mirror (0.71/2 um, gm/Id 28) left mirror_ratio_sigma at 6.4 % and
+mirror_ratio_error at 2.25 % (ff, 85 C). ``gonlay size`` now holds the bias mirror to 0.8 of the
+sigma row by its length, and the design file sets the gm/Id that keeps the reference diode's
+Vds near 5 UT at ff and 85 C. Both rows are met on the extracted cell, as section 7 (Current
+mirrors) of "gonlay" gives.
+

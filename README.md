@@ -4,8 +4,9 @@ gonlay is a Python layout library for IHP SG13G2 analog blocks. Sized SPICE netl
 into DRC- and LVS-clean cells on laygo2 templates and grids, and the cells are characterised with
 ngspice over corners and mismatch after extraction. The first block is a stray-insensitive
 switched-capacitor integrator with a folded-cascode OTA, clocked at 50 kHz for microwatt sensor
-front ends. The common-centroid capacitor array `cap_cc` that sets the gain C1/C2 and the
-OTA's input pair `pair` are drawn and signed off now. The OTA is sized by `gonlay size`, and
+front ends. The common-centroid capacitor array `cap_cc` that sets the gain C1/C2, the
+OTA's input pair `pair` and its cascoded current mirrors `mirror` and `mirror_p` are drawn and
+signed off now. The OTA is sized by `gonlay size`, and
 signoff holds its schematic to the OTA's rows until it is drawn. The other cells are listed in
 `signoff/pending`.
 
@@ -128,16 +129,18 @@ The designer's choices are in the `ota` section of `designs/integrator.yaml`: vc
 ibias of 250 nA in 6 units of 41.7 nA, a 500 nA tail, 83 nA in each output branch and a gm/Id
 for every role. `gonlay size` takes each width from its role's gm/Id at tt and 27 C and chooses
 the lengths of the folding sources, both cascodes and the load from the lists in the design
-file. A size given under `ota.fixed` is taken as given, and when it makes a row unreachable the
+file. The bias mirror takes the shortest length of its list whose predicted ratio sigma, from
+the Pelgrom constant and gm/Id at tt and -40 C, is within 0.8 of mirror_ratio_sigma, and the
+folding sources are held to the same share of mirror_p's stretch row. A size given under `ota.fixed` is taken as given, and when it makes a row unreachable the
 netlist is still written and the miss is listed. The sizes of the run below are given in the
 following table, with W and L per unit.
 
 | role | kind | W/L (um) | units | order |
 |------|------|----------|-------|-------|
 | pair | nmos | 3.53/4 | a 2, b 2 | ABBA |
-| bias | nmos | 0.71/2 | reference 6, tail 12, PMOS reference 2, generator 1 | TRTTPRTTRTGTRTTRPTTRT |
-| bias_cascode | nmos | 0.35/1 | as bias | as bias |
-| fold | pmos | 0.85/4 | reference 2, a 8, b 8 | ABABRABABBABARBABA |
+| bias | nmos | 1.53/10 | reference 6, tail 12, PMOS reference 2, generator 1 | TRTTPRTTRTGTRTTRPTTRT |
+| bias_cascode | nmos | 0.31/8 | as bias | as bias |
+| fold | pmos | 1.69/8 | reference 2, a 8, b 8 | ABABRABABBABARBABA |
 | fold_cascode | pmos | 4.23/4 | reference 2, a 2, b 2, replica 1 | ABRVRBA |
 | generator | pmos | 0.26/8 | triode 1 | T |
 | load | nmos | 0.51/4 | a 2, b 2 | ABBA |
@@ -152,7 +155,7 @@ The Pelgrom constants come from 500 mismatch pairs per device (3.70 mV um for th
 
 ## 5 Budget and its check by simulation
 
-The budget below is printed by `gonlay size` at commit e994b3d, from the relations of the
+The budget below is printed by `gonlay size` at commit 5152d1e, from the relations of the
 lecture notes and the locked limits. alpha = C2/(C1 + C2 + Cin) is 0.487 with the OTA's 54.6 fF,
 so 1/(alpha eps) asks for 66.25 dB, and the gain error row leaves 1/(alpha A0) what 0.4 mV of
 per-cycle offset does not use, which asks for 56.71 dB with vout at vcm +- 0.2 V. The measured
@@ -160,14 +163,16 @@ column is the same schematic in ngspice.
 
 | row | figure | worst point | predicted | measured | limit |
 |-----|--------|-------------|-----------|----------|-------|
-| ota_dc_gain | A0 at vcm | ff, 85 C, 1.32 V | 71.6 dB | 70.9 dB | at least 60 dB |
-| static error | A0 at vcm and vcm +- 0.2 V | ff, 85 C, 1.08 V, vout + 0.2 V | 66.7 dB | 69.1 dB | at least 66.25 dB |
-| gain_error | A0 at vcm +- 0.2 V | ss, -40 C, 1.08 V, vout - 0.2 V | 60.3 dB | 57.7 dB | at least 56.71 dB |
-| phase_margin | phase-2 loop | ff, -40 C, 1.32 V | 77.2 deg | | at least 55 deg |
-| dynamic error | GBW with the phase-2 load | ss, 85 C, 1.08 V | 610 kHz | | at least 226 kHz |
-| ota_offset_sigma | pair and loads | tt, 27 C | 1.35 mV | 1.44 mV | at most 2 mV |
+| ota_dc_gain | A0 at vcm | ff, 85 C, 1.32 V | 71.6 dB | 71.0 dB | at least 60 dB |
+| static error | A0 at vcm and vcm +- 0.2 V | ff, 85 C, 1.08 V, vout + 0.2 V | 66.9 dB | 69.3 dB | at least 66.25 dB |
+| gain_error | A0 at vcm +- 0.2 V | ss, -40 C, 1.08 V, vout - 0.2 V | 61.3 dB | 58.6 dB | at least 56.71 dB |
+| phase_margin | phase-2 loop | ff, -40 C, 1.32 V | 76.9 deg | | at least 55 deg |
+| dynamic error | GBW with the phase-2 load | ss, 85 C, 1.08 V | 611 kHz | | at least 226 kHz |
+| ota_offset_sigma | pair and loads | tt, 27 C | 1.26 mV | 1.25 mV | at most 2 mV |
 | pair_offset_sigma | pair alone | tt, 27 C | 0.98 mV | | at most 1.2 mV, 0.8 of the row |
-| supply_current | OTA with ibias | every corner | 1.04 uA | 1.07 uA | at most 2.25 uA, 0.75 of --itot |
+| mirror_ratio_sigma | bias mirror, reference to tail | tt, -40 C | 1.49 % | | at most 1.6 %, 0.8 of the row |
+| mirror_p_ratio_sigma | folding sources, reference to side a | tt, -40 C | 1.09 % | | at most 1.6 %, 0.8 of the stretch row |
+| supply_current | OTA with ibias | every corner | 1.04 uA | 1.05 uA | at most 2.25 uA, 0.75 of --itot |
 
 Before it writes anything, `gonlay size` simulates the sized schematic at tt, 27 C and 1.2 V
 and at the three hardest points: ota_ac with vout at vcm and 0.2 V either side, ota_mc nominal
@@ -175,25 +180,25 @@ for the systematic offset and the supply current, 40 fixed-seed mismatch samples
 benches/ota_loop.sp, a design bench with ideal C1 and C2 around the OTA in phase 2. Each
 prediction is printed beside its measurement and tolerance, and one outside its tolerance is
 listed. The gain is shown below, and the other figures of the same run agree within these
-bounds: phase margin 1.6 deg, loop crossover 10 %, systematic offset 0.04 mV and supply current
-2.4 %.
+bounds: phase margin 1.7 deg, loop crossover 10 %, systematic offset 0.05 mV and supply current
+0.7 %. The two mirror sigmas are measured by signoff on the drawn cells (section 7).
 
 | point | predicted A0 (dB), vcm - 0.2, vcm, vcm + 0.2 V | measured A0 (dB) | phase margin, predicted and measured (deg) |
 |-------|------------------------------------------------|------------------|--------------------------------------------|
-| tt, 27 C, 1.2 V | 73.5, 75.3, 76.4 | 74.0, 75.5, 76.3 | 78.4, 76.9 |
-| ss, -40 C, 1.08 V | 60.3, 75.5, 75.7 | 57.7, 76.2, 76.1 | 78.4, 77.0 |
-| ff, 85 C, 1.32 V | 69.8, 71.6, 73.2 | 68.6, 70.9, 72.6 | 78.6, 77.5 |
-| ff, 85 C, 1.08 V | 69.6, 71.1, 66.7 | 68.3, 70.3, 69.1 | 78.6, 77.6 |
+| tt, 27 C, 1.2 V | 73.6, 75.4, 76.5 | 74.3, 75.7, 76.7 | 78.1, 76.4 |
+| ss, -40 C, 1.08 V | 61.3, 76.1, 76.4 | 58.6, 76.7, 76.8 | 77.8, 76.4 |
+| ff, 85 C, 1.32 V | 69.9, 71.6, 73.2 | 68.6, 71.0, 72.7 | 78.3, 77.0 |
+| ff, 85 C, 1.08 V | 69.6, 71.2, 66.9 | 68.3, 70.4, 69.3 | 78.3, 77.1 |
 
 The gain model reads gm and gds from the tables at the predicted node voltages and takes
 A0 = gm1 (R_up || R_down). It is least sure where an output cascode runs out of Vds, which is
 why the two ends of the swing at 1.08 V differ most. The thinnest real margin is the gain at
-ss, -40 C with vout at vcm - 0.2 V, 57.7 dB against 56.71 dB, where the tail cascode also runs
-short of Vds and the output branches carry about 11 % more current than planned.
+ss, -40 C with vout at vcm - 0.2 V, 58.6 dB against 56.71 dB, where the tail cascode also runs
+short of Vds and the output branches carry more current than planned.
 
 `signoff run signoff/integrator.toml` holds the schematic to the OTA's rows until the layout
-exists. At commit e994b3d it gave ota_dc_gain/schematic 70.89 dB at worst (fast, 85 C) and
-ota_offset_sigma/schematic 1.449 mV at worst (typ, 85 C, 40 samples), both met.
+exists. At commit 5152d1e it gave ota_dc_gain/schematic 70.96 dB at worst (fast, 85 C) and
+ota_offset_sigma/schematic 1.266 mV at worst (typ, 85 C, 40 samples), both met.
 
 ## 6 Input pair
 
@@ -252,21 +257,111 @@ moves inn by an ideal loop until the drain currents are equal. It gives no figur
 drains carry the tail current within 1 % and inn follows a 1 mV step of inp. Part 2 of
 `gonlay size` will tighten pair_offset to the OTA's share of the per-cycle offset.
 
-## 7 Guard rings and the kit's rules
+## 7 Current mirrors
 
-The ptap ring rule, `rules/ptap_ring.py`, is the project's own check of every MOS cell, and
-`make rules` runs it (CI does too). It passes only when every NMOS gate lies in the hole of a
-closed, contacted ptap ring with a closed Metal1 loop, and when every ptap reaches the cell's vss
-label through metal and vias alone, never through the substrate. `rules/README.md` gives its
-definitions and messages. The planted fault guard_ring_removed (`tests/faults/`) removes the
-pair's ring, and signoff's faults check requires the rule to fail on it.
+`gonlay prim mirror --ratio 1:2 --cascode --dummies 1` draws a current mirror in which one
+diode-connected reference feeds any number of outputs. The reference and every output are made
+of equal units, one finger each, placed in one common-centroid row, and a row of cascodes lies
+above it with the same centroid. Each row ends in the given number of dummy units with every
+terminal on the supply. `--type nmos` (the default) places the mirror in a ptap ring on vss, and
+`--type pmos` places it in an NWell with an ntap ring on vdd.
+
+The ratio gives the units of the reference first, and the reference takes the unit count of its
+role in the devices section of `build/size/integrator.json` unless `--units` is given (1:2 from
+the bias role's 6 reference units draws 6:12). Without `--ratio` the role's own units and order
+are drawn, so the OTA's shared references come out whole (bias 6:12:2:1, and fold 2:8:8 with its
+cascodes 2:2:2 and one replica unit). Sizes come from the role (`bias` for nmos, `fold` for pmos,
+or `--role`) and its `_cascode` role, and `--w`, `--l`, `--cascode-w` and `--cascode-l`
+override them. The cascode row has the mirror's ratio unless `--cascode-ratio` gives another.
+
+The cascode gate is wired as the sizing's `cascode_gates_v` entry says. A stacked cascode has
+its gates on ref, the drain of the diode-connected reference cascode, and the lower reference
+device is a diode on an internal node that gates the outputs. A port cascode has its gates on
+cg, the reference's drain runs through its cascode to ref, and `--replica` adds diode-connected
+cascode units on cg with their sources on rep, which is the OTA's cascode-gate generator.
+
+The ports are listed below in the order of the subcircuit. A port that the cell does not use is
+left out.
+
+| port       | connection |
+|------------|------------|
+| ref        | reference input, the mirror's diode |
+| cg         | cascode gates (port cascode only) |
+| rep        | sources of the replica units |
+| out1 ...   | drains of the output cascodes, or of the outputs without cascodes |
+| mid1 ...   | nodes between each output and its cascode (the OTA's folding nodes) |
+| vss or vdd | sources, bodies, dummies and the ring |
+
+Both rows are placed on laygo2 placement grids and routed on one routing grid whose columns are
+the harvested stripe and gate centres of every unit. Gates and drains run up and sources run
+down to Metal2 tracks on the 0.6 um pitch. A net that has tracks in two bands, such as a mid
+node between the rows, is joined by a Metal1 jog to the right of the rows. Every supply track is
+strapped by Via1 to the ring at both ends. The ntap ring uses 1 um bars, because the ntap1
+PCell draws nBuLay, and a Metal1 loop as wide as the bars' own Metal1, which leaves no notch at
+the corners. One NWell covers the ring and everything inside it.
+
+Two cells are signed off in `signoff/prims.toml`, both in their rings and both drawn from the
+sizing at commit 5152d1e.
+
+| cell     | command | units | W/L per unit (um) |
+|----------|---------|-------|-------------------|
+| mirror   | `gonlay prim mirror --ratio 1:2 --cascode --dummies 1` | 6:12, stacked cascodes 6:12 | 1.53/10, cascodes 0.31/8 |
+| mirror_p | `gonlay prim mirror --type pmos --cascode --dummies 1` | 2:8:8, port cascodes 2:2:2 and 1 replica | 1.69/8, cascodes 4.23/4 |
+
+benches/mirror_dc.sp sinks 250 nA of ibias into ref, holds out1 at vdd/2 and prints the output
+current over twice ibias as ratio_err_pct. benches/mirror_p_dc.sp sinks 83.3 nA from ref and the
+pair's 250 nA from each mid node, feeds cg from a triode sg13_lv_pmos of the sizing's generator
+size under the cell's replica unit, as in the OTA, holds both outputs at vdd/2, and prints one
+figure per output. Neither prints a figure when ref or cg leaves the supply range or an output
+current has the wrong sign. Both were first run on ideal references in tests/test_mirror_dc_bench.py
+(a 1:2.02 mirror reads +1.00 % and a 1:1.98 mirror -1.00 %, for each output of mirror_p in both
+orders). The mirror_p rows are stretch rows of the project's own configuration until the OTA's
+rows cover the folding sources.
+
+The figures below are from `signoff run signoff/prims.toml` at commit 5152d1e, on the extracted
+netlists, over the typ, slow and fast corners at -40, 27 and 85 C, with 40 fixed-seed mismatch
+samples at typ.
+
+| row                        | limit        | worst    | where                  |
+|----------------------------|--------------|----------|------------------------|
+| mirror_ratio_error         | -1 to 1 %    | 0.644 %  | fast, 85 C             |
+| mirror_ratio_sigma         | at most 2 %  | 1.569 %  | typ, -40 C, 40 samples |
+| mirror_p_ratio_error_out1, _out2 (stretch) | -1 to 1 % | -0.122 % | fast, 85 C |
+| mirror_p_ratio_sigma_out1 (stretch) | at most 2 % | 1.188 % | typ, -40 C, 40 samples |
+| mirror_p_ratio_sigma_out2 (stretch) | at most 2 % | 1.161 % | typ, -40 C, 40 samples |
+| mirror area                | none         | 2898 um2 | layout                 |
+| mirror_p area              | none         | 4034 um2 | layout                 |
+
+The sizing predicts 1.494 % for mirror_ratio_sigma, 5 % under the simulated 1.569 %, because
+Pelgrom's VT term leaves out the mismatch of the current factor. The sizes follow from the two
+mirror rows together. The ratio error is largest at ff and 85 C, where the reference diode has
+the least Vgs and so the least Vds. The output cascodes let the output devices' Vds rise by about
+10 mV when the output moves from the reference voltage to vdd/2, and at a Vds of 3 UT that moves
+the current by several percent. Drawn at 0.71/2 um (gm/Id 28), the first sizing gave 2.25 % at
+ff and 85 C and a sigma of 6.4 %, and a deeper 4.7/6 um (gm/Id 30) gave 8 %. A bias mirror at
+gm/Id 25 and L = 10 um keeps about 0.13 V on the diode there, and narrow cascodes at gm/Id 18
+and L = 8 um follow the output less, which gives 0.64 %. A lower gm/Id would ease the ratio error
+further, but the 250 nA reference then gives too little area at L = 10 um for the sigma row.
+
+## 8 Guard rings and the kit's rules
+
+Each kind of guard ring has its own rule in rules/, and `make rules` runs both on every MOS cell
+(pair, mirror and mirror_p), as CI does. The ptap ring rule, `rules/ptap_ring.py`, passes only
+when every NMOS gate lies in the hole of a closed, contacted ptap ring with a closed Metal1
+loop, and when every ptap reaches the cell's vss label through metal and vias alone, never
+through the substrate. The n-well ring rule, `rules/ntap_ring.py`, asks the same of every PMOS
+gate and ntap ring, with the ring's Activ wholly inside the NWell that also holds the gate, and
+a metal path to the vdd label. Both share `rules/rings.py`, and "Guard-ring rules" in rules/
+gives their definitions and messages. The planted fault guard_ring_removed (`tests/faults/`)
+removes the pair's ring, and signoff's faults check requires the ptap rule to fail on it.
 
 The kit's latch-up rule LU.b (every NMOS Activ within 20 um of a ptap tie) and its wide-line
 spacing rules are judged by signoff's DRC, which runs the kit's own deck. The project writes no
-check of its own for a rule of that deck. The generators place substrate ties so that LU.b
-holds by construction: every NMOS of the pair lies within 3.3 um of its ring.
+check of its own for a rule of that deck. The generators place substrate and well ties so that
+the latch-up rules hold by construction, because every device sits inside its own ring, and the
+deck reports no latch-up violation on pair, mirror or mirror_p.
 
-## 8 Layout of the repository
+## 9 Layout of the repository
 
 The folders are used as below.
 
@@ -274,7 +369,7 @@ The folders are used as below.
 |----------------|----------|
 | gonlay/tech    | SG13G2 layers, rule values with their rule names, track grids and via templates |
 | gonlay/klayout | scripts run by `klayout -zz -r` (harvest, realise) and their callers |
-| gonlay/prim    | primitive generators (capcc, pair), MOS rows, tap rings, routing on grids, common-centroid patterns |
+| gonlay/prim    | primitive generators (capcc, pair, mirror), MOS rows, tap rings, routing on grids, common-centroid patterns |
 | gonlay/size    | relations of the notes and their worked values, MOS tables and Pelgrom constants, OTA sizing, budget and its comparison with ngspice |
 | gonlay/sim     | the project's own ngspice runs (headers, run folders, one thread each) |
 | designs        | designer's choices |
