@@ -140,8 +140,9 @@ def rule(script, gds, cell):
                           text=True, check=False)
 
 
-def test_drawn_units_share_centroids(template_cache):
-    plan = mirror.plan(SIZING, ratio="1:2:2", cascode=True, w_um=0.5, l_um=1, cascode_w_um=0.5, cascode_l_um=1)
+@pytest.mark.parametrize("ratio", ["1:1", "1:3", "2:3", "1:2:2"])
+def test_drawn_units_share_centroids(template_cache, ratio):
+    plan = mirror.plan(SIZING, ratio=ratio, cascode=True, w_um=0.5, l_um=1, cascode_w_um=0.5, cascode_l_um=1)
     _, _, _, placed = mirror.draw(plan, load(), template_cache)
     for line, order in zip(placed, (plan.order, plan.cascode_order)):
         letters = [unit.letter for unit in line.units]

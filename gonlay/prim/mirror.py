@@ -199,8 +199,6 @@ def plan(sizing_path, kind="nmos", ratio=None, cascode=False, dummies=1, role=No
                                                                             "reference"))
         counts = scaled(parts, reference_units, "ratio")
         names = ["reference"] + [f"out{index}" for index in range(1, len(parts))]
-        if len(parts) < 2:
-            raise GonlayError(f"ratio {ratio!r} names no output")
         if len(parts) - 1 > len(OUTPUT_LETTERS):
             raise GonlayError(f"ratio {ratio!r} has more outputs than gonlay names")
         devices = [Device(name, REFERENCE if index == 0 else OUTPUT_LETTERS[index - 1], count)
