@@ -63,7 +63,7 @@ def prim_mirror(args):
     ratio = ":".join(str(device.units) for device in plan.devices)
     cascode = f", cascodes {plan.gate} in {plan.cascode_order}" if plan.cascode else ""
     print(f"{plan.cell}: {plan.kind} {ratio} units of {plan.unit_nm / 1000:g}/{plan.length_nm / 1000:g} um "
-          f"in {plan.order}{cascode}, {plan.dummies} dummies per end, {plan.guard} ring, {gds}")
+          f"in {plan.order}{cascode}, dummies {plan.dummies} per end, {plan.guard} ring, {gds}")
 
 
 def size_integrator(args):
