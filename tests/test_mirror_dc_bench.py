@@ -12,6 +12,8 @@ from gonlay.errors import GonlayError
 from gonlay.sim.run import compose, prepare, run
 from gonlay.units import quantity
 
+from deck_cases import deck_params, rewritten
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "mirror_dc.sp"
 BENCH_P = ROOT / "benches" / "mirror_p_dc.sp"
@@ -71,25 +73,6 @@ def printed(text, pattern):
     return float(match.group(1))
 
 
-def rewritten(source, target, pattern, value):
-    """Copy of a case with one value replaced."""
-    text, count = re.subn(pattern, lambda match: match.group(1) + value, source.read_text(),
-                          flags=re.MULTILINE)
-    assert count == 1, f"{pattern} not found exactly once in {source}"
-    target.write_text(text)
-    return target
-
-
-def params(deck, names):
-    text = deck.read_text()
-    found = {}
-    for name in names:
-        match = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)", text, re.MULTILINE)
-        assert match, f"{deck.name} has no .param {name}"
-        found[name] = quantity(match.group(1), name)
-    return found
-
-
 def design():
     return yaml.safe_load(DESIGN.read_text())["ota"]
 
@@ -104,7 +87,7 @@ def sizing():
 # ----------------------------------------------------------------------------
 def test_mirror_bench_follows_the_design():
     ota = design()
-    bench = params(BENCH, ["ibias", "ratio"])
+    bench = deck_params(BENCH, ["ibias", "ratio"])
     units = ota["units"]
     assert bench["ibias"] == pytest.approx(ota["ibias_a"])
     assert bench["ratio"] == pytest.approx(units["tail"] / units["reference"])
@@ -118,7 +101,7 @@ def test_mirror_p_bench_follows_the_design():
     ota = design()
     units = ota["units"]
     unit = ota["ibias_a"] / units["reference"]
-    bench = params(BENCH_P, ["iref", "igen", "ipair", "ratio"])
+    bench = deck_params(BENCH_P, ["iref", "igen", "ipair", "ratio"])
     assert bench["iref"] == pytest.approx(units["pmos_reference"] * unit, rel=1e-4)
     assert bench["igen"] == pytest.approx(units["generator"] * unit, rel=1e-4)
     assert bench["ipair"] == pytest.approx(units["tail"] / 2 * unit, rel=1e-4)
@@ -314,7 +297,7 @@ def test_mirror_p_output_wrong_sign(tmp_path, output, other):
     assert measured == {f"ratio_err_pct_out{other}": pytest.approx(0.0, abs=TOLERANCE_PCT)}
     text = log_of(tmp_path / "run")
     assert f"not a positive current, so no ratio for out{output}" in text
-    iref = params(BENCH_P, ["iref"])["iref"]
+    iref = deck_params(BENCH_P, ["iref"])["iref"]
     expected = 2.99 * iref - 250e-9
     assert printed(text, rf"out{output} sources (\S+) A") == pytest.approx(expected, rel=1e-4)
 

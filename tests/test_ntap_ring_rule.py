@@ -1,28 +1,17 @@
 # ----------------------------------------------------------------------------
 # test_ntap_ring_rule.py  ntap ring rule on small drawn cells
 # ----------------------------------------------------------------------------
-import importlib.util
 import subprocess
 import sys
-from collections import defaultdict
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from ring_drawing import CONTACT, PITCH, STACK, STACK_VIAS, Cell, contact_grid, kinds, load, region
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "rules" / "ntap_ring.py"
-
-
-def load(name):
-    if name in sys.modules:
-        return sys.modules[name]
-    spec = importlib.util.spec_from_file_location(name, ROOT / "rules" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[name] = module
-    spec.loader.exec_module(module)
-    return module
-
 
 rule = load("ntap_ring")
 ptap = load("ptap_ring")
@@ -30,34 +19,9 @@ ptap = load("ptap_ring")
 # ============================================================================
 # Drawing
 # ============================================================================
-LAYERS = {
-    "Activ":     (1, 0),
-    "GatPoly":   (5, 0),
-    "Cont":      (6, 0),
-    "Metal1":    (8, 0),
-    "Metal2":    (10, 0),
-    "pSD":       (14, 0),
-    "Via1":      (19, 0),
-    "Via2":      (29, 0),
-    "Metal3":    (30, 0),
-    "NWell":     (31, 0),
-    "nBuLay":    (32, 0),
-    "Substrate": (40, 0),
-    "Via3":      (49, 0),
-    "Metal4":    (50, 0),
-    "Via4":      (66, 0),
-    "Metal5":    (67, 0),
-    "TopVia1":   (125, 0),
-    "TopMetal1": (126, 0),
-    "TopVia2":   (133, 0),
-    "TopMetal2": (134, 0),
-}
-
 # lengths in nm, database unit 1 nm
 RING_OUTER  = db.Box(0, 0, 6100, 6100)
 RING_WIDTH  = 1000
-CONTACT     = 160
-PITCH       = 340
 WELL_MARGIN = 240
 GAP_CUT     = 10
 
@@ -68,62 +32,6 @@ TAP_DRAWING = {
 }
 
 PMOS_GATE = "(2.800, 2.050)-(3.300, 4.050)"
-
-
-def region(*boxes):
-    result = db.Region()
-    for box in boxes:
-        result.insert(db.Box(*box) if isinstance(box, tuple) else box)
-    return result
-
-
-class Cell:
-    def __init__(self, name="pair"):
-        self.name = name
-        self.shapes = defaultdict(db.Region)
-        self.labels = []
-        self.children = []
-
-    def add(self, layer, shapes):
-        self.shapes[layer] = (self.shapes[layer] + shapes).merged()
-
-    def label(self, text, x, y, layer=(10, 25)):
-        self.labels.append((layer, text, x, y))
-
-    def place(self, child, trans):
-        self.children.append((child, trans))
-
-    def build(self, layout):
-        cell = layout.create_cell(self.name)
-        for layer, shapes in self.shapes.items():
-            number = LAYERS[layer] if isinstance(layer, str) else layer
-            cell.shapes(layout.layer(*number)).insert(shapes)
-        for layer, text, x, y in self.labels:
-            cell.shapes(layout.layer(*layer)).insert(db.Text(text, db.Trans(db.Point(x, y))))
-        for child, trans in self.children:
-            placed = layout.cell(child.name) or child.build(layout)
-            cell.insert(db.CellInstArray(placed.cell_index(), trans))
-        return cell
-
-    def write(self, folder, name="pair.gds"):
-        layout = db.Layout()
-        layout.dbu = 0.001
-        self.build(layout)
-        path = Path(folder) / name
-        layout.write(str(path))
-        return path
-
-
-def contact_grid(band, enclosure):
-    keep = band.sized(-enclosure)
-    corner = band.bbox().p1
-    grid = db.Region()
-    for i in range(band.bbox().width() // PITCH + 1):
-        for j in range(band.bbox().height() // PITCH + 1):
-            x = corner.x + enclosure + i * PITCH
-            y = corner.y + enclosure + j * PITCH
-            grid.insert(db.Box(x, y, x + CONTACT, y + CONTACT))
-    return grid.inside(keep)
 
 
 def ring(cell, outer=RING_OUTER, width=RING_WIDTH, openings=None, kind="ntap"):
@@ -199,10 +107,6 @@ def relabel(cell, text="vdd", layer=(10, 25), x=3050, y=-1400):
     cell.labels = []
     cell.label(text, x, y, layer=layer)
     return cell
-
-
-def kinds(found):
-    return {violation.kind.split(" (")[0] for violation in found}
 
 
 def run(cell, tmp_path, module=rule):
@@ -604,10 +508,6 @@ def test_via_must_overlap_both_metals(tmp_path, side, overlap, passes):
         cell.shapes["Metal2"] = region((2850, -1500, 3250, 405 + overlap))
     found = run(cell, tmp_path)
     assert (found == []) if passes else (kinds(found) == {rule.RING_UNSTRAPPED})
-
-
-STACK = ["Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-STACK_VIAS = ["Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
 
 @pytest.mark.parametrize("missing", [None, "Via1", *STACK_VIAS])

@@ -11,7 +11,8 @@ import yaml
 
 from gonlay.errors import GonlayError
 from gonlay.sim.run import compose, prepare, run
-from gonlay.units import quantity
+
+from deck_cases import deck_params, rewritten
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "pair_dc.sp"
@@ -29,22 +30,7 @@ def figures(bench, case, folder, corner=TYPICAL):
 
 
 def params(deck):
-    text = deck.read_text()
-    found = {}
-    for name in ("vcm", "itail", "fold_vsd"):
-        match = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)", text, re.MULTILINE)
-        assert match, f"{deck.name} has no .param {name}"
-        found[name] = quantity(match.group(1), name)
-    return found
-
-
-def rewritten(source, target, pattern, value):
-    """Copy of a reference with one value replaced."""
-    text, count = re.subn(pattern, lambda match: match.group(1) + value, source.read_text(),
-                          flags=re.MULTILINE)
-    assert count == 1, f"{pattern} not found exactly once in {source}"
-    target.write_text(text)
-    return target
+    return deck_params(deck, ("vcm", "itail", "fold_vsd"))
 
 
 def refused(case, folder, message):

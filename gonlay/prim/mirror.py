@@ -158,12 +158,9 @@ def check_order(order, counts, row):
 
 
 def nm(value_um, name):
-    value = round(value_um * 1000)
     if value_um <= 0:
         raise GonlayError(f"{name} must be positive, not {value_um} um")
-    if abs(value - value_um * 1000) > 1e-6 or value % mos.MANUFACTURING_GRID:
-        raise GonlayError(f"{name} of {value_um} um must be a multiple of {mos.MANUFACTURING_GRID} nm")
-    return value
+    return mos.nm(value_um, name)
 
 
 def plan(sizing_path, kind="nmos", ratio=None, cascode=False, dummies=1, role=None, units=None,
@@ -499,22 +496,19 @@ def draw(mirror, tech, cache_dir):
                                [x1 + NWELL_MARGIN_NM, y1 + NWELL_MARGIN_NM]], layer=["NWell", "drawing"]))
 
     # ---- tracks, one column longer where a single via would leave too little metal
+    extents = {}
     for key, found in spans.items():
         start, end = min(found), max(found)
         if start == end:
             end = start + 1 if start + 1 < len(columns) - 1 else start - 1
-        start, end = sorted((start, end))
-        wiring.route([(start, row_index[key]), (end, row_index[key])], key[2])
+        extents[key] = sorted((start, end))
+        wiring.route([(column, row_index[key]) for column in extents[key]], key[2])
 
     # ---- pins, on the outer band of a cascoded mirror
     for net in mirror.ports:
         keys = sorted(bands[net], key=lambda key: rows_y[key])
         key = keys[0] if net in (supply, "rep") or net.startswith("mid") else keys[-1]
-        found = spans[key]
-        start, end = min(found), max(found)
-        if start == end:
-            end = start + 1 if start + 1 < len(columns) - 1 else start - 1
-        start, end = sorted((start, end))
+        start, end = extents[key]
         wiring.pin(net, (start, row_index[key]), (end, row_index[key]))
 
     return layout_export.export(design, tech), design, guard, placed

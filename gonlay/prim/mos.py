@@ -20,6 +20,14 @@ def microns(nm):
     return f"{nm / 1000:g}u"
 
 
+def nm(value_um, name, step=MANUFACTURING_GRID):
+    """A length in um as whole nm on a grid step."""
+    value = round(value_um * 1000)
+    if abs(value - value_um * 1000) > 1e-6 or value % step:
+        raise GonlayError(f"{name} of {value_um} um must be a multiple of {step} nm")
+    return value
+
+
 def check_grid(value, name):
     if value % MANUFACTURING_GRID:
         raise GonlayError(f"{name} of {value} nm is off the {MANUFACTURING_GRID} nm manufacturing grid")

@@ -67,13 +67,6 @@ def unit_order(pattern, units):
     return order
 
 
-def nm(value_um, name, step):
-    value = round(value_um * 1000)
-    if abs(value - value_um * 1000) > 1e-6 or value % step:
-        raise GonlayError(f"{name} of {value_um} um must be a multiple of {step} nm")
-    return value
-
-
 def plan(sizing_path, pattern=None, guard="ptap", units=None, w_um=None, l_um=None, cell="pair", command=""):
     ring.check_kind(guard)
     data = None
@@ -104,8 +97,8 @@ def plan(sizing_path, pattern=None, guard="ptap", units=None, w_um=None, l_um=No
     order = unit_order(pattern, units)
     # a unit is two fingers, so its width takes twice the manufacturing grid
     pair = Pair(cell=cell, pattern=pattern, order=order, units=units,
-                unit_nm=nm(w_um, "unit width", 2 * mos.MANUFACTURING_GRID),
-                length_nm=nm(l_um, "gate length", mos.MANUFACTURING_GRID), model=model, guard=guard,
+                unit_nm=mos.nm(w_um, "unit width", 2 * mos.MANUFACTURING_GRID),
+                length_nm=mos.nm(l_um, "gate length", mos.MANUFACTURING_GRID), model=model, guard=guard,
                 command=command, source=str(sizing_path) if data is not None else "")
 
     # each unit is source, drain, source, and neighbours share their sources
