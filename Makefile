@@ -36,14 +36,19 @@ SOURCES := $(VENV)/.installed designs/integrator.yaml $(wildcard gonlay/*.py gon
 
 MOS_CELLS := pair mirror mirror_p
 
-build: build/cap_cc.gds build/ota_fc.spice $(MOS_CELLS:%=build/%.gds)
+build: build/cap_cc.gds build/ota_fc.spice build/size/tgate.spice build/size/tgate_vg.spice $(MOS_CELLS:%=build/%.gds)
 
 build/cap_cc.gds: $(SOURCES) gonlay/tech/sg13g2.yaml
 	$(GONLAY) prim capcc --ratio 1:1 --dummy-ring -o build/cap_cc
 
 # the sized OTA schematic, which signoff holds to the OTA's rows until it is drawn
-build/ota_fc.spice: $(SOURCES) benches/ota_ac.sp benches/ota_mc.sp benches/ota_loop.sp signoff/integrator.limits.toml signoff/prims.limits.toml
+# and the sized switches, which it holds to theirs
+SIZE_BENCHES := ota_ac ota_mc ota_loop tgate_ron tgate_inj tgate_leak int_zero
+
+build/ota_fc.spice: $(SOURCES) $(SIZE_BENCHES:%=benches/%.sp) signoff/integrator.limits.toml signoff/prims.limits.toml
 	$(GONLAY) size integrator --cs 1p --ci 1p --fc 50k --eps 1e-3 --itot 3u
+
+build/size/tgate.spice build/size/tgate_vg.spice: build/ota_fc.spice
 
 build/pair.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
 	$(GONLAY) prim pair --interdigitate ABBA --guard ptap -o build/pair

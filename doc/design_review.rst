@@ -14,9 +14,9 @@ fourteen findings, DR-1 to DR-14, are given in Design review of the plan, sectio
 Their fixes are part of the plan. This document records for each finding what covers it, which
 is either a test or run that exists now or the step of gonlay architecture, section 9 (Order of
 work) that will build the cover. Steps are cited by number and name (for example step 7, sim).
-The project is at step 3, prim pair. The first part of step 2, size (the relations, the kit
-constants and the OTA sizing), is built, and its second part, the switches and the per-cycle
-offset budget, is not.
+Steps 1 to 3 are built, with both parts of step 2, size (the OTA, then the switches and the
+per-cycle offset budget), and the mirrors of step 4. The switch cells of step 4 are sized but not
+drawn.
 
 
 1 Findings of the plan review
@@ -83,7 +83,14 @@ The fourteen findings are listed below with the severity given in Design review 
        1 um (Wp = 3.5 Wn).
      - The sizing requires settling to 0.05 % within a tenth of the phase at that corner,
        which gives Wn of at least 1 um. Charge injection is then checked at ff and 1.32 V.
-     - Not built yet (step 2, size, and step 4, prim mirror and prim tgate).
+     - ``gonlay size`` takes the smaller of the locked 100 kohm and the 131.6 kohm that settles
+       C1 to 0.05 % in 1 us, holds the input switches to 0.9 of it at every corner and both
+       supply ends, and picks the least NMOS width on a 0.02 um grid with Wp = 3.5 Wn (1.02 and
+       3.56 um). tests/test_size_switches.py checks the limit against the hand value, that the
+       slow cold corner is the worst, that one grid step narrower misses the share and that
+       tgate_ron on the sized gate reads at most 100 kohm there (89.4 kohm). signoff holds the
+       sized schematic of tgate to tgate_ron_peak (tgate_ron_peak/schematic). The drawn cell
+       comes with step 4, prim tgate.
    * - DR-5
      - high
      - signoff fails a pending row under which nothing fails, such as a stretch row or a
@@ -244,17 +251,30 @@ and primitive steps). They are listed below with their cover.
      - delta counts leakage into vg over a whole cycle at 85 C at both supply ends, the
        vg-side switches are sized for Ron at vcm and leakage together, the tgate gets a droop
        bench, and ``gonlay size`` runs a zero-input integrator with the sized switches.
-     - Not built yet (step 2, size, part 2, and step 4, prim tgate).
+     - ``gonlay size`` measures the leakage of open and closed sg13_lv_nmos and sg13_lv_pmos by
+       terminal, with its channel, junction and gate parts, at every corner and temperature
+       and at both supply ends, and counts it into delta at all 21 conditions. s3, s4 and the
+       reset gate are an NMOS gate of 0.74 um chosen on benches/int_zero.sp.
+       tests/test_size_switches.py checks that the budget covers 85 C at both supply ends,
+       that the vg-side gate has no PMOS, the droop of benches/tgate_leak.sp against the kit's
+       currents times 10 us over 1 pF, and the zero-input integrator's drift against the
+       leakage on vg and C1's top plate times 20 us over C2. The droop row comes with step 4,
+       prim tgate.
    * - DR-16
      - medium
      - The primitive rows were looser than the offset budget they feed. A pair at +0.45 mV
        and two switches at +0.3 mV pass every primitive row and give 1.05 mV per cycle.
      - ``gonlay size`` allots delta to offset, injection and leakage, and each primitive step
        tightens its rows through [limits] in the project's configuration.
-     - Part 1 of step 2 writes the OTA's systematic share (delta_ota_share_v in
-       build/size/integrator.json). The allotment and the tightened rows are not built yet
-       (step 2, size, part 2, and step 4, prim tgate). pair_offset stands at the locked
-       -0.5 to 0.5 mV until part 2 gives the OTA's share.
+     - ``gonlay size`` splits the 0.4 mV by the design file's allotment (OTA 0.15 mV, charge
+       0.05 mV, leakage 0.2 mV), checks every share and delta itself at every condition, and
+       writes what the OTA's systematic offset leaves to the pair (pair_offset_max_mv). The
+       project's own row pair_offset_share in signoff/prims.toml holds pair_dc.vos_mv to
+       -0.022 to 0.022 mV, because signoff's [limits] holds only its own bars and not a row's
+       bounds. tests/test_size_switches.py checks the budget arithmetic (shares just under and
+       just over 0.4 mV, shares of each sign, the worst point in either order, a missing kit
+       constant) and that the row lies within the built share. tgate_pedestal is tightened
+       with step 4, prim tgate.
    * - DR-17
      - medium
      - An m:n mirror could not draw the OTA's mirrors, which need one reference feeding several
@@ -330,4 +350,52 @@ mirror_ratio_error at 2.25 % (ff, 85 C). ``gonlay size`` now holds the bias mirr
 sigma row by its length, and the design file sets the gm/Id that keeps the reference diode's
 Vds near 5 UT at ff and 85 C. Both rows are met on the extracted cell, as section 7 (Current
 mirrors) of "gonlay" gives.
+
+
+6 Findings of the block review
+==============================
+
+The block steps were reviewed before they were started, and four findings, DR-20 to DR-23, are
+given in Design review of the plan, section 4 (Review of the block steps). They are listed below
+with their cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 31 30 26
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-20
+     - high
+     - Cutting only one cascode role to the minimum length leaves 62.9 or 57.6 dB, and a
+       sizing that searches the other lengths again wins gain back, so the cascode fault can
+       be planted so that it is not caught.
+     - The fault fixes both cascode roles at 0.13 um and pins every other size.
+     - Not built yet (step 5, block ota_fc).
+   * - DR-21
+     - medium
+     - The step formula read -200 % on negative steps, and the mean i(vdd) is negative.
+     - Each step is divided by its own signed input, and isupply_ua is the current that vdd
+       delivers.
+     - Not built yet (step 6, sc_core and block integrator).
+   * - DR-22
+     - medium
+     - No vg-side switch that meets 100 kohm keeps delta within 0.4 mV. A CMOS 1/3.5 um gate
+       gave -1.94 mV per cycle at ff, 1.32 V and 85 C with an ideal OTA.
+     - s3, s4 and the reset gate are held to 600 kohm at vcm at ss, 1.08 V and -40 C, and
+       their size is chosen with the zero-input integrator at ff and 1.32 V at -40 and 85 C.
+     - ``gonlay size`` keeps every gate of the design's lists that meets 0.95 of 600 kohm at
+       vcm at every condition, runs the three smallest on benches/int_zero.sp at those two
+       points and keeps the one that drifts least. It chose an NMOS gate of 0.74 um
+       (556.7 kohm predicted), which drifts -0.063 and -0.130 mV per cycle there. Its Ron row
+       and cell come with step 4, prim tgate.
+   * - DR-23
+     - medium
+     - A two-row common-centroid order has no centre cell for a role of one unit, and the
+       bias mirror must fold to keep the block within 3:1.
+     - A leaf with an odd role folds into an odd number of rows.
+     - Not built yet (step 5, block ota_fc).
 

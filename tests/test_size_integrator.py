@@ -34,7 +34,7 @@ def kit_cache(tmp_path_factory):
     cache = tmp_path_factory.mktemp("size")
     copied = 0
     for path in source.glob("*.*"):
-        if path.name.startswith(("mos-", "pelgrom-")):
+        if path.name.startswith(("mos-", "pelgrom-", "switch-")):
             shutil.copy(path, cache / path.name)
             copied += 1
     if not copied:
@@ -141,7 +141,7 @@ def role_groups(text):
 
 def test_devices_section_matches_the_netlist(built):
     report, text = built
-    devices = report["devices"]
+    devices = {name: role for name, role in report["devices"].items() if name != "switches"}
     groups = role_groups(text)
     assert set(devices) == set(ota.ROLES) == set(groups)
     for name, role in devices.items():

@@ -9,8 +9,9 @@ from pathlib import Path
 from .. import __version__, design as design_file
 from ..errors import GonlayError
 from ..units import fraction, positive, quantity
-from . import budget, compare, mos, netlist, relations, simulate, worked
+from . import budget, compare, delta, mos, netlist, relations, simulate, switch_budget
 from . import ota as ota_model
+from . import switches, worked
 
 # tolerances of the predictions against ngspice on the same schematic
 TOLERANCES = {
@@ -139,6 +140,8 @@ def size(args, command):
     values = inputs(args)
     design = design_file.load(args.design)
     plan = ota_model.plan(design, source=args.design)
+    switch_plan = switches.plan(design, source=args.design)
+    allotted = delta.allotment(design.get("delta_allotment_mv"), budget.DELTA_MAX_V)
     rows = budget.limits()
     goal = budget.targets(values["cs"], values["ci"], values["fc"], values["eps"], values["itot"],
                           rows)
@@ -206,6 +209,11 @@ def size(args, command):
     noise = relations.sampled_noise(values["cs"], evaluation.loops[ota_model.TYPICAL.label].gbw_hz,
                                     values["fc"])
 
+    sized = switch_budget.size(values, plan, switch_plan, allotted, rows, table, evaluation,
+                               ota_netlist=draft, kit_cache=args.cache, work=work,
+                               command=command_text)
+    misses += sized.misses
+
     report = {
         "generator": f"gonlay {__version__}, {command_text}",
         "kit": {"table": table.meta["key"], "ngspice": table.meta["ngspice"],
@@ -231,10 +239,14 @@ def size(args, command):
         "currents_a": {"ibias": plan.ibias, "unit": plan.unit_current,
                        "pair_side": plan.pair_current, "branch": plan.branch_current,
                        "fold": plan.fold_units * plan.unit_current, "supply": plan.supply_current},
-        "devices": devices(evaluation.ota),
+        "devices": {**devices(evaluation.ota), "switches": sized.devices},
         "cascode_gates_v": cascode_gates(evaluation),
+        "switches": sized.report,
+        "delta": sized.delta,
         "misses": misses,
     }
+    for cell, path in sized.netlists.items():
+        _write(Path(args.json).parent / f"{cell}.spice", path.read_text())
     _write(args.json, json.dumps(report, indent=1) + "\n")
     _write(args.netlist, draft.read_text())
 
@@ -244,4 +256,5 @@ def size(args, command):
             print(f"  {miss}")
     else:
         print("every budget line is met and every prediction lies inside its tolerance")
-    print(f"wrote {args.netlist} and {args.json}")
+    cells = ", ".join(str(Path(args.json).parent / f"{cell}.spice") for cell in sized.netlists)
+    print(f"wrote {args.netlist}, {args.json} and {cells}")

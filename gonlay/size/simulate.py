@@ -26,15 +26,36 @@ class Job:
     corner: dict
     params: tuple = ()    # (name, value) written over the deck's .param lines
     supply: bool = False  # also print the current from vdd
+    cells: tuple = ()     # (instance, cell) written over the cell name of an instance
+    gate: bool = False    # also print the current that the OTA's inp delivers into its source
+
+
+def _renamed(deck, job):
+    lines = deck.split("\n")
+    for instance, cell in job.cells:
+        places = [index for index, line in enumerate(lines)
+                  if line.split() and line.split()[0] == instance]
+        if len(places) != 1:
+            raise GonlayError(f"bench {job.bench} has no single instance {instance}")
+        words = lines[places[0]].split()
+        lines[places[0]] = " ".join([*words[:-1], cell])
+    return "\n".join(lines)
 
 
 def _deck(job, netlist, params_fixed):
-    deck = compose(BENCHES / f"{job.bench}.sp", [netlist], **job.corner)
+    netlists = [netlist] if isinstance(netlist, (str, os.PathLike)) else list(netlist)
+    deck = _renamed(compose(BENCHES / f"{job.bench}.sp", netlists, **job.corner), job)
     for name, value in (*params_fixed, *job.params):
         pattern = re.compile(rf"^\.param\s+{name}\s*=\s*\S+", re.MULTILINE)
         if not pattern.search(deck):
             raise GonlayError(f"bench {job.bench} has no .param {name}")
         deck = pattern.sub(f".param {name} = {value:.12g}", deck)
+    if job.gate:
+        if ".control\n" not in deck or "\nop\n" not in deck or not re.search(r"^vinp\s", deck, re.MULTILINE):
+            raise GonlayError(f"bench {job.bench} has no operating point and vinp to read the input from")
+        deck = deck.replace(".control\n", ".control\nsave i(vinp)\n", 1)
+        deck = deck.replace("\nop\n", '\nop\nlet input_pa = i(vinp) * 1e12\n'
+                                      'echo "input_pa = $&input_pa"\n', 1)
     if job.supply:
         # the bench saves only what it measures, so the copy asks for i(vdd) too
         if ".control\n" not in deck or "\nop\n" not in deck:
@@ -46,7 +67,10 @@ def _deck(job, netlist, params_fixed):
 
 
 def run_jobs(jobs, netlist, folder, params_fixed=(), workers=None):
-    """Figures of every job, each in its own run folder, as wide as the cores allow."""
+    """Figures of every job, each in its own run folder, as wide as the cores allow.
+
+    netlist is one cell netlist or a list of them.
+    """
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)

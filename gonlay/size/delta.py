@@ -1,0 +1,111 @@
+# ----------------------------------------------------------------------------
+# delta.py  per-cycle offset of the integrator and its shares
+# ----------------------------------------------------------------------------
+import math
+from dataclasses import dataclass
+
+from ..errors import GonlayError
+
+SHARES = ("ota", "charge", "leakage")
+
+
+def _finite(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise GonlayError(f"{what} must be a finite number, not {value!r}")
+    return float(value)
+
+
+# ----------------------------------------------------------------------------
+# allotment
+# ----------------------------------------------------------------------------
+def allotment(values, delta_max_v):
+    """The designer's split of delta among its shares, in V, checked against the whole."""
+    if not isinstance(values, dict):
+        raise GonlayError("delta_allotment_mv must map ota, charge and leakage to millivolts")
+    unknown = sorted(set(values) - set(SHARES))
+    if unknown:
+        raise GonlayError(f"delta_allotment_mv names an unknown share {unknown[0]!r}; "
+                          f"the shares are {', '.join(SHARES)}")
+    found = {}
+    for share in SHARES:
+        if share not in values:
+            raise GonlayError(f"delta_allotment_mv has no share {share}")
+        value = _finite(values[share], f"delta_allotment_mv.{share}")
+        if value <= 0:
+            raise GonlayError(f"delta_allotment_mv.{share} must be positive, not {value:g}")
+        found[share] = value * 1e-3
+    total = sum(found.values())
+    if total > delta_max_v * (1 + 1e-9):
+        raise GonlayError(f"delta_allotment_mv adds up to {total * 1e3:.4g} mV, more than the "
+                          f"{delta_max_v * 1e3:.4g} mV that delta may take")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# one point
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Point:
+    """delta at one condition: signed shares in V, and the charge share's allowance.
+
+    The switches' charge is predicted with its dummies taking back exactly half of
+    each switch's charge, so its value is small and the allowance stands for an
+    unequal split. The worst delta adds the allowance in the direction of the sum.
+    """
+    label: str
+    ota: float
+    charge: float
+    leakage: float
+    allowance: float
+    ota_input: float = 0.0    # the part of leakage that the OTA's own input carries
+
+    def __post_init__(self):
+        for name in (*SHARES, "allowance", "ota_input"):
+            _finite(getattr(self, name), f"{self.label} {name}")
+        if self.allowance < 0:
+            raise GonlayError(f"{self.label}: the charge allowance must not be negative")
+
+    @property
+    def delta(self):
+        return self.ota + self.charge + self.leakage
+
+    @property
+    def worst(self):
+        return abs(self.delta) + self.allowance
+
+    def share(self, name):
+        """A share's magnitude, the charge share with its allowance."""
+        value = abs(getattr(self, name))
+        return value + self.allowance if name == "charge" else value
+
+
+@dataclass(frozen=True)
+class Line:
+    what: str
+    label: str
+    value: float
+    limit: float
+
+    @property
+    def margin(self):
+        return self.limit - self.value
+
+    @property
+    def met(self):
+        return self.margin >= 0
+
+
+def check(points, allotted, delta_max_v):
+    """The budget lines: delta at its worst point, and each share at its own."""
+    points = list(points)
+    if not points:
+        raise GonlayError("the delta budget has no point")
+    labels = [point.label for point in points]
+    if len(set(labels)) != len(labels):
+        raise GonlayError("the delta budget holds a point twice")
+    worst = max(points, key=lambda point: point.worst)
+    lines = [Line("delta", worst.label, worst.worst, delta_max_v)]
+    for share in SHARES:
+        point = max(points, key=lambda point: point.share(share))
+        lines.append(Line(share, point.label, point.share(share), allotted[share]))
+    return lines

@@ -1,0 +1,481 @@
+# ----------------------------------------------------------------------------
+# switch_budget.py  switch sizing, the delta budget and its benches
+# ----------------------------------------------------------------------------
+import math
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..errors import GonlayError
+from . import compare, delta, netlist, simulate, switch_kit, switches
+from .budget import DELTA_MAX_V
+from . import ota as ota_model
+
+# the compared points of the OTA, and tt at 85 C, where leakage first shows
+INTEGRATOR_POINTS = (*ota_model.COMPARED, ota_model.Point("tt", 85, 1.2))
+# where injection and leakage pull delta apart most
+CHOICE_POINTS = (("ff", -40, 1.32), ("ff", 85, 1.32))
+CAPS = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
+
+# tolerances of the switch predictions against ngspice on the sized schematic
+TOLERANCES = {
+    "ron_peak_kohm":  (0.10, True),
+    "ron_vcm_kohm":   (0.10, True),
+    "pedestal_mv":    (None, False),      # the split allowance of the design
+    "droop_mv":       (0.25, True),
+    "delta_mv":       (None, False),      # allowance and a quarter of the leakage
+}
+HOLD_F = 1e-12
+DROOP_S = 10e-6
+FLOOR_MV = 0.005       # printed resolution of the smallest figures
+
+
+def _condition(point):
+    return (point.process, point.temp, point.vdd)
+
+
+def _corner(condition):
+    process, temp, vdd = condition
+    return {"process": process, "temp": temp, "vdd": vdd, "cap": CAPS[process]}
+
+
+def _tag(condition):
+    process, temp, vdd = condition
+    return f"{process}_{temp}_{vdd:g}".replace("-", "m")
+
+
+# ----------------------------------------------------------------------------
+# the OTA's part of delta
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class OtaPart:
+    offset_mv: float      # systematic follower offset
+    input_a: float        # current that the inn device delivers into vg
+
+
+def ota_parts(table, ota, kit, conditions):
+    """Systematic offset and input current of the sized OTA at every condition."""
+    pair = ota["pair"]
+    width = pair.w_um * dict(pair.units)["b"]
+    found = {}
+    for condition in conditions:
+        net = ota_model.network(table, ota, ota_model.Point(*condition))
+        vgs = ota.plan.vcm - net.bias.tail
+        found[condition] = OtaPart(offset_mv=ota_model.systematic_offset_mv(net),
+                                   input_a=kit.input_gate(condition, pair.l_um, width, vgs))
+    return found
+
+
+def delta_points(kit, chosen, parts, c1, c2, plan, vcm):
+    """delta at every condition. The follower offset moves vout by C1/C2 of it each cycle."""
+    return {condition: switches.delta_point(kit, condition, chosen, c2,
+                                            parts[condition].offset_mv * 1e-3 * c1 / c2,
+                                            parts[condition].input_a, plan.split_error, vcm)
+            for condition in parts}
+
+
+# ----------------------------------------------------------------------------
+# cells and their netlists
+# ----------------------------------------------------------------------------
+def cell_sizes(chosen):
+    """Cell name to (switch, positions), and position to cell name."""
+    names = switches.cells_of(chosen)
+    cells = {}
+    for position in switches.POSITIONS:
+        cell = names[position.name]
+        switch, positions = cells.get(cell, (chosen[position.name], []))
+        cells[cell] = (switch, [*positions, position.name])
+    return cells, names
+
+
+def write_cells(chosen, folder, command):
+    cells, _ = cell_sizes(chosen)
+    folder = Path(folder)
+    return {cell: netlist.write_switch(cell, switch, positions, folder / f"{cell}.spice", command)
+            for cell, (switch, positions) in cells.items()}
+
+
+def _integrator_cells(names):
+    """Instances of int_zero whose cell differs from the bench's own."""
+    instances = {"s1": "xs1", "s2": "xs2", "s3": "xs3", "s4": "xs4", "reset": "xrst"}
+    default = {"s1": "tgate", "s2": "tgate", "s3": "tgate_vg", "s4": "tgate_vg",
+               "reset": "tgate_vg"}
+    return tuple((instances[name], cell) for name, cell in names.items() if cell != default[name])
+
+
+def integrator_job(name, condition, names):
+    return simulate.Job(name, "int_zero", _corner(condition), cells=_integrator_cells(names))
+
+
+# ----------------------------------------------------------------------------
+# vg-side choice by the zero-input integrator
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Tried:
+    switch: object
+    predicted: dict       # condition -> delta in V, ideal OTA
+    measured: dict        # condition -> delta in V
+
+    @property
+    def worst(self):
+        return max(abs(value) for value in self.measured.values())
+
+
+def choose_vg(kit, plan, candidates, assemble, folder, vcm, c1, c2, command):
+    """The candidate whose zero-input integrator drifts least at ff, 1.32 V, -40 and 85 C.
+
+    assemble gives every position's switch with the candidate on the free vg positions.
+    """
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    tried = []
+    for number, switch in enumerate(candidates[:plan.simulated]):
+        chosen = assemble(switch)
+        cells = write_cells(chosen, folder / f"cells_{number}", command)
+        _, names = cell_sizes(chosen)
+        jobs = [integrator_job(f"zero_{_tag(condition)}", condition, names)
+                for condition in CHOICE_POINTS]
+        figures = simulate.run_jobs(jobs, list(cells.values()), folder / f"runs_{number}",
+                                    params_fixed=(("vcm", vcm), ("c1", c1), ("c2", c2)))
+        measured = {condition: _figure(figures, f"zero_{_tag(condition)}", "delta_mv") * 1e-3
+                    for condition in CHOICE_POINTS}
+        # the ideal OTA has no offset and draws no current from vg
+        predicted = {condition: switches.delta_point(kit, condition, chosen, c2, 0.0, 0.0,
+                                                     plan.split_error, vcm).delta
+                     for condition in CHOICE_POINTS}
+        tried.append(Tried(switch, predicted, measured))
+    if not tried:
+        raise GonlayError("switches.vg.simulated must let at least one candidate run")
+    best = min(tried, key=lambda entry: (round(entry.worst, 9), entry.switch.area_um2))
+    return best.switch, tried
+
+
+def _figure(figures, run, name):
+    if run not in figures or name not in figures[run]:
+        raise GonlayError(f"run {run} printed no {name}")
+    return figures[run][name]
+
+
+# ----------------------------------------------------------------------------
+# comparison on the sized switches
+# ----------------------------------------------------------------------------
+def comparison_jobs(groups, vcm):
+    """tgate_ron, tgate_inj and tgate_leak of every cell at the compared points."""
+    jobs = []
+    for cell, group in groups.items():
+        renames = {"tgate_ron": (("xdut", cell),), "tgate_inj": (("xdut", cell),),
+                   "tgate_leak": (("xlow", cell), ("xhigh", cell))}
+        for point in ota_model.COMPARED:
+            condition = _condition(point)
+            for bench, renamed in renames.items():
+                params = (("vin", vcm),) if bench == "tgate_inj" and group == "vg" else ()
+                jobs.append(simulate.Job(f"{bench}_{cell}_{_tag(condition)}", bench,
+                                         _corner(condition), params=params, cells=renamed))
+    return jobs
+
+
+def integrator_jobs(names):
+    return [integrator_job(f"zero_{_tag(_condition(point))}", _condition(point), names)
+            for point in INTEGRATOR_POINTS]
+
+
+@dataclass(frozen=True)
+class Expected:
+    predictions: list
+    measured_keys: dict     # (name, point) -> (run, figure)
+
+
+def switch_predictions(kit, cells, groups, vcm, split_error, chosen, c2):
+    """Predictions of every cell's benches and of int_zero, each with its run and figure."""
+    found, keys = [], {}
+
+    def add(name, point, value, unit, tolerance, relative, run, figure):
+        found.append(compare.Prediction(name, point, value, unit, tolerance, relative))
+        keys[(name, point)] = (run, figure)
+
+    for cell, (switch, _) in cells.items():
+        group = groups[cell]
+        for point in ota_model.COMPARED:
+            condition = _condition(point)
+            where = f"{cell}, {point.label}"
+            if group == "input":
+                value, _ = switches.ron_peak(kit, condition, switch)
+                add("ron_peak_kohm", where, value / 1e3, "kohm", *TOLERANCES["ron_peak_kohm"],
+                    f"tgate_ron_{cell}_{_tag(condition)}", "ron_peak_kohm")
+            value = switches.ron_at(kit, condition, switch, vcm)
+            if math.isfinite(value):
+                add("ron_vcm_kohm", where, value / 1e3, "kohm", *TOLERANCES["ron_vcm_kohm"],
+                    f"tgate_ron_{cell}_{_tag(condition)}", "ron_vcm_kohm")
+            node = vcm if group == "vg" else condition[2] / 2
+            residue = switches.pedestal_charge(kit, condition, switch, node) / HOLD_F * 1e3
+            bare = switches.pedestal_charge(kit, condition, switch, node, dummies=False) / HOLD_F * 1e3
+            add("pedestal_mv", where, residue, "mV", split_error * abs(bare) + FLOOR_MV, False,
+                f"tgate_inj_{cell}_{_tag(condition)}", "pedestal_mv")
+            low, high = switches.droop(kit, condition, switch, HOLD_F, DROOP_S)
+            value = (low if abs(low) >= abs(high) else high) * 1e3
+            tolerance, _ = TOLERANCES["droop_mv"]
+            add("droop_mv", where, value, "mV", tolerance * abs(value) + FLOOR_MV, False,
+                f"tgate_leak_{cell}_{_tag(condition)}", "droop_mv")
+
+    for point in INTEGRATOR_POINTS:
+        condition = _condition(point)
+        # the ideal OTA of int_zero has no offset and draws no current from vg
+        predicted = switches.delta_point(kit, condition, chosen, c2, 0.0, 0.0, split_error, vcm)
+        tolerance = predicted.allowance + 0.25 * abs(predicted.leakage) + FLOOR_MV * 1e-3
+        add("delta_mv", f"int_zero, {point.label}", predicted.delta * 1e3, "mV", tolerance * 1e3,
+            False, f"zero_{_tag(condition)}", "delta_mv")
+    return Expected(found, keys)
+
+
+def measurements(expected, figures):
+    return {key: _figure(figures, run, figure)
+            for key, (run, figure) in expected.measured_keys.items()}
+
+
+# ----------------------------------------------------------------------------
+# the switch part of gonlay size
+# ----------------------------------------------------------------------------
+@dataclass
+class Sized:
+    devices: dict
+    report: dict
+    delta: dict
+    netlists: dict         # cell -> netlist in the work folder
+    misses: list
+
+
+def _table(header, rows):
+    rows = [header, *rows]
+    widths = [max(len(row[column]) for row in rows) for column in range(len(header))]
+    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+                     for row in rows)
+
+
+def _mv(value):
+    return f"{value * 1e3:+.4f}"
+
+
+def size(values, plan, switch_plan, allotted, rows, table, evaluation, ota_netlist, kit_cache, work,
+         command):
+    c1, c2, vcm = values["cs"], values["ci"], plan.vcm
+    kit = switch_kit.characterise(switch_kit.points(vcm, plan.swing, plan.fold_vsd), kit_cache)
+    conditions = switch_kit.conditions()
+    misses = []
+
+    # input switches against the Ron row
+    limit, settling = switches.input_ron_limit(rows, c1, values["fc"], switch_plan)
+    fixed = {position.name: switch_plan.fixed_switch(position.name)
+             for position in switches.POSITIONS if switch_plan.fixed_switch(position.name)}
+    free_input = [position.name for position in switches.POSITIONS
+                  if position.group == "input" and position.name not in fixed]
+    input_switch = switches.size_input(kit, switch_plan, limit, conditions) if free_input else None
+
+    # vg-side switches for Ron at vcm and leakage, chosen on the zero-input integrator
+    free_vg = [position.name for position in switches.POSITIONS
+               if position.group == "vg" and position.name not in fixed]
+
+    def assemble(vg_switch):
+        chosen = dict(fixed)
+        for name in free_input:
+            chosen[name] = input_switch
+        for name in free_vg:
+            chosen[name] = vg_switch
+        return chosen
+
+    tried = []
+    if free_vg:
+        candidates = switches.vg_candidates(kit, switch_plan, conditions, vcm)
+        vg_switch, tried = choose_vg(kit, switch_plan, candidates, assemble, Path(work) / "candidates",
+                                     vcm, c1, c2, command)
+    else:
+        vg_switch = None
+    chosen = assemble(vg_switch)
+    cells, names = cell_sizes(chosen)
+    groups = {cell: next(position.group for position in switches.POSITIONS
+                         if position.name in positions)
+              for cell, (_, positions) in cells.items()}
+
+    # delta at every condition
+    parts = ota_parts(table, evaluation.ota, kit, conditions)
+    points = delta_points(kit, chosen, parts, c1, c2, switch_plan, vcm)
+    lines = delta.check(points.values(), allotted, DELTA_MAX_V)
+    ota_worst = max(abs(point.ota) for point in points.values())
+
+    # predicted figures of every cell
+    figures = {cell: switches.figures(kit, switch, vcm,
+                                      (lambda condition: vcm) if groups[cell] == "vg"
+                                      else (lambda condition: condition[2] / 2), conditions)
+               for cell, (switch, _) in cells.items()}
+    for cell, found in figures.items():
+        if groups[cell] == "input" and found.ron_peak > limit:
+            misses.append(f"tgate_ron_peak: {cell} predicted {found.ron_peak / 1e3:.4g} kohm at "
+                          f"{found.ron_peak_at}, limit {limit / 1e3:.4g} kohm")
+        if groups[cell] == "vg" and found.ron_vcm > switch_plan.vg_ron_max:
+            misses.append(f"vg-side Ron at vcm: {cell} predicted {found.ron_vcm / 1e3:.4g} kohm at "
+                          f"{found.ron_vcm_at}, limit {switch_plan.vg_ron_max / 1e3:.4g} kohm")
+    misses += [f"delta budget: {line.what} {line.value * 1e3:.4g} mV at {line.label}, "
+               f"allotted {line.limit * 1e3:.4g} mV" for line in lines if not line.met]
+
+    # the sized switches on their benches and on the zero-input integrator
+    netlists = write_cells(chosen, Path(work) / "switches", command)
+    jobs = comparison_jobs(groups, vcm) + integrator_jobs(names)
+    measured_figures = simulate.run_jobs(jobs, list(netlists.values()), Path(work) / "switch_runs",
+                                         params_fixed=(("vcm", vcm),))
+    expected = switch_predictions(kit, cells, groups, vcm, switch_plan.split_error, chosen, c2)
+    compared = compare.compare(expected.predictions, measurements(expected, measured_figures))
+    outside = compare.mismatches(compared)
+    misses += [f"prediction outside tolerance: {row.prediction.name} at {row.prediction.point} "
+               f"predicted {row.predicted:.4g}, measured {row.measured:.4g} {row.prediction.unit}"
+               for row in outside]
+    # the sized OTA's own offset and input current at the same points
+    ota_jobs = [simulate.Job(f"ota_{_tag(_condition(point))}", "ota_mc", _corner(_condition(point)),
+                             gate=True) for point in INTEGRATOR_POINTS]
+    ota_figures = simulate.run_jobs(ota_jobs, ota_netlist, Path(work) / "ota_input_runs",
+                                    params_fixed=(("vcm", vcm), ("ibias", plan.ibias)))
+    cycle = 2 * (switches.PHASE_S + switches.GAP_S)
+    measured = {}
+    for point in INTEGRATOR_POINTS:
+        condition = _condition(point)
+        tag = _tag(condition)
+        switch_part = _figure(measured_figures, f"zero_{tag}", "delta_mv") * 1e-3
+        ota = _figure(ota_figures, f"ota_{tag}", "offset_mv") * 1e-3 * c1 / c2
+        through = -_figure(ota_figures, f"ota_{tag}", "input_pa") * 1e-12 * cycle / c2
+        measured[condition] = {"switches": switch_part, "ota": ota, "ota_input": through,
+                               "delta": switch_part + ota + through}
+        if abs(measured[condition]["delta"]) > DELTA_MAX_V:
+            misses.append(f"delta: {measured[condition]['delta'] * 1e3:.4g} mV at "
+                          f"{switches.label(condition)} from the zero-input integrator with the "
+                          f"OTA's offset and input current, over {DELTA_MAX_V * 1e3:.4g} mV")
+
+    # The pair keeps what the OTA's systematic offset leaves of its share, taken
+    # at the worse of the prediction and the compared points' measurement.
+    ota_measured = max(abs(found["ota"]) for found in measured.values())
+    ota_used = max(ota_worst, ota_measured)
+    pair_max_mv = (allotted["ota"] - ota_used) * c2 / c1 * 1e3
+    if pair_max_mv <= 0:
+        misses.append(f"pair_offset: the OTA's systematic offset uses {ota_used * 1e3:.4g} mV "
+                      f"of its {allotted['ota'] * 1e3:.4g} mV, so the pair has none left")
+
+    # ---- printed tables
+    print(switch_kit.summary(kit))
+    print()
+    print(f"switches: the input switches' Ron limit is {limit / 1e3:.4g} kohm (the row, or "
+          f"{settling / 1e3:.4g} kohm to settle C1 to {switch_plan.settle_error * 100:g} % in "
+          f"{switch_plan.settle_share:g} of a phase), held to {switch_plan.input_ron_share:g} of it; "
+          f"the vg side to {switch_plan.vg_ron_max / 1e3:.4g} kohm at vcm, held to "
+          f"{switch_plan.vg_ron_share:g} of it")
+    header = ("position", "between", "phase", "cell", "Wn um", "Wp um", "L um", "dummies",
+              "Ron peak", "Ron at vcm", "pedestal, ff", "leakage at 85 C")
+    table_rows = []
+    for position in switches.POSITIONS:
+        switch = chosen[position.name]
+        cell = names[position.name]
+        found = figures[cell]
+        dummies = " ".join(f"{kind[0]} 2x{width / 2:g}" for kind, width in switch.devices)
+        peak = "open near a rail" if not math.isfinite(found.ron_peak) or found.ron_peak > 1e9 \
+            else f"{found.ron_peak / 1e3:.4g} k, {found.ron_peak_at}"
+        table_rows.append((position.name, position.between, position.phase, cell, f"{switch.wn:g}",
+                           f"{switch.wp:g}", f"{switch.length:g}", dummies, peak,
+                           f"{found.ron_vcm / 1e3:.4g} k, {found.ron_vcm_at}",
+                           f"{found.pedestal * 1e3:+.4f} mV ({found.uncompensated * 1e3:+.3f} bare), "
+                           f"{found.pedestal_at}",
+                           f"{found.leakage * 1e12:+.3g} pA, {found.leakage_at}"))
+    print(_table(header, table_rows))
+    if tried:
+        print()
+        print("vg-side candidates on the zero-input integrator, ideal OTA (delta in mV)")
+        header = ("candidate", *(f"predicted {switches.label(c)}" for c in CHOICE_POINTS),
+                  *(f"measured {switches.label(c)}" for c in CHOICE_POINTS), "")
+        print(_table(header, [(entry.switch.label(),
+                               *(_mv(entry.predicted[c]) for c in CHOICE_POINTS),
+                               *(_mv(entry.measured[c]) for c in CHOICE_POINTS),
+                               "chosen" if entry.switch == vg_switch else "") for entry in tried]))
+    print()
+    print(f"delta at zero input per cycle (mV), the charge with its allowance for an unequal split")
+    header = ("point", "ota", "charge", "allowance", "switch leakage", "ota input", "delta",
+              "worst", "limit")
+    print(_table(header, [(point.label, _mv(point.ota), _mv(point.charge), f"{point.allowance * 1e3:.4f}",
+                           _mv(point.leakage - point.ota_input), _mv(point.ota_input),
+                           _mv(point.delta), f"{point.worst * 1e3:.4f}",
+                           f"{DELTA_MAX_V * 1e3:.4g}") for point in points.values()]))
+    print()
+    header = ("share", "worst point", "value", "allotted", "margin", "")
+    print(_table(header, [(line.what, line.label, f"{line.value * 1e3:.4f} mV",
+                           f"{line.limit * 1e3:.4g} mV", f"{line.margin * 1e3:+.4f} mV",
+                           "" if line.met else "MISSED") for line in lines]))
+    print(f"pair_offset tightened to +-{pair_max_mv:.4g} mV: the OTA's allotment less its "
+          f"systematic share, {ota_worst * 1e3:.4g} mV predicted and {ota_measured * 1e3:.4g} mV "
+          f"measured, over C1/C2")
+    print()
+    print("delta at the compared points (mV), predicted and measured: switches from int_zero with "
+          "an ideal OTA, the OTA's offset and input current from ota_mc")
+    header = ("point", "ota", "", "switch charge and leakage", "", "ota input", "", "delta", "")
+    five = [("", "predicted", "measured", "predicted", "measured", "predicted", "measured",
+             "predicted", "measured")]
+    for condition, found in measured.items():
+        point = points[condition]
+        switch_part = point.charge + point.leakage - point.ota_input
+        five.append((point.label, _mv(point.ota), _mv(found["ota"]), _mv(switch_part),
+                     _mv(found["switches"]), _mv(point.ota_input), _mv(found["ota_input"]),
+                     _mv(point.delta), _mv(found["delta"])))
+    print(_table(header, five))
+    print()
+    print("switch predictions against ngspice on the sized switches")
+    print(compare.table(compared))
+
+    # ---- report
+    devices_found, positions = {}, {}
+    for position in switches.POSITIONS:
+        switch = chosen[position.name]
+        devices_found[position.name] = {
+            "cell": names[position.name], "wn_um": switch.wn, "wp_um": switch.wp,
+            "l_um": switch.length, "fixed": position.name in fixed,
+            "dummies": {kind: {"count": 2, "w_um": width / 2, "gate": "opposite phase"}
+                        for kind, width in switch.devices}}
+        found = figures[names[position.name]]
+        positions[position.name] = {
+            "between": position.between, "phase": position.phase, "a": position.a,
+            "b": position.b, "cell": names[position.name],
+            "ron_peak_kohm": found.ron_peak / 1e3 if found.ron_peak < 1e9 else None,
+            "ron_peak_point": found.ron_peak_at,
+            "ron_vcm_kohm": found.ron_vcm / 1e3, "ron_vcm_point": found.ron_vcm_at,
+            "pedestal_mv": found.pedestal * 1e3, "pedestal_bare_mv": found.uncompensated * 1e3,
+            "pedestal_point": found.pedestal_at,
+            "leakage_pa": found.leakage * 1e12, "leakage_point": found.leakage_at,
+            "leakage_parts_pa": dict(zip(("channel", "junction", "gate"),
+                                         (value * 1e12 for value in found.parts)))}
+    report = {
+        "input_ron_limit_kohm": limit / 1e3, "settling_ron_kohm": settling / 1e3,
+        "vg_ron_vcm_max_kohm": switch_plan.vg_ron_max / 1e3,
+        "split_error": switch_plan.split_error,
+        "kit": {"key": kit.key, "conditions": [switches.label(c) for c in conditions]},
+        "positions": positions,
+        "tried": [{"switch": entry.switch.label(),
+                   "predicted_mv": {switches.label(c): v * 1e3 for c, v in entry.predicted.items()},
+                   "measured_mv": {switches.label(c): v * 1e3 for c, v in entry.measured.items()}}
+                  for entry in tried],
+        "predictions": [{"name": row.prediction.name, "point": row.prediction.point,
+                         "unit": row.prediction.unit, "predicted": float(row.predicted),
+                         "tolerance": float(row.tolerance), "measured": float(row.measured),
+                         "inside": bool(row.inside)} for row in compared],
+    }
+    delta_report = {
+        "max_mv": DELTA_MAX_V * 1e3,
+        "allotment_mv": {share: value * 1e3 for share, value in allotted.items()},
+        "points": [{"point": point.label, "ota_mv": point.ota * 1e3,
+                    "charge_mv": point.charge * 1e3, "allowance_mv": point.allowance * 1e3,
+                    "leakage_mv": point.leakage * 1e3, "ota_input_mv": point.ota_input * 1e3,
+                    "ota_input_pa": parts[condition].input_a * 1e12,
+                    "delta_mv": point.delta * 1e3, "worst_mv": point.worst * 1e3}
+                   for condition, point in points.items()],
+        "lines": [{"share": line.what, "point": line.label, "value_mv": line.value * 1e3,
+                   "limit_mv": line.limit * 1e3, "margin_mv": line.margin * 1e3,
+                   "met": bool(line.met)} for line in lines],
+        "measured_mv": {switches.label(c): {name: value * 1e3 for name, value in found.items()}
+                        for c, found in measured.items()},
+        "ota_share_mv": {"predicted": ota_worst * 1e3, "measured": ota_measured * 1e3},
+        "pair_offset_max_mv": pair_max_mv,
+    }
+    return Sized(devices=devices_found, report=report, delta=delta_report, netlists=netlists,
+                 misses=misses)
