@@ -348,7 +348,7 @@ over the ring and everything inside it.
 The first sizing of the bias mirror (0.71/2 um, gm/Id 28) left mirror_ratio_sigma at 6.4 % and
 mirror_ratio_error at 2.25 % (ff, 85 C). ``gonlay size`` now holds the bias mirror to 0.8 of the
 sigma row by its length, and the design file sets the gm/Id that keeps the reference diode's
-Vds near 5 UT at ff and 85 C. Both rows are met on the extracted cell, as section 7 (Current
+Vds near 5 UT at ff and 85 C. Both rows are met on the extracted cell, as section 8 (Current
 mirrors) of "gonlay" gives.
 
 

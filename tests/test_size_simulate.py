@@ -43,6 +43,41 @@ def test_supply_is_read_from_vdd():
     assert 'echo "isupply_ua = $&isupply_ua"' in deck
 
 
+SWITCH = CASES / "tgate_benches" / "ron_50k.spice"
+
+
+def test_cell_of_an_instance_is_rewritten():
+    job = simulate.Job("leak", "tgate_leak", {}, cells=(("xlow", "tgate_vg"), ("xhigh", "tgate_vg")))
+    deck = simulate._deck(job, SWITCH, ())
+    lines = [line.split() for line in deck.splitlines() if line.startswith(("xlow", "xhigh"))]
+    assert len(lines) == 2 and all(words[-1] == "tgate_vg" for words in lines)
+    assert all(words[1:-1] == original[1:-1] for words, original in
+               zip(lines, [line.split() for line in (ROOT / "benches" / "tgate_leak.sp").read_text().splitlines()
+                           if line.startswith(("xlow", "xhigh"))]))
+
+
+def test_missing_instance_is_refused():
+    job = simulate.Job("ron", "tgate_ron", {}, cells=(("xnosuch", "tgate_vg"),))
+    with pytest.raises(GonlayError, match="no single instance xnosuch"):
+        simulate._deck(job, SWITCH, ())
+
+
+def test_input_current_is_read_from_vinp():
+    job = simulate.Job("mc", "ota_mc", {}, gate=True)
+    deck = simulate._deck(job, CASES / "ota_benches" / "mc_offset_plus.spice", ())
+    assert "save i(vinp)" in deck
+    assert "let input_pa = i(vinp) * 1e12" in deck
+    job = simulate.Job("ac", "ota_ac", {}, gate=True)
+    with pytest.raises(GonlayError, match="no operating point and vinp"):
+        simulate._deck(job, REFERENCE, ())
+
+
+def test_several_cell_netlists_are_included():
+    job = simulate.Job("zero", "int_zero", {})
+    deck = simulate._deck(job, [SWITCH, CASES / "int_zero" / "ideal.spice"], ())
+    assert deck.count(".include") == 2
+
+
 def figures(swing=0.2, samples=None):
     tag = "tt_27_1.2"
     found = {f"ac_{tag}_{suffix}": {"dc_gain_db": 70.0} for suffix in "mzp"}

@@ -103,8 +103,9 @@ def _integrator_cells(names):
     return tuple((instances[name], cell) for name, cell in names.items() if cell != default[name])
 
 
-def integrator_job(name, condition, names):
-    return simulate.Job(name, "int_zero", _corner(condition), cells=_integrator_cells(names))
+def integrator_job(name, condition, names, c1, c2):
+    return simulate.Job(name, "int_zero", _corner(condition), params=(("c1", c1), ("c2", c2)),
+                        cells=_integrator_cells(names))
 
 
 # ----------------------------------------------------------------------------
@@ -134,10 +135,10 @@ def choose_vg(kit, plan, candidates, assemble, folder, vcm, c1, c2, command):
         chosen = assemble(switch)
         cells = write_cells(chosen, folder / f"cells_{number}", command)
         _, names = cell_sizes(chosen)
-        jobs = [integrator_job(f"zero_{_tag(condition)}", condition, names)
+        jobs = [integrator_job(f"zero_{_tag(condition)}", condition, names, c1, c2)
                 for condition in CHOICE_POINTS]
         figures = simulate.run_jobs(jobs, list(cells.values()), folder / f"runs_{number}",
-                                    params_fixed=(("vcm", vcm), ("c1", c1), ("c2", c2)))
+                                    params_fixed=(("vcm", vcm),))
         measured = {condition: _figure(figures, f"zero_{_tag(condition)}", "delta_mv") * 1e-3
                     for condition in CHOICE_POINTS}
         # the ideal OTA has no offset and draws no current from vg
@@ -175,8 +176,8 @@ def comparison_jobs(groups, vcm):
     return jobs
 
 
-def integrator_jobs(names):
-    return [integrator_job(f"zero_{_tag(_condition(point))}", _condition(point), names)
+def integrator_jobs(names, c1, c2):
+    return [integrator_job(f"zero_{_tag(_condition(point))}", _condition(point), names, c1, c2)
             for point in INTEGRATOR_POINTS]
 
 
@@ -225,6 +226,24 @@ def switch_predictions(kit, cells, groups, vcm, split_error, chosen, c2):
         tolerance = predicted.allowance + 0.25 * abs(predicted.leakage) + FLOOR_MV * 1e-3
         add("delta_mv", f"int_zero, {point.label}", predicted.delta * 1e3, "mV", tolerance * 1e3,
             False, f"zero_{_tag(condition)}", "delta_mv")
+    return Expected(found, keys)
+
+
+# The input device's gate current is exponential in its Vgs, which the OTA
+# model gives to a few millivolts.
+INPUT_TOLERANCE = (0.5, 0.5e-12)
+
+
+def with_ota_input(expected, parts):
+    """The OTA's input current into vg at the integrator's points, against ota_mc."""
+    found, keys = list(expected.predictions), dict(expected.measured_keys)
+    share, floor = INPUT_TOLERANCE
+    for point in INTEGRATOR_POINTS:
+        condition = _condition(point)
+        value = parts[condition].input_a
+        found.append(compare.Prediction("ota_input_pa", f"ota_fc, {point.label}", value * 1e12,
+                                        "pA", (share * abs(value) + floor) * 1e12, False))
+        keys[("ota_input_pa", f"ota_fc, {point.label}")] = (f"ota_{_tag(condition)}", "input_pa")
     return Expected(found, keys)
 
 
@@ -319,20 +338,25 @@ def size(values, plan, switch_plan, allotted, rows, table, evaluation, ota_netli
 
     # the sized switches on their benches and on the zero-input integrator
     netlists = write_cells(chosen, Path(work) / "switches", command)
-    jobs = comparison_jobs(groups, vcm) + integrator_jobs(names)
+    jobs = comparison_jobs(groups, vcm) + integrator_jobs(names, c1, c2)
     measured_figures = simulate.run_jobs(jobs, list(netlists.values()), Path(work) / "switch_runs",
                                          params_fixed=(("vcm", vcm),))
-    expected = switch_predictions(kit, cells, groups, vcm, switch_plan.split_error, chosen, c2)
-    compared = compare.compare(expected.predictions, measurements(expected, measured_figures))
-    outside = compare.mismatches(compared)
-    misses += [f"prediction outside tolerance: {row.prediction.name} at {row.prediction.point} "
-               f"predicted {row.predicted:.4g}, measured {row.measured:.4g} {row.prediction.unit}"
-               for row in outside]
+
     # the sized OTA's own offset and input current at the same points
     ota_jobs = [simulate.Job(f"ota_{_tag(_condition(point))}", "ota_mc", _corner(_condition(point)),
                              gate=True) for point in INTEGRATOR_POINTS]
     ota_figures = simulate.run_jobs(ota_jobs, ota_netlist, Path(work) / "ota_input_runs",
                                     params_fixed=(("vcm", vcm), ("ibias", plan.ibias)))
+
+    expected = switch_predictions(kit, cells, groups, vcm, switch_plan.split_error, chosen, c2)
+    expected = with_ota_input(expected, parts)
+    compared = compare.compare(expected.predictions,
+                               measurements(expected, {**measured_figures, **ota_figures}))
+    outside = compare.mismatches(compared)
+    misses += [f"prediction outside tolerance: {row.prediction.name} at {row.prediction.point} "
+               f"predicted {row.predicted:.4g}, measured {row.measured:.4g} {row.prediction.unit}"
+               for row in outside]
+
     cycle = 2 * (switches.PHASE_S + switches.GAP_S)
     measured = {}
     for point in INTEGRATOR_POINTS:
@@ -438,7 +462,7 @@ def size(values, plan, switch_plan, allotted, rows, table, evaluation, ota_netli
             "between": position.between, "phase": position.phase, "a": position.a,
             "b": position.b, "cell": names[position.name],
             "ron_peak_kohm": found.ron_peak / 1e3 if found.ron_peak < 1e9 else None,
-            "ron_peak_point": found.ron_peak_at,
+            "ron_peak_point": found.ron_peak_at if found.ron_peak < 1e9 else None,
             "ron_vcm_kohm": found.ron_vcm / 1e3, "ron_vcm_point": found.ron_vcm_at,
             "pedestal_mv": found.pedestal * 1e3, "pedestal_bare_mv": found.uncompensated * 1e3,
             "pedestal_point": found.pedestal_at,

@@ -7,8 +7,9 @@ switched-capacitor integrator with a folded-cascode OTA, clocked at 50 kHz for m
 front ends. The common-centroid capacitor array `cap_cc` that sets the gain C1/C2, the
 OTA's input pair `pair` and its cascoded current mirrors `mirror` and `mirror_p` are drawn and
 signed off now. The OTA is sized by `gonlay size`, and
-signoff holds its schematic to the OTA's rows until it is drawn. The other cells are listed in
-`signoff/pending`.
+signoff holds its schematic to the OTA's rows until it is drawn. The integrator's switches are
+sized by the same command, which divides the per-cycle offset at zero input among the OTA, the
+switches' charge and leakage. The other cells are listed in `signoff/pending`.
 
 ## 1 Set-up
 
@@ -181,7 +182,7 @@ benches/ota_loop.sp, a design bench with ideal C1 and C2 around the OTA in phase
 prediction is printed beside its measurement and tolerance, and one outside its tolerance is
 listed. The gain is shown below, and the other figures of the same run agree within these
 bounds: phase margin 1.7 deg, loop crossover 10 %, systematic offset 0.05 mV and supply current
-0.7 %. The two mirror sigmas are measured by signoff on the drawn cells (section 7).
+0.7 %. The two mirror sigmas are measured by signoff on the drawn cells (section 8).
 
 | point | predicted A0 (dB), vcm - 0.2, vcm, vcm + 0.2 V | measured A0 (dB) | phase margin, predicted and measured (deg) |
 |-------|------------------------------------------------|------------------|--------------------------------------------|
@@ -200,7 +201,142 @@ short of Vds and the output branches carry more current than planned.
 exists. At commit 5152d1e it gave ota_dc_gain/schematic 70.96 dB at worst (fast, 85 C) and
 ota_offset_sigma/schematic 1.266 mV at worst (typ, 85 C, 40 samples), both met.
 
-## 6 Input pair
+## 6 Switches and the per-cycle offset
+
+The integrator has five switches. s1 and s2 drive C1's bottom plate from vin and vcm, and s3 and
+s4 take C1's top plate to vcm in phase 1 and to the virtual ground vg in phase 2. The reset gate
+lies across C2. Each switch has a dummy of half its width at each side, with source and drain
+shorted and the gate on the opposite phase, so that the dummy takes back the channel charge that
+the switch releases. `gonlay size` sizes the switches after the OTA and writes their sized
+schematics to `build/size/tgate.spice` and `build/size/tgate_vg.spice`. The ports of both cells
+are `a b clk clkb vdd vss`, b being the capacitor or vg side.
+
+The sizes of the run below are listed in the following table.
+
+| position | between | phase | cell | Wn/Wp/L (um) | dummies per side (um) |
+|----------|---------|-------|------|--------------|-----------------------|
+| s1 | vin and C1 bottom | p1 | tgate | 1.02/3.56/0.13 | n 0.51, p 1.78 |
+| s2 | C1 bottom and vcm | p2 | tgate | 1.02/3.56/0.13 | n 0.51, p 1.78 |
+| s3 | C1 top and vcm | p1 | tgate_vg | 0.74/-/0.13 | n 0.37 |
+| s4 | C1 top and vg | p2 | tgate_vg | 0.74/-/0.13 | n 0.37 |
+| reset | vg and vo | rst | tgate_vg | 0.74/-/0.13 | n 0.37 |
+
+### 6.1 Sizing
+
+The input switches must settle C1 to 0.05 % within a tenth of the 10 us phase, which allows
+131.6 kohm, and the locked tgate_ron_peak row allows 100 kohm. `gonlay size` takes the smaller,
+keeps 0.9 of it for the prediction and the wiring, and chooses the least NMOS width on a 0.02 um
+grid (so that every dummy lies on the 10 nm grid) with Wp = 3.5 Wn. The peak lies at ss, -40 C
+and 1.08 V with the input near vcm, where it is predicted at 88.9 kohm for 1.02 um.
+
+s3, s4 and the reset gate only ever see vcm. They settle in series with s1 over the whole phase,
+so they are held to 600 kohm at vcm at every condition (0.95 of it for the prediction), and they
+are sized for leakage as well. Open at 85 C, a PMOS junction in its n-well feeds a node at vcm
+3.2 pA per um of width (4.6 pA at 1.32 V), and a CMOS gate of 1/3.5 um drifts the integrator by
+-1.9 mV per cycle at ff, 1.32 V and 85 C. An NMOS gate leaks mostly through its oxide, in either
+state and whether hot or cold. `gonlay size` keeps every gate of the design's lists (NMOS alone
+or with an equal PMOS, 0.6 to 1.0 um, L 0.13 or 0.2 um) that meets the Ron share, runs the three
+smallest on the zero-input integrator at ff and 1.32 V at -40 and 85 C, and keeps the one that
+drifts least. The widths chosen from and the share are in `designs/integrator.yaml`, and a size
+given under `switches.fixed` is taken as given.
+
+| candidate | delta at ff, -40 C, 1.32 V (mV) | delta at ff, 85 C, 1.32 V (mV) |
+|-----------|-----------------|-----------------|
+| NMOS 0.74/0.13 um (chosen) | -0.063 | -0.130 |
+| NMOS 0.76/0.13 um | -0.067 | -0.136 |
+| NMOS 0.78/0.13 um | -0.070 | -0.142 |
+
+The predictions come from switch constants that 42 small ngspice runs measure once and cache
+under `build/size`. At each of 21 conditions (every corner and temperature, each at 1.08 and
+1.32 V besides its own supply) a DC sweep gives the channel conductance, the threshold, the
+oxide and the overlap capacitance of closed sg13_lv_nmos and sg13_lv_pmos at five lengths and
+five widths, and an operating point gives the current that an open device (the other side at
+vcm and at vcm -+ 0.2 V) and a closed one deliver into a node at vcm, with its channel,
+junction and gate parts. The same run holds the gate current of the OTA's input device against
+its Vgs. The table below gives one 1 um device at tt, as `gonlay size` prints it.
+
+| device | state | L (um) | -40 C, 1.08 V | -40 C, 1.32 V | 85 C, 1.08 V | 85 C, 1.32 V | channel/junction/gate at 85 C, 1.32 V |
+|--------|-------|--------|------|------|------|------|------|
+| nmos | open | 0.13 | -0.034 pA | -0.034 pA | -0.154 pA | -0.154 pA | 0/25/75 % |
+| nmos | closed | 0.13 | +0.071 pA | +1.19 pA | +0.137 pA | +2.22 pA | 0/3/97 % |
+| pmos | open | 0.13 | +0.107 pA | +0.198 pA | +3.16 pA | +4.63 pA | 0/89/11 % |
+| pmos | closed | 0.13 | -0.55 pA | -0.506 pA | +4.3 pA | +6.83 pA | 0/86/14 % |
+
+The pedestal is predicted with the channel's and both overlaps' coupling split equally between
+the sides while the channel exists and only the held side's overlap afterwards. The dummies then
+take back all but what their narrower width changes. Without dummies this model gives +1.71 mV
+for tgate at vdd/2 and -0.58 mV for tgate_vg at vcm, at ff and 1.32 V.
+
+### 6.2 Per-cycle offset at zero input
+
+The raw step of the gain-error row carries delta, the change of vout per cycle at zero input,
+which the plan holds to 0.4 mV at every condition. delta has three parts. The OTA's follower
+offset moves vout by C1/C2 of it. The switches' charge left on C2 is s3's residue on C1's top
+plate less s4's own, because s4 opens and closes on the node that C2 holds. Leakage into vg
+counts for the whole 20 us cycle, and leakage into C1's top plate only from the end of phase 1
+to the end of phase 2, because s3 returns the plate to vcm. The OTA's own input current into vg
+is counted with the leakage. With equal splits the switches' charge cancels, so the budget
+allows 4 % of each vg-side switch's bare pedestal (`split_error`) on top. The design file splits
+the 0.4 mV into allotments, which the shares are held to at their worst conditions, listed below.
+
+| share | allotted | worst | where |
+|-------|----------|-------|-------|
+| delta, with the charge allowance | 0.4 mV | 0.315 mV | ff, 85 C, 1.32 V |
+| OTA offset | 0.15 mV | 0.085 mV | ff, 85 C, 1.08 V |
+| switches' charge | 0.05 mV | 0.047 mV | ff, 85 C, 1.32 V |
+| leakage | 0.2 mV | 0.188 mV | ff, 85 C, 1.32 V |
+
+delta is measured at the four compared points of the OTA and at tt, 85 C and 1.2 V.
+benches/int_zero.sp runs the integrator at zero input for 8 cycles after reset with an ideal OTA
+(gain 2000), ideal C1, C2 and load and the sized switches, and prints (vout[8] - vout[1]) / 7.
+The OTA's offset and input current are read from ota_mc on the sized OTA. The table below gives
+predicted and measured parts in mV.
+
+| point | OTA, predicted | OTA, measured | switches, predicted | switches, measured | OTA input, predicted | OTA input, measured | delta, predicted | delta, measured |
+|-------|------|------|------|------|------|------|------|------|
+| tt, 27 C, 1.2 V | -0.023 | -0.023 | -0.006 | -0.006 | +0.009 | +0.004 | -0.021 | -0.025 |
+| ss, -40 C, 1.08 V | +0.007 | +0.008 | +0.000 | +0.000 | +0.005 | +0.003 | +0.013 | +0.012 |
+| ff, 85 C, 1.32 V | -0.080 | -0.121 | -0.140 | -0.130 | -0.048 | -0.055 | -0.269 | -0.306 |
+| ff, 85 C, 1.08 V | -0.085 | -0.127 | +0.007 | +0.008 | +0.022 | +0.020 | -0.056 | -0.100 |
+| tt, 85 C, 1.2 V | -0.049 | -0.054 | -0.004 | -0.004 | +0.005 | +0.003 | -0.049 | -0.055 |
+
+The measured systematic offset of the OTA is 50 % above its prediction at ff and 85 C, inside the
+0.1 mV tolerance of part 1. The pair keeps what the worse of the two leaves of the OTA's
+allotment, 0.15 - 0.127 = 0.022 mV. signoff's [limits] holds only its own bars, so the project's
+own row pair_offset_share in `signoff/prims.toml` holds pair_dc.vos_mv to -0.022 to 0.022 mV.
+tgate_pedestal is tightened to the switches' share when the switches are drawn.
+
+### 6.3 Switch benches
+
+Three benches take a switch cell by name (the instance's last word is the cell), so `gonlay size`
+runs them on the sized schematics now and signoff runs them on the drawn cells later. Each was
+first run on ideal references in tests/test_tgate_benches.py: a 50 kohm resistor reads 50 kohm,
++1 fC and -1 fC dumped on the hold at the opening edge read +1 mV and -1 mV, and +10 pA and
+-10 pA into 1 pF read +0.100 mV and -0.100 mV in 10 us. tests/test_int_zero_bench.py gives
+int_zero the same treatment with leaking ideal switches (-0.500 mV for 10 pA into each b side).
+
+| bench | circuit | prints |
+|-------|---------|--------|
+| tgate_ron | switch closed, input swept from 0 to vdd with 1 mV across it | ron_peak_kohm, vin_peak_v, ron_vcm_kohm |
+| tgate_inj | 1 pF hold settled to vin for 15 us, opened with 5 ns edges | pedestal_mv, read 50 ns after the edge |
+| tgate_leak | switch open, 1 pF holds at vcm, the other side at vcm -+ 0.2 V, 10 us | droop_low_mv, droop_high_mv, droop_mv |
+| int_zero | integrator at zero input with an ideal OTA, 8 cycles after reset | delta_mv, first_mv |
+
+An NMOS gate opens near vdd, so tgate_ron then gives Ron at vcm alone. `gonlay size` runs the
+three switch benches on every cell at the four compared points (tgate_inj at vcm for tgate_vg)
+and compares each figure with its prediction, as it does the OTA's input current (from the kit's
+gate current at the Vgs of the OTA model) with ota_mc. Every one of the 38 comparisons of the run
+below lies inside its tolerance. Ron agrees within 0.6 % at the peak and 2.2 % at vcm, the
+pedestal within 0.036 mV (inside the split allowance), the droop within 17 % (tolerance 25 %),
+delta within 0.011 mV (inside the allowance and a quarter of the leakage) and the OTA's input
+current within 0.35 pA (2.39 pA predicted and 2.74 pA measured at ff, 85 C and 1.32 V). signoff holds the sized schematic of tgate to tgate_ron_peak (89.4 kohm at slow, -40 C)
+and tgate_pedestal (-0.015 mV at fast, 85 C) until it is drawn.
+
+The figures of this section are printed by `gonlay size integrator --cs 1p --ci 1p --fc 50k
+--eps 1e-3 --itot 3u` at commit c6ffecc, and the signoff figures are from `signoff run
+signoff/prims.toml` at the same commit.
+
+## 7 Input pair
 
 `gonlay prim pair --interdigitate ABBA --guard ptap` draws the OTA's NMOS input pair from the
 pair's role in the devices section of `build/size/integrator.json` and writes `build/pair.gds`,
@@ -254,10 +390,10 @@ The sigma agrees with the 0.984 mV that `gonlay size` predicts from its Pelgrom 
 nominal offset is zero because the layout is symmetric and the extraction carries no wiring
 resistance. The pair_dc bench holds both drains at vdd - 0.17 V, sinks 500 nA from tail, and
 moves inn by an ideal loop until the drain currents are equal. It gives no figure unless the
-drains carry the tail current within 1 % and inn follows a 1 mV step of inp. Part 2 of
-`gonlay size` will tighten pair_offset to the OTA's share of the per-cycle offset.
+drains carry the tail current within 1 % and inn follows a 1 mV step of inp. pair_offset is
+tightened to the OTA's share of the per-cycle offset by the row pair_offset_share (section 6.2).
 
-## 7 Current mirrors
+## 8 Current mirrors
 
 `gonlay prim mirror --ratio 1:2 --cascode --dummies 1` draws a current mirror in which one
 diode-connected reference feeds any number of outputs. The reference and every output are made
@@ -343,7 +479,7 @@ gm/Id 25 and L = 10 um keeps about 0.13 V on the diode there, and narrow cascode
 and L = 8 um follow the output less, which gives 0.64 %. A lower gm/Id would ease the ratio error
 further, but the 250 nA reference then gives too little area at L = 10 um for the sigma row.
 
-## 8 Guard rings and the kit's rules
+## 9 Guard rings and the kit's rules
 
 Each kind of guard ring has its own rule in rules/, and `make rules` runs both on every MOS cell
 (pair, mirror and mirror_p), as CI does. The ptap ring rule, `rules/ptap_ring.py`, passes only
@@ -361,7 +497,7 @@ check of its own for a rule of that deck. The generators place substrate and wel
 the latch-up rules hold by construction, because every device sits inside its own ring, and the
 deck reports no latch-up violation on pair, mirror or mirror_p.
 
-## 9 Layout of the repository
+## 10 Layout of the repository
 
 The folders are used as below.
 
@@ -370,7 +506,7 @@ The folders are used as below.
 | gonlay/tech    | SG13G2 layers, rule values with their rule names, track grids and via templates |
 | gonlay/klayout | scripts run by `klayout -zz -r` (harvest, realise) and their callers |
 | gonlay/prim    | primitive generators (capcc, pair, mirror), MOS rows, tap rings, routing on grids, common-centroid patterns |
-| gonlay/size    | relations of the notes and their worked values, MOS tables and Pelgrom constants, OTA sizing, budget and its comparison with ngspice |
+| gonlay/size    | relations of the notes and their worked values, MOS tables and Pelgrom constants, switch constants, OTA and switch sizing, the budgets and their comparison with ngspice |
 | gonlay/sim     | the project's own ngspice runs (headers, run folders, one thread each) |
 | designs        | designer's choices |
 | cells          | committed schematics, generated ones marked with their generator |
