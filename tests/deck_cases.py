@@ -3,7 +3,13 @@
 # ----------------------------------------------------------------------------
 import re
 
+import pytest
+
+from gonlay.errors import GonlayError
+from gonlay.sim.run import compose, prepare, run
 from gonlay.units import quantity
+
+TYPICAL = {"process": "tt", "vdd": 1.2, "temp": 27}
 
 
 def deck_params(deck, names):
@@ -24,3 +30,34 @@ def rewritten(source, target, pattern, value):
     assert count == 1, f"{pattern} not found exactly once in {source}"
     target.write_text(text)
     return target
+
+
+def log_of(folder):
+    # An unknown vector in an ngspice if is only a warning and reads as false,
+    # so a figure could pass a check that never ran.
+    text = (folder / "ngspice.log").read_text()
+    assert "is not available" not in text, f"a check read a missing vector, see {folder}"
+    return text
+
+
+def figures(bench, case, folder, corner=TYPICAL):
+    deck = compose(bench, [case], **corner)
+    measured = run(deck, prepare(folder))
+    log_of(folder)
+    return measured
+
+
+def refused(bench, case, folder, message):
+    with pytest.raises(GonlayError, match="no figure"):
+        figures(bench, case, folder)
+    text = log_of(folder)
+    assert message in text
+    return text
+
+
+def printed(text, pattern):
+    """Every group of the first match of pattern in an ngspice log, as numbers."""
+    match = re.search(pattern, text)
+    assert match, f"{pattern} not in the log"
+    return [float(value) for value in match.groups()]
+

@@ -1,21 +1,20 @@
 # ----------------------------------------------------------------------------
 # test_int_zero_bench.py  int_zero on ideal and transistor switches
 # ----------------------------------------------------------------------------
-import re
 from pathlib import Path
 
 import pytest
 
 from gonlay.errors import GonlayError
-from gonlay.sim.run import compose, prepare, run
 
-from deck_cases import deck_params, rewritten
+import deck_cases
+from deck_cases import deck_params, printed, rewritten
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "int_zero.sp"
 CASES = ROOT / "tests" / "cases" / "int_zero"
 
-TYPICAL = {"process": "tt", "vdd": 1.2, "temp": 27}
+TYPICAL = deck_cases.TYPICAL
 FAST_HOT = {"process": "ff", "vdd": 1.32, "temp": 85}
 
 DECK = deck_params(BENCH, ["vcm", "c1", "c2", "gain", "period", "tphase", "tedge"])
@@ -104,33 +103,12 @@ def test_hand_windows():
 # ----------------------------------------------------------------------------
 # runs
 # ----------------------------------------------------------------------------
-def log_of(folder):
-    # An unknown vector in an ngspice if is only a warning and reads as false,
-    # so a figure could pass a check that never ran.
-    text = (folder / "ngspice.log").read_text()
-    assert "is not available" not in text, f"a check read a missing vector, see {folder}"
-    return text
-
-
 def figures(case, folder, corner=TYPICAL, bench=BENCH):
-    deck = compose(bench, [case], **corner)
-    measured = run(deck, prepare(folder))
-    log_of(folder)
-    return measured
+    return deck_cases.figures(bench, case, folder, corner)
 
 
 def refused(case, folder, message):
-    with pytest.raises(GonlayError, match="no figure"):
-        figures(case, folder)
-    text = log_of(folder)
-    assert message in text
-    return text
-
-
-def printed(text, pattern):
-    match = re.search(pattern, text)
-    assert match, f"{pattern} not in the log"
-    return [float(value) for value in match.groups()]
+    return deck_cases.refused(BENCH, case, folder, message)
 
 
 def with_values(tmp_path, source, **values):

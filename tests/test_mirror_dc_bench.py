@@ -9,10 +9,10 @@ import pytest
 import yaml
 
 from gonlay.errors import GonlayError
-from gonlay.sim.run import compose, prepare, run
 from gonlay.units import quantity
 
-from deck_cases import deck_params, rewritten
+import deck_cases
+from deck_cases import deck_params, figures, log_of, refused, rewritten
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "mirror_dc.sp"
@@ -21,7 +21,7 @@ CASES = ROOT / "tests" / "cases" / "mirror_dc"
 DESIGN = ROOT / "designs" / "integrator.yaml"
 SIZING = ROOT / "build" / "size" / "integrator.json"
 
-TYPICAL = {"process": "tt", "vdd": 1.2, "temp": 27}
+TYPICAL = deck_cases.TYPICAL
 CORNERS = [
     {"process": "ss", "vdd": 1.08, "temp": 85},
     {"process": "ff", "vdd": 1.32, "temp": -40},
@@ -44,33 +44,8 @@ def cascode_drop(output):
     return rf"^(vcasc{output}\s+\S+\s+\S+\s+dc\s+)\S+"
 
 
-def log_of(folder):
-    # An unknown vector in an ngspice if is only a warning and reads as false,
-    # so a figure could pass a check that never ran.
-    text = (folder / "ngspice.log").read_text()
-    assert "is not available" not in text, f"a check read a missing vector, see {folder}"
-    return text
-
-
-def figures(bench, case, folder, corner=TYPICAL):
-    deck = compose(bench, [case], **corner)
-    measured = run(deck, prepare(folder))
-    log_of(folder)
-    return measured
-
-
-def refused(bench, case, folder, message):
-    with pytest.raises(GonlayError, match="no figure"):
-        figures(bench, case, folder)
-    text = log_of(folder)
-    assert message in text
-    return text
-
-
 def printed(text, pattern):
-    match = re.search(pattern, text)
-    assert match, f"{pattern} not in the log"
-    return float(match.group(1))
+    return deck_cases.printed(text, pattern)[0]
 
 
 def design():
