@@ -17,13 +17,13 @@ INTEGRATOR_POINTS = (*ota_model.COMPARED, ota_model.Point("tt", 85, 1.2))
 CHOICE_POINTS = (("ff", -40, 1.32), ("ff", 85, 1.32))
 CAPS = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 
-# tolerances of the switch predictions against ngspice on the sized schematic
+# Tolerances of the switch predictions against ngspice on the sized schematic.
+# The pedestal's is the design's split allowance, and delta's that allowance
+# and a quarter of the leakage.
 TOLERANCES = {
     "ron_peak_kohm":  (0.10, True),
     "ron_vcm_kohm":   (0.10, True),
-    "pedestal_mv":    (None, False),      # the split allowance of the design
     "droop_mv":       (0.25, True),
-    "delta_mv":       (None, False),      # allowance and a quarter of the leakage
 }
 HOLD_F = 1e-12
 DROOP_S = 10e-6
