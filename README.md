@@ -232,9 +232,9 @@ and 1.08 V with the input near vcm, where it is predicted at 88.9 kohm for 1.02 
 s3, s4 and the reset gate only ever see vcm. They settle in series with s1 over the whole phase,
 so they are held to 600 kohm at vcm at every condition (0.95 of it for the prediction), and they
 are sized for leakage as well. Open at 85 C, a PMOS junction in its n-well feeds a node at vcm
-3.2 pA per um of width (4.6 pA at 1.32 V), and a CMOS gate of 1/3.5 um drifts the integrator by
--1.9 mV per cycle at ff, 1.32 V and 85 C. An NMOS gate leaks mostly through its oxide, in either
-state and whether hot or cold. `gonlay size` keeps every gate of the design's lists (NMOS alone
+3.2 pA per um of width (4.6 pA at 1.32 V), and a CMOS gate of 1/3.5 um drifted the integrator by
+-1.94 mV per cycle at ff, 1.32 V and 85 C in the design review (DR-22). An NMOS gate leaks mostly
+through its oxide, in either state and whether hot or cold. `gonlay size` keeps every gate of the design's lists (NMOS alone
 or with an equal PMOS, 0.6 to 1.0 um, L 0.13 or 0.2 um) that meets the Ron share, runs the three
 smallest on the zero-input integrator at ff and 1.32 V at -40 and 85 C, and keeps the one that
 drifts least. The widths chosen from and the share are in `designs/integrator.yaml`, and a size
@@ -333,7 +333,7 @@ current within 0.35 pA (2.39 pA predicted and 2.74 pA measured at ff, 85 C and 1
 and tgate_pedestal (-0.015 mV at fast, 85 C) until it is drawn.
 
 The figures of this section are printed by `gonlay size integrator --cs 1p --ci 1p --fc 50k
---eps 1e-3 --itot 3u` at commit c6ffecc, and the signoff figures are from `signoff run
+--eps 1e-3 --itot 3u` at commit 03fd4fc, and the signoff figures are from `signoff run
 signoff/prims.toml` at the same commit.
 
 ## 7 Input pair
