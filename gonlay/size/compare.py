@@ -141,6 +141,14 @@ def _cells(row):
     }
 
 
+def columns(rows):
+    """Rows of text cells, left-aligned in columns two spaces apart."""
+    rows = [list(row) for row in rows]
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+                     for row in rows)
+
+
 def table(rows):
     lines = [dict(zip(COLUMNS, COLUMNS))] + [_cells(row) for row in rows]
     widths = {column: max(len(line[column]) for line in lines) for column in COLUMNS}

@@ -104,9 +104,7 @@ def budget_table(lines, measured):
                      "" if found is None else f"{found:.4g} {line.unit}",
                      f"{bound} {line.limit:.4g} {line.unit}", f"{line.margin:+.3g} {line.unit}",
                      "" if line.met else "MISSED"))
-    widths = [max(len(row[column]) for row in rows) for column in range(len(header))]
-    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
-                     for row in rows)
+    return compare.columns(rows)
 
 
 def devices(ota):

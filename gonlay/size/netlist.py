@@ -95,9 +95,14 @@ def write(ota, path, command):
     missing = [name for name, _ in ota.roles if name not in CONNECTIONS]
     if missing:
         raise GonlayError(f"no connections known for role {missing[0]}")
+    return _replaced(path, text(ota, command))
+
+
+def _replaced(path, contents):
+    """Writes under a temporary name and renames, so no half-written netlist is left."""
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(f".{path.name}.{os.getpid()}")
-    temporary.write_text(text(ota, command))
+    temporary.write_text(contents)
     os.replace(temporary, path)
     return path
 
@@ -130,9 +135,4 @@ def switch_text(cell, switch, positions, command):
 
 
 def write_switch(cell, switch, positions, path, command):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}")
-    temporary.write_text(switch_text(cell, switch, positions, command))
-    os.replace(temporary, path)
-    return path
+    return _replaced(Path(path), switch_text(cell, switch, positions, command))

@@ -84,20 +84,31 @@ def run_jobs(jobs, netlist, folder, params_fixed=(), workers=None):
         return dict(pool.map(one, jobs))
 
 
+# passives that go with each MOS corner
+CAPS = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
+
+
+def corner(process, temp, vdd):
+    return {"process": process, "temp": temp, "vdd": vdd, "cap": CAPS[process]}
+
+
+def tag(process, temp, vdd):
+    """Run name of one condition."""
+    return f"{process}_{temp}_{vdd:g}".replace("-", "m")
+
+
 def comparison_jobs(points, swing):
     jobs = []
     for point in points:
-        corner = {"process": point.process, "temp": point.temp, "vdd": point.vdd,
-                  "cap": {"tt": "typ", "ss": "wcs", "ff": "bcs"}[point.process]}
-        tag = f"{point.process}_{point.temp}_{point.vdd:g}".replace("-", "m")
+        conditions = corner(point.process, point.temp, point.vdd)
+        label = tag(point.process, point.temp, point.vdd)
         for shift in (-swing, 0.0, swing):
-            name = f"ac_{tag}_{'m' if shift < 0 else 'p' if shift > 0 else 'z'}"
-            jobs.append(Job(name, "ota_ac", corner, (("vout_shift", shift),)))
-        jobs.append(Job(f"mc_{tag}", "ota_mc", corner, supply=True))
-        jobs.append(Job(f"loop_{tag}", "ota_loop", corner))
+            name = f"ac_{label}_{'m' if shift < 0 else 'p' if shift > 0 else 'z'}"
+            jobs.append(Job(name, "ota_ac", conditions, (("vout_shift", shift),)))
+        jobs.append(Job(f"mc_{label}", "ota_mc", conditions, supply=True))
+        jobs.append(Job(f"loop_{label}", "ota_loop", conditions))
     for sample in range(SAMPLES):
-        corner = {"mismatch": True, "seed": FIRST_SEED + sample}
-        jobs.append(Job(f"sample_{sample:02d}", "ota_mc", corner))
+        jobs.append(Job(f"sample_{sample:02d}", "ota_mc", {"mismatch": True, "seed": FIRST_SEED + sample}))
     return jobs
 
 
@@ -111,14 +122,14 @@ def measurements(figures, points, swing):
         return figures[run_name][figure]
 
     for point in points:
-        tag = f"{point.process}_{point.temp}_{point.vdd:g}".replace("-", "m")
+        label = tag(point.process, point.temp, point.vdd)
         for shift in (-swing, 0.0, swing):
             suffix = "m" if shift < 0 else "p" if shift > 0 else "z"
-            found[("a0_db", point.shifted(shift).label)] = take(f"ac_{tag}_{suffix}", "dc_gain_db")
-        found[("systematic_offset_mv", point.label)] = take(f"mc_{tag}", "offset_mv")
-        found[("supply_ua", point.label)] = take(f"mc_{tag}", "isupply_ua")
-        found[("phase_margin_deg", point.label)] = take(f"loop_{tag}", "phase_margin_deg")
-        found[("crossover_hz", point.label)] = take(f"loop_{tag}", "crossover_hz")
+            found[("a0_db", point.shifted(shift).label)] = take(f"ac_{label}_{suffix}", "dc_gain_db")
+        found[("systematic_offset_mv", point.label)] = take(f"mc_{label}", "offset_mv")
+        found[("supply_ua", point.label)] = take(f"mc_{label}", "isupply_ua")
+        found[("phase_margin_deg", point.label)] = take(f"loop_{label}", "phase_margin_deg")
+        found[("crossover_hz", point.label)] = take(f"loop_{label}", "crossover_hz")
     samples = [take(f"sample_{sample:02d}", "offset_mv") for sample in range(SAMPLES)]
     if len(set(samples)) < len(samples):
         raise GonlayError("mismatch samples repeat; the seeds did not reach the devices")

@@ -15,7 +15,6 @@ from . import ota as ota_model
 INTEGRATOR_POINTS = (*ota_model.COMPARED, ota_model.Point("tt", 85, 1.2))
 # where injection and leakage pull delta apart most
 CHOICE_POINTS = (("ff", -40, 1.32), ("ff", 85, 1.32))
-CAPS = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 
 # Tolerances of the switch predictions against ngspice on the sized schematic.
 # The pedestal's is the design's split allowance, and delta's that allowance
@@ -35,13 +34,11 @@ def _condition(point):
 
 
 def _corner(condition):
-    process, temp, vdd = condition
-    return {"process": process, "temp": temp, "vdd": vdd, "cap": CAPS[process]}
+    return simulate.corner(*condition)
 
 
 def _tag(condition):
-    process, temp, vdd = condition
-    return f"{process}_{temp}_{vdd:g}".replace("-", "m")
+    return simulate.tag(*condition)
 
 
 # ----------------------------------------------------------------------------
@@ -265,10 +262,7 @@ class Sized:
 
 
 def _table(header, rows):
-    rows = [header, *rows]
-    widths = [max(len(row[column]) for row in rows) for column in range(len(header))]
-    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
-                     for row in rows)
+    return compare.columns([header, *rows])
 
 
 def _mv(value):

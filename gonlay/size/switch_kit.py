@@ -13,6 +13,7 @@ import numpy as np
 
 from ..errors import GonlayError
 from ..sim.run import PROCESSES, header, prepare, run
+from .compare import columns
 from .mos import (DEVICES, SCHEMA, _digest, _pool_width, _read_json, _run_all, _write_atomic,
                   model_files, osdi_files, read_sweep)
 
@@ -455,8 +456,5 @@ def summary(constants, width=1.0):
                 rows.append([kind, title, f"{length:g}",
                              *(f"{value.sum() * 1e12:+.3g}" for value in values),
                              "/".join(f"{100 * abs(part) / scale:.0f}" for part in parts) + " %"])
-    widths = [max(len(row[column]) for row in rows) for column in range(len(header))]
-    lines = [f"switch leakage into a node at vcm (pA) of one {width:g} um device, the other side "
-             "at vcm, tt"]
-    lines += ["  ".join(cell.ljust(size) for cell, size in zip(row, widths)).rstrip() for row in rows]
-    return "\n".join(lines)
+    return (f"switch leakage into a node at vcm (pA) of one {width:g} um device, the other side "
+            f"at vcm, tt\n{columns(rows)}")

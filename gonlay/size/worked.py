@@ -7,6 +7,7 @@
 from dataclasses import dataclass
 
 from . import relations
+from .compare import columns
 
 NOTES = "Switched Capacitor Circuits (lecture notes)"
 
@@ -96,11 +97,8 @@ def report(records=None):
         quantity = f"{record.quantity} ({record.unit})" if record.unit else record.quantity
         rows.append((record.section, quantity, record.shown(record.notes), record.shown(record.recomputed),
                      record.shown(record.tolerance), "yes" if record.agrees else "no", record.reason))
-    widths = [max(len(row[column]) for row in rows) for column in range(len(heading))]
-
-    lines = [f"Worked values of {NOTES}, by section, recomputed from gonlay.size.relations", ""]
-    for row in rows:
-        lines.append("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
+    lines = [f"Worked values of {NOTES}, by section, recomputed from gonlay.size.relations", "",
+             *columns(rows).split("\n")]
 
     lines.append("")
     wrong = disagreements(records)
