@@ -12,7 +12,7 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all venv build rules test signoff clean
+.PHONY: all venv build vg-benches rules test signoff switches clean
 
 all: signoff
 
@@ -34,15 +34,17 @@ $(VENV)/.installed: requirements.txt
 # ---- layouts and netlists
 SOURCES := $(VENV)/.installed designs/integrator.yaml $(wildcard gonlay/*.py gonlay/*/*.py)
 
-MOS_CELLS := pair mirror mirror_p
+MOS_CELLS := pair mirror mirror_p tgate tgate_vg
+VG_BENCHES := tgate_vg_ron tgate_vg_inj tgate_vg_leak
 
-build: build/cap_cc.gds build/ota_fc.spice build/size/tgate.spice build/size/tgate_vg.spice $(MOS_CELLS:%=build/%.gds)
+build: build/cap_cc.gds build/ota_fc.spice build/size/tgate.spice build/size/tgate_vg.spice $(MOS_CELLS:%=build/%.gds) \
+       $(VG_BENCHES:%=build/benches/%.sp)
 
 build/cap_cc.gds: $(SOURCES) gonlay/tech/sg13g2.yaml
 	$(GONLAY) prim capcc --ratio 1:1 --dummy-ring -o build/cap_cc
 
-# the sized OTA schematic, which signoff holds to the OTA's rows until it is drawn
-# and the sized switches, which it holds to theirs
+# the sized OTA schematic, which signoff holds to the OTA's rows until it is drawn,
+# and the sized switch schematics that gonlay size runs its switch benches on
 SIZE_BENCHES := ota_ac ota_mc ota_loop tgate_ron tgate_inj tgate_leak int_zero
 
 build/ota_fc.spice: $(SOURCES) $(SIZE_BENCHES:%=benches/%.sp) signoff/integrator.limits.toml signoff/prims.limits.toml
@@ -60,6 +62,27 @@ build/mirror.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
 build/mirror_p.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
 	$(GONLAY) prim mirror --type pmos --cascode --dummies 1 -o build/mirror_p
 
+# the input switch s1 (and s2), and the vg-side gate of s3, s4 and reset
+build/tgate.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
+	$(GONLAY) prim tgate --w-ratio 3.5 --half-dummies -o build/tgate
+
+build/tgate_vg.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
+	$(GONLAY) prim tgate --position s3 --half-dummies -o build/tgate_vg
+
+# The vg-side gate's decks are the tgate decks with the cell renamed, and the
+# injection deck holds its input at vcm, where those gates work. signoff
+# compares the committed copies in benches/ with these.
+build/benches/tgate_vg_%.sp: benches/tgate_%.sp
+	@mkdir -p $(@D)
+	sed -e '1s/^\* tgate_\([a-z]*\):/* tgate_vg_\1:/' -e '1s/ tgate\([ ,]\)/ tgate_vg\1/' \
+	    -e '1a * generated from $< by make, do not edit' -e 's/ tgate$$/ tgate_vg/' \
+	    -e 's/^\.param vin      = {vdd\/2}  \$$ input held while the switch is closed$$/.param vin      = {vcm}    $$ input held at vcm, where the vg-side gates work/' \
+	    $< > $@.partial
+	mv $@.partial $@
+
+vg-benches: $(VG_BENCHES:%=build/benches/%.sp)
+	cp $^ benches/
+
 # ---- guard-ring rules on every MOS cell
 rules: $(MOS_CELLS:%=build/%.gds)
 	@for cell in $(MOS_CELLS); do \
@@ -70,9 +93,14 @@ rules: $(MOS_CELLS:%=build/%.gds)
 test: build
 	$(BIN)/pytest -q
 
+# ---- the extracted switches against the sizing's predictions, after signoff's prims run
+switches:
+	$(BIN)/python -m gonlay.sim.extracted
+
 # ---- sign-off, the main job
 signoff: build rules
 	$(SIGNOFF) run signoff/prims.toml
+	$(MAKE) --no-print-directory switches
 	$(SIGNOFF) run signoff/integrator.toml
 	@echo "---- signoff/pending"
 	@cat signoff/pending

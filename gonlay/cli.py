@@ -66,6 +66,23 @@ def prim_mirror(args):
           f"in {plan.order}{cascode}, dummies {plan.dummies} per end, {plan.guard} ring, {gds}")
 
 
+def prim_tgate(args):
+    from . import kit
+    from .prim import tgate
+    from .tech import load
+
+    kit.kit_root()
+    command = command_line()
+    gate = tgate.plan(args.sizing, position=args.position, w_ratio=args.w_ratio, half_dummies=args.half_dummies,
+                      w_um=args.w, l_um=args.l, cell=args.cell, command=command)
+    output = args.output or f"build/{gate.cell}"
+    gds = tgate.build(gate, load(), output, args.cache)
+    pmos = f", PMOS {gate.wp_nm / 1000:g} um" if gate.wp_nm else ", NMOS only"
+    dummies = "half-width dummies" if gate.dummies else "no dummies"
+    print(f"{gate.cell}: positions {' '.join(gate.positions)}, NMOS {gate.wn_nm / 1000:g} um{pmos}, "
+          f"L {gate.length_nm / 1000:g} um, {dummies}, {gds}")
+
+
 def size_integrator(args):
     from . import kit
     from .size import integrator
@@ -125,6 +142,20 @@ def parser():
     mirror.add_argument("--cache", default="build/templates", help="harvested template cache")
     mirror.add_argument("-o", "--output", help="output prefix (default: build/CELL)")
     mirror.set_defaults(run=prim_mirror)
+
+    tgate = prims.add_parser("tgate", help="transmission gate with half-width dummies in guard rings")
+    tgate.add_argument("--position", default="s1", help="switch position of the sizing: s1, s2, s3, s4 or reset "
+                       "(default: s1, the input switch)")
+    tgate.add_argument("--w-ratio", type=float, help="PMOS over NMOS width (default: the sizing's)")
+    tgate.add_argument("--half-dummies", action="store_true",
+                       help="a half-width dummy on the opposite phase at each side of each device")
+    tgate.add_argument("--sizing", default="build/size/integrator.json", help="devices section of gonlay size")
+    tgate.add_argument("--w", type=float, help="NMOS width in um (default: the sizing's)")
+    tgate.add_argument("--l", type=float, help="gate length in um (default: the sizing's)")
+    tgate.add_argument("--cell", help="cell name (default: the sizing's cell of the position)")
+    tgate.add_argument("--cache", default="build/templates", help="harvested template cache")
+    tgate.add_argument("-o", "--output", help="output prefix (default: build/CELL)")
+    tgate.set_defaults(run=prim_tgate)
 
     size = commands.add_parser("size", help="hand analysis and sizing")
     sized = size.add_subparsers(dest="block", required=True)

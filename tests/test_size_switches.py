@@ -267,6 +267,51 @@ def test_dr16_pair_offset_row_follows_the_share(built):
     assert row["max"] < locked_row["max"]
 
 
+def test_droop_limit_by_hand():
+    # reset 20 us, s4 open 11 us and closed 9.5 us, s3 10 us
+    assert switches.vg_terminal_seconds() == pytest.approx(50.5e-6)
+    # 0.2 mV less 0.05 mV of OTA input, over 5.05 bench holds of 10 us on C2 = 1 pF
+    assert switches.droop_limit(0.2e-3, 0.05e-3, 1e-12) == pytest.approx(0.15e-3 / 5.05)
+    assert switches.droop_limit(0.2e-3, -0.05e-3, 1e-12) == pytest.approx(0.15e-3 / 5.05)
+    assert switches.droop_limit(0.2e-3, 0.05e-3, 2e-12) == pytest.approx(0.3e-3 / 5.05)
+    assert switches.droop_limit(0.2e-3, 0.2001e-3, 1e-12) < 0
+
+
+@pytest.mark.parametrize("row_name, cell, stretch", [("tgate_vg_droop", "tgate_vg", False),
+                                                     ("tgate_droop", "tgate", True)])
+def test_dr16_droop_rows_follow_the_leakage_share(built, row_name, cell, stretch):
+    config = tomllib.loads((ROOT / "signoff" / "prims.toml").read_text())
+    rows = {row["name"]: row for row in config.get("spec", [])}
+    row = rows[row_name]
+    bench = {"tgate": "tgate_leak", "tgate_vg": "tgate_vg_leak"}[cell]
+    assert row["figure"] == f"{bench}.droop_mv" and row["cell"] == cell
+    assert bool(row.get("stretch")) is stretch
+    share = built["delta"]["droop_max_mv"]
+    assert 0 < row["max"] <= share
+    assert row["min"] == -row["max"]
+
+
+@pytest.mark.parametrize("row_name, cell", [("tgate_pedestal_share", "tgate"),
+                                            ("tgate_vg_pedestal_share", "tgate_vg")])
+def test_dr16_pedestal_rows_follow_the_charge_share(built, row_name, cell):
+    config = tomllib.loads((ROOT / "signoff" / "prims.toml").read_text())
+    row = {row["name"]: row for row in config.get("spec", [])}[row_name]
+    bench = {"tgate": "tgate_inj", "tgate_vg": "tgate_vg_inj"}[cell]
+    assert row["figure"] == f"{bench}.pedestal_mv" and row["cell"] == cell
+    assert row.get("stretch") is not True
+    assert 0 < row["max"] <= built["delta"]["allotment_mv"]["charge"]
+    assert row["min"] == -row["max"]
+    locked = tomllib.loads((ROOT / "signoff" / "prims.limits.toml").read_text())
+    assert row["max"] < {spec["name"]: spec for spec in locked["spec"]}["tgate_pedestal"]["max"]
+
+
+def test_dr22_vg_ron_row_is_the_design_limit(built):
+    config = tomllib.loads((ROOT / "signoff" / "prims.toml").read_text())
+    row = {row["name"]: row for row in config.get("spec", [])}["tgate_vg_ron_vcm"]
+    assert row["figure"] == "tgate_vg_ron.ron_vcm_kohm" and row["cell"] == "tgate_vg"
+    assert row["max"] == built["switches"]["vg_ron_vcm_max_kohm"]
+
+
 # ----------------------------------------------------------------------------
 # sized switch cells
 # ----------------------------------------------------------------------------

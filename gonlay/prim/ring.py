@@ -13,6 +13,7 @@ KINDS = {"ptap": ("ptap1", 780, "tap_ring"), "ntap": ("ntap1", 1000, "ntap_ring"
 
 CLEARANCE_NM = 1000     # from the ring's inner Activ edge to anything inside
 STEP = 10
+CONT_SPACE_NM = 180     # Cnt.b
 
 
 @dataclass
@@ -64,9 +65,38 @@ def around(kind, inner):
                 bottom=_snap_down(y0 - reach), top=_snap_up(y1 + reach))
 
 
+def _contacts(tech, template, width, height):
+    """Contact boxes of one tap bar, relative to its Activ."""
+    shapes = template.harvested({"w": microns(width), "l": microns(height)})["shapes"]
+    activ = shapes[tech.gds_key("Activ")][0]
+    return [(x0 - activ[0], y0 - activ[1], x1 - activ[0], y1 - activ[1])
+            for x0, y0, x1, y1 in shapes.get(tech.gds_key("Cont"), [])]
+
+
+def fit_corners(tech, template, ring):
+    """Raise the ring's top until the side bars' contacts keep Cnt.b from the top and bottom bars'.
+
+    The PCell centres its contacts along a bar, so how near the last one comes
+    to the bar's end depends on the bar's length.
+    """
+    bar = ring.bar
+    across = _contacts(tech, template, ring.right - ring.left + bar, bar)
+    lowest = min(box[1] for box in across)
+    highest = bar - max(box[3] for box in across)
+    for _ in range(100):
+        height = ring.top - ring.bottom - bar
+        along = _contacts(tech, template, bar, height)
+        if (min(box[1] for box in along) + highest >= CONT_SPACE_NM
+                and height - max(box[3] for box in along) + lowest >= CONT_SPACE_NM):
+            return ring
+        ring.top += STEP
+    raise GonlayError(f"no ring height near {ring} keeps its corner contacts {CONT_SPACE_NM} nm apart")
+
+
 def draw(design, tech, cache_dir, ring, net):
     """Four tap bars that butt at the corners, one closed Metal1 loop over them."""
     template = tech.pcell_template(KINDS[ring.kind][0], cache_dir)
+    fit_corners(tech, template, ring)
     bar = ring.bar
     half = bar // 2
     width = ring.right - ring.left + bar

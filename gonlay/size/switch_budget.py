@@ -375,6 +375,15 @@ def size(values, plan, switch_plan, allotted, rows, table, evaluation, ota_netli
         misses.append(f"pair_offset: the OTA's systematic offset uses {ota_used * 1e3:.4g} mV "
                       f"of its {allotted['ota'] * 1e3:.4g} mV, so the pair has none left")
 
+    # The vg-side gates' droop row keeps what the OTA's input current leaves of
+    # the leakage share, taken at the worse of prediction and measurement.
+    input_used = max([abs(point.ota_input) for point in points.values()]
+                     + [abs(found["ota_input"]) for found in measured.values()])
+    droop_max_mv = switches.droop_limit(allotted["leakage"], input_used, c2) * 1e3
+    if droop_max_mv <= 0:
+        misses.append(f"droop: the OTA's input current uses {input_used * 1e3:.4g} mV of the "
+                      f"{allotted['leakage'] * 1e3:.4g} mV leakage share, so the vg-side gates have none left")
+
     # ---- printed tables
     print(switch_kit.summary(kit))
     print()
@@ -425,6 +434,9 @@ def size(values, plan, switch_plan, allotted, rows, table, evaluation, ota_netli
     print(f"pair_offset tightened to +-{pair_max_mv:.4g} mV: the OTA's allotment less its "
           f"systematic share, {ota_worst * 1e3:.4g} mV predicted and {ota_measured * 1e3:.4g} mV "
           f"measured, over C1/C2")
+    print(f"droop of a vg-side gate tightened to +-{droop_max_mv:.4g} mV in tgate_leak: the leakage "
+          f"allotment less the OTA's input current ({input_used * 1e3:.4g} mV per cycle), over "
+          f"{switches.vg_terminal_seconds() * 1e6:.4g} us of vg-side terminals per cycle")
     print()
     print("delta at the compared points (mV), predicted and measured: switches from int_zero with "
           "an ideal OTA, the OTA's offset and input current from ota_mc")
@@ -494,6 +506,8 @@ def size(values, plan, switch_plan, allotted, rows, table, evaluation, ota_netli
                         for c, found in measured.items()},
         "ota_share_mv": {"predicted": ota_worst * 1e3, "measured": ota_measured * 1e3},
         "pair_offset_max_mv": pair_max_mv,
+        "droop_max_mv": droop_max_mv,
+        "ota_input_used_mv": input_used * 1e3,
     }
     return Sized(devices=devices_found, report=report, delta=delta_report, netlists=netlists,
                  misses=misses)

@@ -42,6 +42,10 @@ CELLS = {"input": "tgate", "vg": "tgate_vg"}
 PHASE_S = 9.5e-6
 GAP_S = 0.5e-6
 
+# hold and wait of the tgate_leak bench
+BENCH_HOLD_F = 1e-12
+BENCH_WAIT_S = 10e-6
+
 
 @dataclass(frozen=True)
 class Switch:
@@ -305,6 +309,22 @@ def integrator_leakage(kit, condition, cells, c2, ota_input):
               + terminal_current(kit, condition, s3, "mid").sum() * (PHASE_S + GAP_S)
               + ota_input * cycle)
     return -charge / c2
+
+
+def vg_terminal_seconds():
+    """Time per cycle that vg-side gate terminals leak onto C2, counted as in integrator_leakage (s)."""
+    cycle = 2 * (PHASE_S + GAP_S)
+    return cycle + (PHASE_S + 3 * GAP_S) + PHASE_S + (PHASE_S + GAP_S)
+
+
+def droop_limit(leakage_share, ota_input, c2, hold=BENCH_HOLD_F, seconds=BENCH_WAIT_S):
+    """Droop of one gate terminal in tgate_leak at which the vg-side gates fill the leakage share (V).
+
+    The OTA's own input current takes its part of the share first, and every
+    terminal is weighed by the time it leaks onto C2 in a cycle. A share that the
+    OTA's input already fills gives a limit of zero or less.
+    """
+    return (leakage_share - abs(ota_input)) * c2 / hold * seconds / vg_terminal_seconds()
 
 
 # ----------------------------------------------------------------------------
