@@ -15,8 +15,7 @@ Their fixes are part of the plan. This document records for each finding what co
 is either a test or run that exists now or the step of gonlay architecture, section 9 (Order of
 work) that will build the cover. Steps are cited by number and name (for example step 7, sim).
 Steps 1 to 3 are built, with both parts of step 2, size (the OTA, then the switches and the
-per-cycle offset budget), and the mirrors of step 4. The switch cells of step 4 are sized but not
-drawn.
+per-cycle offset budget), and both issues of step 4, the mirrors and the switch cells.
 
 
 1 Findings of the plan review
@@ -88,9 +87,9 @@ The fourteen findings are listed below with the severity given in Design review 
        supply ends, and picks the least NMOS width on a 0.02 um grid with Wp = 3.5 Wn (1.02 and
        3.56 um). tests/test_size_switches.py checks the limit against the hand value, that the
        slow cold corner is the worst, that one grid step narrower misses the share and that
-       tgate_ron on the sized gate reads at most 100 kohm there (89.4 kohm). signoff holds the
-       sized schematic of tgate to tgate_ron_peak (tgate_ron_peak/schematic). The drawn cell
-       comes with step 4, prim tgate.
+       tgate_ron on the sized gate reads at most 100 kohm there (89.4 kohm). ``gonlay prim
+       tgate`` draws that size, and signoff's run of signoff/prims.toml measures 89.38 kohm on
+       the extracted cell at slow and -40 C.
    * - DR-5
      - high
      - signoff fails a pending row under which nothing fails, such as a stretch row or a
@@ -187,8 +186,8 @@ The fourteen findings are listed below with the severity given in Design review 
        NMOS and 10 times for PMOS, so the cascode fault should break the gain row. The C1/C2
        mismatch sigma comes to about 0.055 %, inside 0.1 %.
      - None is needed, because the plan is sound on all three points.
-     - The Ron figure is to be confirmed by tgate_ron (step 4, prim mirror and prim tgate)
-       and the gm ro figure by ota_ac and the cascode fault (step 5, block ota_fc). For the
+     - The Ron figure is confirmed by tgate_ron on the extracted tgate (89.38 kohm at slow and
+       -40 C), and the gm ro figure is to be confirmed by ota_ac and the cascode fault (step 5, block ota_fc). For the
        ratio sigma, the step 1 run of ``signoff run signoff/prims.toml`` measured 0.0583 %
        over 40 samples against the hand estimate of about 0.055 %.
 
@@ -258,8 +257,10 @@ and primitive steps). They are listed below with their cover.
        tests/test_size_switches.py checks that the budget covers 85 C at both supply ends,
        that the vg-side gate has no PMOS, the droop of benches/tgate_leak.sp against the kit's
        currents times 10 us over 1 pF, and the zero-input integrator's drift against the
-       leakage on vg and C1's top plate times 20 us over C2. The droop row comes with step 4,
-       prim tgate.
+       leakage on vg and C1's top plate times 20 us over C2. The project's own row
+       tgate_vg_droop holds the extracted vg-side gate to +-0.028 mV in 10 us on 1 pF, the
+       part of the leakage share that the OTA's input current leaves (0.0167 mV at fast and
+       85 C).
    * - DR-16
      - medium
      - The primitive rows were looser than the offset budget they feed. A pair at +0.45 mV
@@ -273,8 +274,10 @@ and primitive steps). They are listed below with their cover.
        -0.022 to 0.022 mV, because signoff's [limits] holds only its own bars and not a row's
        bounds. tests/test_size_switches.py checks the budget arithmetic (shares just under and
        just over 0.4 mV, shares of each sign, the worst point in either order, a missing kit
-       constant) and that the row lies within the built share. tgate_pedestal is tightened
-       with step 4, prim tgate.
+       constant) and that the row lies within the built share. The rows tgate_pedestal_share
+       and tgate_vg_pedestal_share hold both switch cells' pedestals to the 0.05 mV charge
+       allotment, and tests/test_size_switches.py checks them and the droop rows against the
+       built shares.
    * - DR-17
      - medium
      - An m:n mirror could not draw the OTA's mirrors, which need one reference feeding several
@@ -307,7 +310,9 @@ and primitive steps). They are listed below with their cover.
        sizing's ibias with its stacked cascode gates on the reference, and mirror_p_dc feeds
        cg from the sizing's triode generator under the cell's replica unit, so both benches
        bias the cascodes as the OTA does. The switch sizes come with part 2 of step 2, and the
-       tgate's errors with step 4.
+       tgate's errors with step 4. ``gonlay prim tgate`` reads devices.switches.POSITION
+       (cell, wn_um, wp_um, l_um), and tests/cases/tgate_bad_input.yaml refuses a missing sizing
+       file and one without the position's wn_um.
    * - DR-19
      - medium
      - The cascode-L fault could not both build and fail its row, because a sizing that keeps
@@ -390,8 +395,10 @@ with their cover.
      - ``gonlay size`` keeps every gate of the design's lists that meets 0.95 of 600 kohm at
        vcm at every condition, runs the three smallest on benches/int_zero.sp at those two
        points and keeps the one that drifts least. It chose an NMOS gate of 0.74 um
-       (556.7 kohm predicted), which drifts -0.063 and -0.130 mV per cycle there. Its Ron row
-       and cell come with step 4, prim tgate.
+       (556.7 kohm predicted), which drifts -0.063 and -0.130 mV per cycle there. The cell
+       tgate_vg is drawn by ``gonlay prim tgate --position s3 --half-dummies``, and the project's
+       own row tgate_vg_ron_vcm holds it to 600 kohm at vcm at every corner (562.7 kohm on the
+       extracted cell at slow and -40 C).
    * - DR-23
      - medium
      - A two-row common-centroid order has no centre cell for a role of one unit, and the
@@ -399,3 +406,22 @@ with their cover.
      - A leaf with an odd role folds into an odd number of rows.
      - Not built yet (step 5, block ota_fc).
 
+
+7 Cover added with the switch cells
+===================================
+
+The drawn switches gave two findings that no review had named. A switch drawn as two fingers of
+half its width read 810.8 kohm at vcm (tgate_vg at slow and -40 C) and 109.5 kohm at the peak
+(tgate), against 562.7 and 89.4 kohm for the single devices that the sizing predicts, because a
+narrower channel has a higher threshold. Both rows failed on the extracted cells, and each
+switch is now one finger of its whole width. The clock track nearer the gates coupled 0.045 fF
+more onto b than the other, which moved tgate's extracted pedestal to -0.064 mV at fast and
+85 C and missed tgate_pedestal_share. The clock tracks are now ordered per cell so that the
+two couplings balance, and the rows are met. ``make switches`` sets every extracted switch
+figure beside its prediction after signoff's run, and tests/test_sim_extracted.py covers that
+comparison on small inputs.
+
+The extracted netlists give some devices junction areas that the drawn diffusion does not hold
+(tgate's NMOS dummy on b has as = 7.92 um2 and ps = 58.7 um, where the drawn NMOS diffusions on
+b come to about 0.7 um2). The droop rows are met with these netlists, and the cause has not been
+traced.

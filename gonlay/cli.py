@@ -79,7 +79,8 @@ def prim_tgate(args):
     gds = tgate.build(gate, load(), output, args.cache)
     pmos = f", PMOS {gate.wp_nm / 1000:g} um" if gate.wp_nm else ", NMOS only"
     dummies = "half-width dummies" if gate.dummies else "no dummies"
-    print(f"{gate.cell}: positions {' '.join(gate.positions)}, NMOS {gate.wn_nm / 1000:g} um{pmos}, "
+    served = " ".join(gate.positions) or "none of the sizing's (sizes differ)"
+    print(f"{gate.cell}: positions {served}, NMOS {gate.wn_nm / 1000:g} um{pmos}, "
           f"L {gate.length_nm / 1000:g} um, {dummies}, {gds}")
 
 

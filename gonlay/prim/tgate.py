@@ -9,6 +9,7 @@ from laygo2.object.physical import Rect
 
 from .. import __version__
 from .. import layout as layout_export
+from .. import units
 from ..errors import GonlayError
 from ..size.switches import GRID_UM, KIT_MIN_LENGTH_UM, KIT_MIN_WIDTH_UM, POSITIONS
 from . import mos, ring, sizing
@@ -104,38 +105,54 @@ def plan(sizing_path, position="s1", w_ratio=None, half_dummies=False, w_um=None
     if w_ratio is not None and not (math.isfinite(w_ratio) and w_ratio > 0):
         raise GonlayError(f"--w-ratio must be a positive number, not {w_ratio:g}; an NMOS-only gate is "
                           f"drawn by giving the --position of a vg-side switch")
-    if w_um is not None and not w_um > 0:
-        raise GonlayError(f"--w must be positive, not {w_um:g} um")
-    if l_um is not None and not l_um > 0:
-        raise GonlayError(f"--l must be positive, not {l_um:g} um")
+    for option, value in (("--w", w_um), ("--l", l_um)):
+        if value is not None and not (math.isfinite(value) and value > 0):
+            raise GonlayError(f"{option} must be positive and finite, not {value:g} um")
 
+    # ---- sizes, the sizing's unless given
     data = sizing.load(sizing_path)
     sized = sizing.value(data, "devices", "switches", position)
-    wn_um = w_um if w_um is not None else sizing.number(data, "devices", "switches", position, "wn_um")
-    length_um = l_um if l_um is not None else sizing.number(data, "devices", "switches", position, "l_um")
-    sized_wp = sizing.value(data, "devices", "switches", position, "wp_um")
     sized_wn = sizing.number(data, "devices", "switches", position, "wn_um")
-    if w_ratio is None:
-        wp_um = sized_wp if w_um is None else round(round(wn_um * sized_wp / sized_wn / GRID_UM) * GRID_UM, 2)
-        ratio = sized_wp / sized_wn
-    elif not sized_wp:
+    sized_wp = units.finite(sizing.value(data, "devices", "switches", position, "wp_um"),
+                            f"sizing key devices.switches.{position}.wp_um")
+    if sized_wp < 0:
+        raise GonlayError(f"sizing key devices.switches.{position}.wp_um must not be negative, not {sized_wp:g}")
+    sized_length = sizing.number(data, "devices", "switches", position, "l_um")
+    wn_um = w_um if w_um is not None else sized_wn
+    length_um = l_um if l_um is not None else sized_length
+    if w_ratio is not None and not sized_wp:
         raise GonlayError(f"position {position} is an NMOS-only gate in {sizing_path}, so --w-ratio has no "
                           f"PMOS to size")
+    ratio = w_ratio if w_ratio is not None else sized_wp / sized_wn
+    if w_ratio is None and w_um is None:
+        wp_um = sized_wp
     else:
-        wp_um = round(round(wn_um * w_ratio / GRID_UM) * GRID_UM, 2)
-        ratio = w_ratio
+        wp_um = round(round(wn_um * ratio / GRID_UM) * GRID_UM, 2)
+        if sized_wp and not wp_um:
+            raise GonlayError(f"PMOS width of {wn_um * ratio:g} um rounds to 0 on the {GRID_UM:g} um grid, "
+                              f"below the kit's minimum of {KIT_MIN_WIDTH_UM:g} um")
     if length_um < KIT_MIN_LENGTH_UM:
         raise GonlayError(f"gate length of {length_um:g} um is below the kit's minimum of "
                           f"{KIT_MIN_LENGTH_UM:g} um")
-
-    cell = cell or sizing.value(data, "devices", "switches", position, "cell")
-    served = [name for name in names
-              if sizing.value(data, "devices", "switches", name).get("cell") == cell]
-    return Tgate(cell=cell, position=position, positions=served or [position],
-                 wn_nm=device_nm(wn_um, "NMOS width"),
+    gate = Tgate(cell="", position=position, positions=[], wn_nm=device_nm(wn_um, "NMOS width"),
                  wp_nm=device_nm(wp_um, "PMOS width") if wp_um else 0,
                  length_nm=mos.nm(length_um, "gate length"), dummies=half_dummies, w_ratio=ratio,
                  command=command, source=str(sizing_path), sized=dict(sized))
+
+    # ---- positions of the sizing that this cell and size serve
+    gate.cell = cell or sizing.value(data, "devices", "switches", position, "cell")
+    drawn = (gate.wn_nm, gate.wp_nm, gate.length_nm)
+    for name in names:
+        entry = sizing.value(data, "devices", "switches", name)
+        if entry.get("cell") != gate.cell:
+            continue
+        try:
+            size = tuple(round(float(entry[key]) * 1000) for key in ("wn_um", "wp_um", "l_um"))
+        except (KeyError, TypeError, ValueError):
+            continue
+        if size == drawn:
+            gate.positions.append(name)
+    return gate
 
 
 # ----------------------------------------------------------------------------
@@ -149,7 +166,7 @@ def netlist(gate):
         "* do not edit, regenerate with the command above",
         f"* devices drawn by the SG13_dev PCells (drawer pcell), one finger each, {dummies}",
         f".subckt {gate.cell} {' '.join(PORTS)}",
-        f"* gonlay: switch positions {' '.join(gate.positions)} wn {gate.wn_nm / 1000:g} "
+        f"* gonlay: switch positions {' '.join(gate.positions) or 'none'} wn {gate.wn_nm / 1000:g} "
         f"wp {gate.wp_nm / 1000:g} l {gate.length_nm / 1000:g}",
     ]
     for kind in gate.kinds:

@@ -5,11 +5,11 @@ into DRC- and LVS-clean cells on laygo2 templates and grids, and the cells are c
 ngspice over corners and mismatch after extraction. The first block is a stray-insensitive
 switched-capacitor integrator with a folded-cascode OTA, clocked at 50 kHz for microwatt sensor
 front ends. The common-centroid capacitor array `cap_cc` that sets the gain C1/C2, the
-OTA's input pair `pair` and its cascoded current mirrors `mirror` and `mirror_p` are drawn and
-signed off now. The OTA is sized by `gonlay size`, and
-signoff holds its schematic to the OTA's rows until it is drawn. The integrator's switches are
-sized by the same command, which divides the per-cycle offset at zero input among the OTA, the
-switches' charge and leakage. The other cells are listed in `signoff/pending`.
+OTA's input pair `pair`, its cascoded current mirrors `mirror` and `mirror_p`, and the
+integrator's switches `tgate` and `tgate_vg` are drawn and signed off now. The OTA is sized by
+`gonlay size`, and signoff holds its schematic to the OTA's rows until it is drawn. The switches
+are sized by the same command, which divides the per-cycle offset at zero input among the OTA,
+the switches' charge and leakage. The other cells are listed in `signoff/pending`.
 
 ## 1 Set-up
 
@@ -304,7 +304,7 @@ The measured systematic offset of the OTA is 50 % above its prediction at ff and
 0.1 mV tolerance of part 1. The pair keeps what the worse of the two leaves of the OTA's
 allotment, 0.15 - 0.127 = 0.022 mV. signoff's [limits] holds only its own bars, so the project's
 own row pair_offset_share in `signoff/prims.toml` holds pair_dc.vos_mv to -0.022 to 0.022 mV.
-tgate_pedestal is tightened to the switches' share when the switches are drawn.
+The switches' charge share tightens the pedestal rows of the drawn switches (section 6.4).
 
 ### 6.3 Switch benches
 
@@ -329,12 +329,108 @@ gate current at the Vgs of the OTA model) with ota_mc. Every one of the 38 compa
 below lies inside its tolerance. Ron agrees within 0.6 % at the peak and 2.2 % at vcm, the
 pedestal within 0.036 mV (inside the split allowance), the droop within 17 % (tolerance 25 %),
 delta within 0.011 mV (inside the allowance and a quarter of the leakage) and the OTA's input
-current within 0.35 pA (2.39 pA predicted and 2.74 pA measured at ff, 85 C and 1.32 V). signoff holds the sized schematic of tgate to tgate_ron_peak (89.4 kohm at slow, -40 C)
-and tgate_pedestal (-0.015 mV at fast, 85 C) until it is drawn.
+current within 0.35 pA (2.39 pA predicted and 2.74 pA measured at ff, 85 C and 1.32 V).
 
 The figures of this section are printed by `gonlay size integrator --cs 1p --ci 1p --fc 50k
 --eps 1e-3 --itot 3u` at commit 03fd4fc, and the signoff figures are from `signoff run
 signoff/prims.toml` at the same commit.
+
+### 6.4 Switch cells
+
+`gonlay prim tgate --w-ratio 3.5 --half-dummies` draws the input switch, cell tgate, from the
+devices section of `build/size/integrator.json`, and `gonlay prim tgate --position s3
+--half-dummies` draws the gate of s3, s4 and reset, cell tgate_vg. `--position` takes any
+switch position of the sizing, and the cell takes the sizing's name for it. Wn and L are the
+sizing's unless `--w` and `--l` are given, and Wp is `--w-ratio` times Wn on the 0.02 um grid,
+or the sizing's Wp without the option. A position that the sizing gives no PMOS is drawn as an
+NMOS gate and refuses `--w-ratio`. A width below the kit's 0.15 um, a length below 0.13 um, a
+ratio of zero or less, a position that the integrator does not have and a missing sizing file
+are refused with a message, and nothing is written (tests/cases/tgate_bad_input.yaml).
+
+Each switch device is one finger of its whole width. With `--half-dummies` a dummy of half the
+width, with source and drain shorted, lies at each side, its gate on the opposite phase (clkb
+for the NMOS and clk for the PMOS). The NMOS devices sit in a ptap ring on vss at the left and
+the PMOS devices in an NWell with an ntap ring on vdd at the right. Sources and drains run down
+to the a and b tracks and gates run up to the clock tracks, all on Metal2 at the 0.6 um pitch
+and across both rings. The supply pins lie on the rings' Metal1 bottom bars. A supply that no
+device of the cell uses (vdd of tgate_vg) and a clock that no gate takes are drawn as Metal2
+rails across the cell, so that every switch cell has the ports below.
+
+| port | connection |
+|------|------------|
+| a    | the driven side (vin, vcm, C1's top plate for s4, vo for reset) |
+| b    | the held side (C1's bottom or top plate, vg) |
+| clk  | the phase that closes the switch, NMOS gate |
+| clkb | its complement, PMOS gate and NMOS dummies |
+| vdd  | ntap ring, PMOS bodies and dummies' phase source, a rail in tgate_vg |
+| vss  | ptap ring and NMOS bodies |
+
+Two findings of the extraction shaped the cells. Drawn as two fingers of half width, the
+0.74 um NMOS gate read 810.8 kohm at vcm at slow and -40 C against 562.7 kohm as one finger,
+because the narrower channel has the higher threshold, and tgate's peak Ron rose from 89.4 to
+109.5 kohm. Each switch is therefore the single device that the sizing predicts. The clock
+track nearer the gates couples more onto b through the wiring. With clk nearest, tgate's
+pedestal was -0.064 mV at fast and 85 C after extraction against -0.015 mV on the schematic
+(0.102 fF from clk and 0.057 fF from clkb onto b). clkb is therefore placed nearest in tgate
+(0.075 and 0.078 fF), and clk nearest in tgate_vg, whose b dummy has b on both sides and so
+couples clkb more (0.023 and 0.036 fF).
+
+The cells are signed off in `signoff/prims.toml` on the benches of section 6.3, tgate on
+tgate_ron, tgate_inj and tgate_leak, and tgate_vg on copies of them that name tgate_vg (the
+injection deck holds its input at vcm), which `make` generates from the tgate decks and signoff
+compares with the committed ones. The rows of the project's own follow the delta budget of
+section 6.2. Both pedestal rows are held to the switches' charge allotment of 0.05 mV, and
+tgate_vg's Ron row is the 600 kohm at vcm of section 6.1 (DR-22). The droop row of tgate_vg
+keeps what the OTA's input current leaves of the 0.2 mV leakage allotment. `gonlay size` prints
+this bound as (0.2 - 0.0548) mV x C2 / 1 pF x 10 us / 50.5 us = 0.0287 mV, where 0.0548 mV is
+the worse of the predicted and measured input current's part and 50.5 us is the time per cycle
+that vg-side terminals leak onto C2 (reset 20 us, s4 open 11 us and closed 9.5 us, s3 10 us).
+s1 and s2 leak only into C1's bottom plate, and the charge of C1's top-plate node, which is what
+phase 2 moves onto C2, does not depend on it, so tgate takes no part of the leakage share. Its
+droop row is a stretch row at the vg-side bound, which says that tgate must not serve on vg.
+
+The figures below are from `signoff run signoff/prims.toml` at commit 7bd23b2, on the
+extracted cells over the typ, slow and fast corners at -40, 27 and 85 C.
+
+| row | cell | limit | worst | where |
+|-----|------|-------|-------|-------|
+| tgate_ron_peak | tgate | at most 100 kohm | 89.38 kohm | slow, -40 C |
+| tgate_pedestal | tgate | -0.5 to 0.5 mV | 0.0082 mV | slow, 85 C |
+| tgate_pedestal_share | tgate | -0.05 to 0.05 mV | 0.0082 mV | slow, 85 C |
+| tgate_droop (stretch) | tgate | -0.028 to 0.028 mV | 0.317 mV, missed | fast, 85 C |
+| tgate_vg_ron_vcm | tgate_vg | at most 600 kohm | 562.7 kohm | slow, -40 C |
+| tgate_vg_pedestal_share | tgate_vg | -0.05 to 0.05 mV | 0.0245 mV | fast, 85 C |
+| tgate_vg_droop | tgate_vg | -0.028 to 0.028 mV | 0.0167 mV | fast, 85 C |
+| area | tgate | none | 172.3 um2 | layout |
+| area | tgate_vg | none | 54.0 um2 | layout |
+
+After signoff's run, `make switches` (`python -m gonlay.sim.extracted`) sets the extracted
+figures of signoff's `values.csv` beside the predictions of `gonlay size` at the points where
+they meet a signoff corner, with the tolerances that `gonlay size` held against its schematic
+runs, and lists every prediction outside its tolerance and every one not compared, with the
+reason. In the run above all 18 comparisons lie inside their tolerance. Ron agrees with the
+schematic to the fourth digit, the pedestal moves by at most 0.012 mV (tgate_vg at fast, 85 C,
+from the wiring onto b) and the droop by at most 0.006 mV. The points at ff and 1.08 V are no
+signoff corner, and tgate's Ron at vcm is held by no row, so those 10 are not compared.
+
+The injection is checked by hand in tests/test_tgate_injection.py, which draws both cells with
+and without dummies and runs tgate_inj on them. The hand figure of each device is half its
+channel charge W L Cox (Vgs - Vt) over 1 pF, negative for the NMOS and positive for the PMOS,
+and at L = 0.13 um the held edge's overlap (Cgov vdd) couples 5 to 13 times as much. The bare
+pedestal has the sign of the channel shares, lies within 0.86 to 1.24 of channel and overlap
+together, and the dummies take back all but 2 % of it.
+
+| cell | condition | NMOS (mV) | PMOS (mV) | channel | overlaps | without dummies | with dummies |
+|------|-----------|-----------|-----------|---------|----------|-----------------|--------------|
+| tgate, vin = vdd/2 | ff, -40 C, 1.32 V | -0.081 | +0.276 | +0.195 | +1.515 | +1.580 | -0.0003 |
+| tgate, vin = vdd/2 | ff, 85 C, 1.32 V | -0.103 | +0.415 | +0.312 | +1.515 | +1.569 | -0.0150 |
+| tgate, vin = vdd/2 | tt, 27 C, 1.2 V | -0.038 | +0.143 | +0.106 | +1.322 | +1.364 | +0.0054 |
+| tgate_vg, vin = vcm | ff, -40 C, 1.32 V | -0.100 | | -0.100 | -0.468 | -0.664 | +0.0098 |
+| tgate_vg, vin = vcm | ff, 85 C, 1.32 V | -0.117 | | -0.117 | -0.468 | -0.656 | +0.0122 |
+| tgate_vg, vin = vcm | tt, 27 C, 1.2 V | -0.045 | | -0.045 | -0.408 | -0.561 | +0.0033 |
+
+These are schematic runs of the drawn cells' netlists, printed by `pytest -s
+tests/test_tgate_injection.py` at commit 7bd23b2.
 
 ## 7 Input pair
 
@@ -482,7 +578,7 @@ further, but the 250 nA reference then gives too little area at L = 10 um for th
 ## 9 Guard rings and the kit's rules
 
 Each kind of guard ring has its own rule in rules/, and `make rules` runs both on every MOS cell
-(pair, mirror and mirror_p), as CI does. The ptap ring rule, `rules/ptap_ring.py`, passes only
+(pair, mirror, mirror_p, tgate and tgate_vg), as CI does. The ptap ring rule, `rules/ptap_ring.py`, passes only
 when every NMOS gate lies in the hole of a closed, contacted ptap ring with a closed Metal1
 loop, and when every ptap reaches the cell's vss label through metal and vias alone, never
 through the substrate. The n-well ring rule, `rules/ntap_ring.py`, asks the same of every PMOS
@@ -495,7 +591,7 @@ The kit's latch-up rule LU.b (every NMOS Activ within 20 um of a ptap tie) and i
 spacing rules are judged by signoff's DRC, which runs the kit's own deck. The project writes no
 check of its own for a rule of that deck. The generators place substrate and well ties so that
 the latch-up rules hold by construction, because every device sits inside its own ring, and the
-deck reports no latch-up violation on pair, mirror or mirror_p.
+deck reports no latch-up violation on pair, mirror, mirror_p, tgate or tgate_vg.
 
 ## 10 Layout of the repository
 
@@ -505,9 +601,9 @@ The folders are used as below.
 |----------------|----------|
 | gonlay/tech    | SG13G2 layers, rule values with their rule names, track grids and via templates |
 | gonlay/klayout | scripts run by `klayout -zz -r` (harvest, realise) and their callers |
-| gonlay/prim    | primitive generators (capcc, pair, mirror), MOS rows, tap rings, routing on grids, common-centroid patterns |
+| gonlay/prim    | primitive generators (capcc, pair, mirror, tgate), MOS rows, tap rings, routing on grids, common-centroid patterns |
 | gonlay/size    | relations of the notes and their worked values, MOS tables and Pelgrom constants, switch constants, OTA and switch sizing, the budgets and their comparison with ngspice |
-| gonlay/sim     | the project's own ngspice runs (headers, run folders, one thread each) |
+| gonlay/sim     | the project's own ngspice runs (headers, run folders, one thread each), the extracted switches against the sizing |
 | designs        | designer's choices |
 | cells          | committed schematics, generated ones marked with their generator |
 | benches        | ngspice decks shared by signoff and the tests |
