@@ -432,6 +432,12 @@ together, and the dummies take back all but 2 % of it.
 These are schematic runs of the drawn cells' netlists, printed by `pytest -s
 tests/test_tgate_injection.py` at commit 7bd23b2.
 
+With the harvested templates cached, `gonlay prim tgate --w-ratio 3.5 --half-dummies` took
+4.5 s on all cores and 4.1 s under `taskset -c 0,1` at commit 2746d07. From an empty cache it
+took 24.4 s, above the plan's 15 s, because every new ring height that keeps the corner
+contacts apart is harvested once. `signoff run signoff/prims.toml` took 30 s on all cores and
+85 s under `taskset -c 0,1` at the same commit.
+
 ## 7 Input pair
 
 `gonlay prim pair --interdigitate ABBA --guard ptap` draws the OTA's NMOS input pair from the
