@@ -38,7 +38,7 @@ MOS_CELLS := pair mirror mirror_p tgate tgate_vg
 VG_BENCHES := tgate_vg_ron tgate_vg_inj tgate_vg_leak
 
 build: build/cap_cc.gds build/ota_fc.spice build/size/tgate.spice build/size/tgate_vg.spice $(MOS_CELLS:%=build/%.gds) \
-       $(VG_BENCHES:%=build/benches/%.sp)
+       $(VG_BENCHES:%=build/benches/%.sp) build/block/ota_fc.gds
 
 build/cap_cc.gds: $(SOURCES) gonlay/tech/sg13g2.yaml
 	$(GONLAY) prim capcc --ratio 1:1 --dummy-ring -o build/cap_cc
@@ -69,6 +69,10 @@ build/tgate.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
 build/tgate_vg.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
 	$(GONLAY) prim tgate --position s3 --half-dummies -o build/tgate_vg
 
+# the OTA drawn whole from its sized netlist
+build/block/ota_fc.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
+	$(GONLAY) block ota_fc --from build/ota_fc.spice --rows 3
+
 # The vg-side gate's decks are the tgate decks with the cell renamed, and the
 # injection deck holds its input at vcm, where those gates work. signoff
 # compares the committed copies in benches/ with these.
@@ -84,10 +88,11 @@ vg-benches: $(VG_BENCHES:%=build/benches/%.sp)
 	cp $^ benches/
 
 # ---- guard-ring rules on every MOS cell
-rules: $(MOS_CELLS:%=build/%.gds)
+rules: $(MOS_CELLS:%=build/%.gds) build/block/ota_fc.gds
 	@for cell in $(MOS_CELLS); do \
 	  for rule in ptap_ring ntap_ring; do $(BIN)/python rules/$$rule.py build/$$cell.gds $$cell || exit 1; done; \
 	done
+	@for rule in ptap_ring ntap_ring; do $(BIN)/python rules/$$rule.py build/block/ota_fc.gds ota_fc || exit 1; done
 
 # ---- tests
 test: build

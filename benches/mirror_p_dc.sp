@@ -18,7 +18,7 @@ ipair1 mid1   0      dc {ipair}
 ipair2 mid2   0      dc {ipair}
 
 * ---- cascode gate generator, triode device of the OTA
-xgen   rep    cg     vdd    vdd    sg13_lv_pmos w=0.26u l=8u ng=1
+xgen   rep    cg     vdd    vdd    sg13_lv_pmos w=0.32u l=10u ng=1
 
 * ---- outputs held at vdd/2, sensed by 0 V sources
 vhalf  half   0      {vdd/2}

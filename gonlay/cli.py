@@ -57,7 +57,7 @@ def prim_mirror(args):
     plan = mirror.plan(args.sizing, kind=args.type, ratio=args.ratio, cascode=args.cascode, dummies=args.dummies,
                        role=args.role, units=args.units, cascode_ratio=args.cascode_ratio, replica=args.replica,
                        gate=args.cascode_gate, w_um=args.w, l_um=args.l, cascode_w_um=args.cascode_w,
-                       cascode_l_um=args.cascode_l, cell=args.cell, command=command)
+                       cascode_l_um=args.cascode_l, rows=args.rows, cell=args.cell, command=command)
     output = args.output or f"build/{plan.cell}"
     gds = mirror.build(plan, load(), output, args.cache)
     ratio = ":".join(str(device.units) for device in plan.devices)
@@ -82,6 +82,18 @@ def prim_tgate(args):
     served = " ".join(gate.positions) or "none of the sizing's (sizes differ)"
     print(f"{gate.cell}: positions {served}, NMOS {gate.wn_nm / 1000:g} um{pmos}, "
           f"L {gate.length_nm / 1000:g} um, {dummies}, {gds}")
+
+
+def block_ota_fc(args):
+    from . import kit
+    from .block import ota_fc
+    from .tech import load
+
+    kit.kit_root()
+    command = command_line()
+    gds, summary = ota_fc.build(args.source, args.sizing, args.output, load(), args.cache, command, rows=args.rows)
+    print(f"{summary['cell']}: {len(summary['leaves'])} leaves, {summary['width_um']:g} x {summary['height_um']:g} um "
+          f"({summary['area_um2']:g} um2, aspect {summary['aspect']:g}), {gds}")
 
 
 def size_integrator(args):
@@ -133,6 +145,8 @@ def parser():
                         "(default: the sizing's)")
     mirror.add_argument("--replica", type=int, help="diode-connected cascode units on cg, sources on rep")
     mirror.add_argument("--dummies", type=int, default=1, help="dummy units at each end of each row")
+    mirror.add_argument("--rows", type=int, default=1, help="rows that the mirror row and its cascode row "
+                        "each fold into, in a two-dimensional common-centroid order")
     mirror.add_argument("--role", help="devices section role (default: bias for nmos, fold for pmos)")
     mirror.add_argument("--sizing", default="build/size/integrator.json", help="devices section of gonlay size")
     mirror.add_argument("--w", type=float, help="unit width in um (default: the sizing's)")
@@ -157,6 +171,16 @@ def parser():
     tgate.add_argument("--cache", default="build/templates", help="harvested template cache")
     tgate.add_argument("-o", "--output", help="output prefix (default: build/CELL)")
     tgate.set_defaults(run=prim_tgate)
+
+    block = commands.add_parser("block", help="draw a block from its leaves")
+    blocks = block.add_subparsers(dest="block", required=True)
+    ota = blocks.add_parser("ota_fc", help="the folded-cascode OTA from its sized netlist")
+    ota.add_argument("--from", dest="source", required=True, help="sized netlist, for example build/ota_fc.spice")
+    ota.add_argument("--sizing", default="build/size/integrator.json", help="devices section of gonlay size")
+    ota.add_argument("--rows", type=int, default=1, help="rows that the bias mirror folds into")
+    ota.add_argument("--cache", default="build/templates", help="harvested template cache")
+    ota.add_argument("-o", "--output", default="build/block/ota_fc", help="output prefix; .gds, .spice and .json")
+    ota.set_defaults(run=block_ota_fc)
 
     size = commands.add_parser("size", help="hand analysis and sizing")
     sized = size.add_subparsers(dest="block", required=True)

@@ -8,8 +8,9 @@ import pytest
 import yaml
 
 from conftest import CASES, run_gonlay
+from gonlay import roles
 from gonlay.errors import GonlayError
-from gonlay.prim import capcc, centroid
+from gonlay.prim import capcc
 
 MIM = (36, 0)
 
@@ -122,25 +123,25 @@ def test_wiring_on_grids(template_cache, ratio, units, ring):
 # ---- patterns
 @pytest.mark.parametrize("counts", [(4, 4), (2, 3), (3, 2), (6, 9), (1, 2), (8, 16), (5, 4)])
 def test_pattern_centroids(counts):
-    grid = centroid.pattern(*counts)
+    grid = roles.pattern(*counts)
     assert sum(row.count("A") for row in grid) == counts[0]
     assert sum(row.count("B") for row in grid) == counts[1]
-    assert centroid.centroid(grid, "A") == pytest.approx(centroid.centroid(grid, "B"))
+    assert roles.centroid(grid, "A") == pytest.approx(roles.centroid(grid, "B"))
 
 
 def test_one_to_one_interleaves():
-    assert ["".join(row) for row in centroid.pattern(4, 4)] == ["ABAB", "BABA"]
+    assert ["".join(row) for row in roles.pattern(4, 4)] == ["ABAB", "BABA"]
 
 
 @pytest.mark.parametrize("text, expected", [("1:1", (1, 1)), (" 2 : 3 ", (2, 3)), ("10:1", (10, 1))])
 def test_ratio_parsing(text, expected):
-    assert centroid.parse_ratio(text) == expected
+    assert roles.parse_ratio(text) == expected
 
 
 @pytest.mark.parametrize("text", ["0:1", "1:0", "1-1", "1:1:1", "a:b", "-1:2", "1.5:2", ""])
 def test_ratio_refused(text):
     with pytest.raises(GonlayError):
-        centroid.parse_ratio(text)
+        roles.parse_ratio(text)
 
 
 def test_unit_gap_below_rule_refused(template_cache):

@@ -12,6 +12,7 @@ import yaml
 from conftest import CASES, ROOT, run_gonlay
 from gonlay.errors import GonlayError
 from gonlay.prim import mirror
+from gonlay.roles import centroid
 from gonlay.tech import load
 
 SIZING = CASES / "mirror" / "sizing.json"
@@ -187,6 +188,122 @@ def test_outputs_are_repeatable(tmp_path, template_cache):
 
 
 # ----------------------------------------------------------------------------
+# folded rows
+# ----------------------------------------------------------------------------
+def centred_2d(grid):
+    centre = ((len(grid) - 1) / 2, (len(grid[0]) - 1) / 2)
+    return all(centroid(grid, letter) == pytest.approx(centre, abs=1e-9) for letter in set("".join(grid)))
+
+
+def test_bias_folds_into_three_rows_of_seven():
+    plan = mirror.plan(SIZING, cascode=True, rows=3)
+    for grid in (plan.grid, plan.cascode_grid):
+        assert grid == ["TRTTPRT", "TRTGTRT", "TRPTTRT"]
+        assert grid[2] == grid[0][::-1]
+        assert grid[1][3] == "G"
+        assert {letter: centroid(grid, letter) for letter in "RTPG"} == {letter: (1, 3) for letter in "RTPG"}
+
+
+def test_one_row_is_the_unfolded_plan():
+    plan = mirror.plan(SIZING, cascode=True, rows=1)
+    assert plan == mirror.plan(SIZING, cascode=True)
+    assert plan.grid == [plan.order] and plan.cascode_grid == [plan.cascode_order]
+
+
+# one unit per row is the tallest fold; the one-unit generator takes the middle row
+def test_fold_one_unit_per_row():
+    plan = mirror.plan(SIZING, cascode=True, rows=21)
+    assert "".join(plan.grid) == plan.order and plan.grid[10] == "G"
+    assert centred_2d(plan.grid) and centred_2d(plan.cascode_grid)
+
+
+@pytest.mark.parametrize("ratio, units, rows", [
+    ("1:2", None, 3),
+    ("2:1", None, 3),
+    ("1:2", 2, 3),
+    ("2:1", 4, 3),
+    ("1:2:2", None, 5),
+])
+def test_ratio_folds_on_the_centre(ratio, units, rows):
+    plan = mirror.plan(SIZING, ratio=ratio, units=units, cascode=True, rows=rows)
+    assert len(plan.grid) == rows and len({len(line) for line in plan.grid}) == 1
+    assert centred_2d(plan.grid) and centred_2d(plan.cascode_grid)
+
+
+def test_netlist_folded():
+    plan = mirror.plan(SIZING, ratio="1:2", cascode=True, rows=3)
+    lines = instances(mirror.netlist(plan))
+    assert sum(1 for line in lines if line[0].startswith("xdummy_")) == 6
+    assert sum(1 for line in lines if line[0].startswith("xcascode_dummy_")) == 6
+    assert len(lines) == 2 * 18 + 12
+
+
+def test_fold_accepted():
+    assert mirror.check_fold(["AABB", "BBAA"], {"A": 4, "B": 4}, "mirror row") == ["AABB", "BBAA"]
+
+
+# one unit moved by one cell, in a row and across rows
+@pytest.mark.parametrize("grid, counts, message", [
+    (["ABAB", "BBAA"], {"A": 4, "B": 4}, "off the array's centre"),
+    (["AABB", "BABA"], {"A": 4, "B": 4}, "off the array's centre"),
+    (["AABA", "BBAB"], {"A": 4, "B": 4}, "off the array's centre"),
+    (["ABBA", "AB"], {"A": 3, "B": 3}, "rows of unequal length"),
+    (["ABBA", "BAAB"], {"A": 2, "B": 6}, "not the unit counts"),
+    (["ABBA", "BAAB"], {"A": 6, "B": 2}, "not the unit counts"),
+])
+def test_fold_refused(grid, counts, message):
+    with pytest.raises(GonlayError, match=message):
+        mirror.check_fold(grid, counts, "mirror row")
+
+
+def test_fold_of_two_odd_counts_refused():
+    with pytest.raises(GonlayError, match="mirror row can't be folded: .* more than one odd count"):
+        mirror.folded("ABRBA", {"R": 3, "A": 3, "B": 3}, 3, "mirror row")
+
+
+# units and tracks of each kind of row on one pitch, so the drawn centroids meet too
+@pytest.mark.parametrize("ratio, units", [("1:2", 2), ("2:1", 4), ("1:2", None)])
+def test_drawn_fold_shares_centroids(template_cache, ratio, units):
+    plan = mirror.plan(SIZING, ratio=ratio, units=units, cascode=True, rows=3, w_um=0.5, l_um=1,
+                       cascode_w_um=0.5, cascode_l_um=1)
+    _, _, _, placed = mirror.draw(plan, load(), template_cache)
+    assert len(placed) == 6
+    for cascode, grid in ((False, plan.grid), (True, plan.cascode_grid)):
+        lines = [line for line in placed if line.cascode == cascode]
+        assert ["".join(unit.letter for unit in line.units) for line in lines] == [
+            mirror.DUMMY + order + mirror.DUMMY for order in grid]
+        cells = {}
+        for line in lines:
+            for index, unit in enumerate(line.units):
+                if not unit.dummy:
+                    cells.setdefault(unit.letter, []).append((line.unit_x(index), line.gate_y))
+        everything = [cell for found in cells.values() for cell in found]
+        centre = [sum(axis) / len(everything) for axis in zip(*everything)]
+        for letter, found in cells.items():
+            assert [sum(axis) / len(found) for axis in zip(*found)] == pytest.approx(centre, abs=1), letter
+
+
+def aspect(summary):
+    left, bottom, right, top = summary["ring_um"]
+    return (right - left) / (top - bottom)
+
+
+def test_folded_bias_leaf(tmp_path, template_cache):
+    flat, _ = build(tmp_path / "flat", template_cache, "--cascode", "--cell", "ota_bias", name="ota_bias")
+    summary, gds = build(tmp_path, template_cache, "--cascode", "--rows", "3", "--cell", "ota_bias",
+                         name="ota_bias")
+    assert summary["fold_rows"] == 3
+    assert summary["rows"] == {name: ["DTRTTPRTD", "DTRTGTRTD", "DTRPTTRTD"] for name in ("mirror", "cascode")}
+    assert summary["centroid_cell"] == {name: {letter: [1, 3] for letter in "GPRT"}
+                                        for name in ("mirror", "cascode")}
+    assert "centroid_unit" not in summary and "fold_rows" not in flat
+    for script in ("ptap_ring.py", "ntap_ring.py"):
+        result = rule(script, gds, "ota_bias")
+        assert result.returncode == 0, result.stdout + result.stderr
+    assert aspect(summary) < 3, f"folded {aspect(summary):.2f}, unfolded {aspect(flat):.2f}"
+
+
+# ----------------------------------------------------------------------------
 # bad input
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("case", BAD, ids=[case["name"] for case in BAD])
@@ -199,3 +316,25 @@ def test_bad_input(tmp_path, case):
     assert case["message"] in result.stderr
     assert "Traceback" not in result.stderr
     assert not (tmp_path / "out").exists() or not any((tmp_path / "out").iterdir())
+
+
+# ----------------------------------------------------------------------------
+# short gates
+# ----------------------------------------------------------------------------
+# A cascode at the kit's least length brings its gate contact within Metal1
+# spacing of the drain stripe, so that row runs its drains down.
+def test_short_cascode_takes_its_drains_down(template_cache):
+    plan = mirror.plan(SIZING, ratio="1:1", units=2, role="load", cascode=True, cascode_l_um=0.13)
+    _, _, _, placed = mirror.draw(plan, load(), template_cache)
+    assert [line.drains_up for line in placed] == [True, False]
+    cascode = placed[1]
+    assert set(cascode.below) >= {"ref", "out1"} and "out1" not in cascode.above
+    assert cascode.above[0] == "ref"
+
+
+def test_short_cascode_mirror_keeps_its_rings(tmp_path, template_cache):
+    summary, gds = build(tmp_path, template_cache, "--ratio", "1:1", "--units", "2", "--role", "load", "--cascode",
+                         "--cascode-l", "0.13")
+    for script in ("ptap_ring.py", "ntap_ring.py"):
+        result = rule(script, gds, summary["cell"])
+        assert result.returncode == 0, result.stdout + result.stderr

@@ -5,11 +5,13 @@ import json
 import math
 import re
 import shutil
+import subprocess
 
 import pytest
 import yaml
 
 from conftest import CASES, ROOT, run_gonlay
+from gonlay import roles
 from gonlay.size import budget, ota
 from gonlay.units import quantity
 
@@ -143,19 +145,108 @@ def test_devices_section_matches_the_netlist(built):
     report, text = built
     devices = {name: role for name, role in report["devices"].items() if name != "switches"}
     groups = role_groups(text)
-    assert set(devices) == set(ota.ROLES) == set(groups)
+    assert set(devices) == set(roles.ROLES) == set(groups)
     for name, role in devices.items():
         assert set(role) >= {"w_um", "l_um", "ng", "units", "unit_count", "order"}
         assert sum(role["units"].values()) == role["unit_count"] == len(role["order"])
         assert len(groups[name]) == role["unit_count"], name
         for line in groups[name]:
-            assert f" w={role['w_um']:.4g}u l={role['l_um']:.4g}u ng=1" in line, line
+            assert line.endswith(f" w={role['w_um']:.4g}u l={role['l_um']:.4g}u ng={role['ng']}"), line
     assert " m=" not in text
 
     gates = report["cascode_gates_v"]
     assert set(gates) == {"bias_cascode", "fold_cascode", "load_cascode"}
     for gate in gates.values():
         assert set(gate["volts"]) == {point.label for point in ota.COMPARED}
+
+
+# ----------------------------------------------------------------------------
+# every finger as the PCells draw it
+# ----------------------------------------------------------------------------
+# sg13_lv_nmos and sg13_lv_pmos widen a narrower finger
+PCELL_FINGER_UM = 0.3
+ROLE_LINE = re.compile(r"^\* gonlay: role (\w+) kind \w+ w (\S+) l (\S+) ng (\d+) units ")
+INSTANCE = re.compile(r"^x\S+ .* w=(\S+)u l=(\S+)u ng=(\d+)$")
+
+
+def test_every_drawn_finger_is_wide_enough(built):
+    report, text = built
+    devices = {name: role for name, role in report["devices"].items() if name != "switches"}
+    for name, role in devices.items():
+        assert role["ng"] == ota.FINGERS[name], name
+        assert role["w_um"] / role["ng"] >= PCELL_FINGER_UM, name
+
+    lines = {match.group(1): match for match in map(ROLE_LINE.match, text.splitlines()) if match}
+    assert set(lines) == set(devices)
+    for name, match in lines.items():
+        fingers = int(match.group(4))
+        assert fingers == devices[name]["ng"], name
+        assert float(match.group(2)) / fingers >= PCELL_FINGER_UM, name
+
+    instances = [line for line in text.splitlines() if line.startswith("x")]
+    assert len(instances) == sum(role["unit_count"] for role in devices.values())
+    for line in instances:
+        match = INSTANCE.match(line)
+        assert match, line
+        assert float(match.group(1)) / int(match.group(3)) >= PCELL_FINGER_UM, line
+
+
+def test_pair_fingers_are_what_the_pair_cell_draws(built):
+    from gonlay.prim import pair as pair_cell
+
+    report, text = built
+    sized = report["devices"]["pair"]
+    assert sized["ng"] == 2
+
+    drawn = [line.split() for line in pair_cell.netlist(pair_cell.plan(BUILT_JSON)).splitlines()
+             if re.match(r"x[ab]_\d+ ", line)]
+    assert len(drawn) == sized["unit_count"]
+    for words in drawn:
+        settings = dict(word.split("=") for word in words[6:])
+        assert int(settings["ng"]) == sized["ng"]
+        assert quantity(settings["w"], "w") == pytest.approx(sized["w_um"] * 1e-6)
+        assert quantity(settings["l"], "l") == pytest.approx(sized["l_um"] * 1e-6)
+
+    # the sized units carry the drawn units' model and sizes
+    units = {" ".join(words[5:]) for words in drawn}
+    assert {" ".join(line.split()[5:]) for line in role_groups(text)["pair"]} == units
+
+
+# The generator was 0.26 um at 8 um, rounded up from above 0.25 um. The
+# triode's current at equal Vsd scales with W/L, so at the design's length
+# its width rounds up from 0.25 to 0.26 times L / 8 (0.3125 to 0.325 um at
+# 10 um, 0.32 or 0.33 um on the grid).
+def test_generator_keeps_its_old_w_over_l(built):
+    report, _ = built
+    generator = report["devices"]["generator"]
+    length = yaml.safe_load((ROOT / "designs" / "integrator.yaml").read_text())["ota"]["generator_length_um"]
+    assert generator["l_um"] == pytest.approx(length)
+    assert generator["ng"] == 1 and generator["w_um"] >= PCELL_FINGER_UM
+    assert ota.snap(0.25 * length / 8) <= generator["w_um"] <= ota.snap(0.26 * length / 8)
+
+
+# One grid step of width moves the triode's current, and so the Vsd it holds,
+# by about GRID_UM / W. A floored 0.3 um width at the old 8 um misses by more.
+def test_generator_holds_the_folding_sources_vsd(built, kit_cache):
+    from gonlay.size import mos
+
+    report, _ = built
+    devices = report["devices"]
+    plan = ota.plan(yaml.safe_load((ROOT / "designs" / "integrator.yaml").read_text()))
+    table = mos.characterise(kit_cache)
+    cascode = devices["fold_cascode"]
+    replica = ota.Role("fold_cascode", "pmos", cascode["w_um"], cascode["l_um"],
+                       tuple(cascode["units"].items()))
+
+    def vsd(width, length):
+        triode = ota.Role("generator", "pmos", width, length, (("triode", 1),))
+        return ota.generator(table, replica, triode, plan.unit_current, "tt", 27)[0]
+
+    allowed = plan.fold_vsd * ota.GRID_UM / PCELL_FINGER_UM
+    sized = vsd(devices["generator"]["w_um"], devices["generator"]["l_um"])
+    assert abs(sized - plan.fold_vsd) <= allowed, sized
+    floored = vsd(PCELL_FINGER_UM, 8.0)
+    assert abs(floored - plan.fold_vsd) > allowed, floored
 
 
 def test_pair_offset_share_by_hand(built):
@@ -224,6 +315,34 @@ def test_fixed_cascode_at_kit_minimum_still_writes(tmp_path, kit_cache):
                for miss in found["misses"]), found["misses"]
     assert "MISSED" in result.stdout
     assert "l=0.13u" in netlist.read_text()
+
+
+# ----------------------------------------------------------------------------
+# DR-20: the planted cascode fault misses the gain row by at least 3 dB
+# ----------------------------------------------------------------------------
+def test_cascode_fault_copy_misses_the_gain_row(tmp_path, kit_cache):
+    copy = tmp_path / "copy"
+    (copy / "designs").mkdir(parents=True)
+    shutil.copy(ROOT / "designs" / "integrator.yaml", copy / "designs" / "integrator.yaml")
+    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "cascode_l_minimum.patch")],
+                             cwd=copy, capture_output=True, text=True, check=False)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    fixed = yaml.safe_load((copy / "designs" / "integrator.yaml").read_text())["ota"]["fixed"]
+    committed = json.loads((ROOT / "build" / "size" / "integrator.json").read_text())["devices"]
+    assert set(fixed) == set(roles.ROLES)
+    for role, pinned in fixed.items():
+        cascode = role in ("fold_cascode", "load_cascode")
+        assert pinned["l_um"] == (0.13 if cascode else committed[role]["l_um"])
+        assert pinned["w_um"] == committed[role]["w_um"]
+
+    result, netlist, report = size(tmp_path, kit_cache, design=copy / "designs" / "integrator.yaml")
+    assert result.returncode == 0, result.stderr
+    found = json.loads(report.read_text())
+    gain = next(line for line in found["budget"] if line["row"] == "ota_dc_gain")
+    assert gain["predicted"] <= 60.0 - 3.0, gain
+    assert any(miss.startswith("ota_dc_gain") for miss in found["misses"]), found["misses"]
+    cascodes = sum(found["devices"][role]["unit_count"] for role in ("fold_cascode", "load_cascode"))
+    assert netlist.read_text().count("l=0.13u") == cascodes == 11
 
 
 # ----------------------------------------------------------------------------

@@ -9,6 +9,7 @@ import yaml
 
 from conftest import ROOT
 from gonlay.errors import GonlayError
+from gonlay.roles import centroid_order
 from gonlay.size import ota
 
 DESIGN = yaml.safe_load((ROOT / "designs" / "integrator.yaml").read_text())
@@ -31,7 +32,7 @@ def centroid(order, letter):
     {"B": 4, "A": 1},
 ])
 def test_order_shares_one_centroid(counts):
-    order = ota.centroid_order(counts)
+    order = centroid_order(counts)
     assert {letter: order.count(letter) for letter in counts} == counts
     middle = (len(order) - 1) / 2
     for letter in counts:
@@ -42,7 +43,7 @@ def test_order_shares_one_centroid(counts):
 @pytest.mark.parametrize("counts", [{"A": 1, "B": 1}, {"A": 3, "B": 2, "C": 5}])
 def test_two_odd_counts_are_refused(counts):
     with pytest.raises(GonlayError, match="odd"):
-        ota.centroid_order(counts)
+        centroid_order(counts)
 
 
 # ----------------------------------------------------------------------------
@@ -85,11 +86,47 @@ def broken(path, value):
     (("ota", "fixed"), {"nosuch": {"l_um": 1}}, "unknown role"),
     (("ota", "fixed"), {"pair": {"m": 2}}, "w_um, l_um or both"),
     (("ota", "fixed"), {"pair": {"l_um": 0}}, "not a length"),
+    (("ota", "fixed"), {"pair": {"w_um": 0.59}}, "fingers of 0.295 um"),
+    (("ota", "fixed"), {"generator": {"w_um": 0.29}}, "narrower than the PCell's 0.3 um"),
+    (("ota", "fixed"), {"fold": {"w_um": 0.299, "l_um": 8}}, "fingers of 0.299 um"),
     (("vcm_v",), None, "has no vcm_v"),
 ])
 def test_plan_refuses(path, value, message):
     with pytest.raises(GonlayError, match=message):
         ota.plan(broken(path, value))
+
+
+@pytest.mark.parametrize("role, width", [("pair", 0.6), ("generator", 0.3), ("fold", 0.3)])
+def test_plan_takes_a_fixed_width_at_the_finger_floor(role, width):
+    plan = ota.plan(broken(("ota", "fixed"), {role: {"w_um": width}}))
+    assert plan.fixed_size(role) == {"w_um": width}
+
+
+# ----------------------------------------------------------------------------
+# finger widths
+# ----------------------------------------------------------------------------
+def test_every_role_has_its_drawn_fingers():
+    assert set(ota.FINGERS) == set(ota.ROLES)
+    assert ota.FINGERS["pair"] == 2
+    assert all(count == 1 for role, count in ota.FINGERS.items() if role != "pair")
+    assert ota.Role("pair", "nmos", 3.53, 4.0, (("a", 2), ("b", 2))).fingers == 2
+
+
+@pytest.mark.parametrize("width, fingers, snapped", [
+    (0.29, 1, 0.30),       # under the floor, raised
+    (0.30, 1, 0.30),
+    (0.301, 1, 0.31),      # over it, rounded up to the grid
+    (0.15, 1, 0.30),
+    (0.58, 2, 0.60),       # 0.29 um fingers
+    (0.60, 2, 0.60),
+    (0.62, 2, 0.62),
+    (0.31, 2, 0.60),       # wide enough for one finger, not for two
+    (3.521, 2, 3.53),
+])
+def test_snap_keeps_every_finger_at_the_pcell_floor(width, fingers, snapped):
+    found = ota.snap(width, fingers)
+    assert found == pytest.approx(snapped, abs=1e-12)
+    assert found / fingers >= ota.PCELL_FINGER_UM - 1e-12
 
 
 # ----------------------------------------------------------------------------

@@ -20,30 +20,48 @@ with open(program) as handle:  # noqa: F821 (set by -rd)
 layout = pya.Layout()
 layout.dbu = spec["dbu_um"]
 layout.technology_name = spec["technology"]
-top = layout.create_cell(spec["cell"])
-
-# ---- kit devices
 variants = {}
-for device in spec["pcells"]:
-    key = (device["library"], device["pcell"], json.dumps(device["params"], sort_keys=True))
-    if key not in variants:
-        if pya.Library.library_by_name(device["library"], spec["technology"]) is None:
-            fail(f"PCell library {device['library']} not found; KLAYOUT_PATH must hold the kit's klayout folder")
-        variant = layout.create_cell(device["pcell"], device["library"], device["params"])
-        if variant is None:
-            fail(f"PCell {device['pcell']} refused parameters {device['params']}")
-        variants[key] = variant.cell_index()
-    trans = pya.Trans(device["rotation"] // 90, device["mirror"], device["x"], device["y"])
-    top.insert(pya.CellInstArray(variants[key], trans))
 
-# ---- own shapes
-for rect in spec["rects"]:
-    index = layout.layer(rect["layer"][0], rect["layer"][1])
-    top.shapes(index).insert(pya.Box(*rect["box"]))
 
-for label in spec["labels"]:
-    index = layout.layer(label["layer"][0], label["layer"][1])
-    top.shapes(index).insert(pya.Text(label["text"], pya.Trans(label["x"], label["y"])))
+def draw(cell, part):
+    # ---- kit devices
+    for device in part.get("pcells", []):
+        key = (device["library"], device["pcell"], json.dumps(device["params"], sort_keys=True))
+        if key not in variants:
+            if pya.Library.library_by_name(device["library"], spec["technology"]) is None:
+                fail(f"PCell library {device['library']} not found; KLAYOUT_PATH must hold the kit's klayout folder")
+            variant = layout.create_cell(device["pcell"], device["library"], device["params"])
+            if variant is None:
+                fail(f"PCell {device['pcell']} refused parameters {device['params']}")
+            variants[key] = variant.cell_index()
+        trans = pya.Trans(device["rotation"] // 90, device["mirror"], device["x"], device["y"])
+        cell.insert(pya.CellInstArray(variants[key], trans))
+
+    # ---- own shapes
+    for rect in part.get("rects", []):
+        index = layout.layer(rect["layer"][0], rect["layer"][1])
+        cell.shapes(index).insert(pya.Box(*rect["box"]))
+
+    for label in part.get("labels", []):
+        index = layout.layer(label["layer"][0], label["layer"][1])
+        cell.shapes(index).insert(pya.Text(label["text"], pya.Trans(label["x"], label["y"])))
+
+
+# ---- leaf cells of a block, then the top cell and its instances of them
+leaves = {}
+for part in spec.get("cells", []):
+    if part["cell"] in leaves or part["cell"] == spec["cell"]:
+        fail(f"cell {part['cell']} is given twice")
+    leaves[part["cell"]] = layout.create_cell(part["cell"])
+    draw(leaves[part["cell"]], part)
+
+top = layout.create_cell(spec["cell"])
+draw(top, spec)
+for instance in spec.get("instances", []):
+    if instance["cell"] not in leaves:
+        fail(f"instance of cell {instance['cell']}, which the program does not hold")
+    trans = pya.Trans(instance.get("rotation", 0) // 90, instance.get("mirror", False), instance["x"], instance["y"])
+    top.insert(pya.CellInstArray(leaves[instance["cell"]].cell_index(), trans))
 
 # ---- write
 options = pya.SaveLayoutOptions()

@@ -8,9 +8,9 @@ from laygo2.object.physical import Rect
 
 from .. import __version__
 from .. import layout as layout_export
+from .. import roles
 from ..errors import GonlayError
 from ..size.kit_constants import cmim_capacitance, cmim_side_nm
-from . import centroid
 from . import output as output_files
 from .wiring import Wiring
 
@@ -49,9 +49,9 @@ class CapArray:
 
 def plan(ratio_text, c1_units, c1_f, ring, unit_gap_nm=800, cell="cap_cc", command=""):
     """Unit counts, side and pattern, checked before anything is drawn."""
-    ratio = centroid.parse_ratio(ratio_text)
-    counts = centroid.unit_counts(ratio, c1_units)
-    core = centroid.pattern(*counts)
+    ratio = roles.parse_ratio(ratio_text)
+    counts = roles.unit_counts(ratio, c1_units)
+    core = roles.pattern(*counts)
     if c1_f <= 0:
         raise GonlayError(f"C1 must be positive, not {c1_f}")
     unit_f = c1_f / counts[0]
@@ -302,6 +302,6 @@ def summarise(array):
         "c1_f": unit * array.counts[0],
         "c2_f": unit * array.counts[1],
         "pattern": ["".join(row) for row in array.grid],
-        "centroid": {"c1": centroid.centroid(core, "A"), "c2": centroid.centroid(core, "B")},
+        "centroid": {"c1": roles.centroid(core, "A"), "c2": roles.centroid(core, "B")},
         "placements": array.placements,
     }

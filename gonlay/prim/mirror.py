@@ -10,10 +10,9 @@ from laygo2.object.physical import Rect
 from .. import __version__
 from .. import layout as layout_export
 from ..errors import GonlayError
-from ..size.ota import ROLES
+from ..roles import ROLES, centroid, centroid_order, fold
 from . import mos, ring, sizing
 from . import output as output_files
-from .centroid import centroid_order
 from .wiring import Wiring
 
 # supply, guard ring and sizing role of each polarity
@@ -67,6 +66,9 @@ class Mirror:
     cascode_order: str = ""
     replica: int = 0
     dummies: int = 1
+    rows: int = 1
+    grid: list = field(default_factory=list)            # folded mirror rows, bottom first
+    cascode_grid: list = field(default_factory=list)
     cascode_volts: dict = field(default_factory=dict)
     command: str = ""
     source: str = ""
@@ -157,6 +159,39 @@ def check_order(order, counts, row):
     return order
 
 
+def check_fold(grid, counts, row):
+    """Rows of equal length holding exactly the counts, every device on the array's centre."""
+    if len({len(line) for line in grid}) != 1:
+        raise GonlayError(f"{row} folds into rows of unequal length: {' / '.join(grid)}")
+    drawn = {letter: "".join(grid).count(letter) for letter in set("".join(grid))}
+    if drawn != {letter: count for letter, count in counts.items() if count}:
+        raise GonlayError(f"{row} fold {' / '.join(grid)} holds {drawn}, not the unit counts {counts}")
+    centre = ((len(grid) - 1) / 2, (len(grid[0]) - 1) / 2)
+    for letter in sorted(drawn):
+        place = centroid(grid, letter)
+        if max(abs(place[0] - centre[0]), abs(place[1] - centre[1])) > 1e-9:
+            raise GonlayError(f"{row} fold {' / '.join(grid)} puts the centroid of {letter} at row {place[0]:g}, "
+                              f"unit {place[1]:g}, off the array's centre {centre[0]:g}, {centre[1]:g}")
+    return grid
+
+
+def folded(order, counts, rows, row):
+    if rows == 1:
+        return [order]
+    try:
+        grid = fold(counts, rows, order)
+    except GonlayError as error:
+        raise GonlayError(f"{row} can't be folded: {error}") from None
+    return check_fold(grid, counts, row)
+
+
+def row_order(counts, rows, row):
+    """A common-centroid order of the counts, read row by row from its fold when there are several."""
+    if rows == 1:
+        return centroid_order(counts)
+    return "".join(folded(None, counts, rows, row))
+
+
 def nm(value_um, name):
     if value_um <= 0:
         raise GonlayError(f"{name} must be positive, not {value_um} um")
@@ -165,11 +200,13 @@ def nm(value_um, name):
 
 def plan(sizing_path, kind="nmos", ratio=None, cascode=False, dummies=1, role=None, units=None,
          cascode_ratio=None, replica=None, gate=None, w_um=None, l_um=None, cascode_w_um=None,
-         cascode_l_um=None, cell=None, command=""):
+         cascode_l_um=None, rows=1, cell=None, command=""):
     if kind not in KINDS:
         raise GonlayError(f"mirror type {kind!r} is unknown; gonlay draws {', '.join(KINDS)}")
     if dummies is None or dummies < 0:
         raise GonlayError(f"--dummies must be 0 or more, not {dummies}")
+    if rows is None or rows < 1:
+        raise GonlayError(f"--rows must be 1 or more, not {rows}")
     if gate is not None and gate not in GATES:
         raise GonlayError(f"cascode gate {gate!r} is unknown; use {' or '.join(GATES)}")
     if not cascode and (cascode_ratio or replica or gate or cascode_w_um or cascode_l_um):
@@ -187,8 +224,8 @@ def plan(sizing_path, kind="nmos", ratio=None, cascode=False, dummies=1, role=No
     model = sizing.value(data, "devices", role, "model")
     letters = ROLES.get(role, (kind, {}))[1]
     sized_units = dict(sizing.value(data, "devices", role, "units"))
-    if "reference" not in sized_units:
-        raise GonlayError(f"devices.{role}.units has no reference, so it is no mirror")
+    if "reference" not in sized_units and (parts is None or units is None):
+        raise GonlayError(f"devices.{role}.units has no reference, so it is no mirror; give --ratio and --units")
 
     # ---- unit counts and orders
     if parts is not None:
@@ -200,7 +237,7 @@ def plan(sizing_path, kind="nmos", ratio=None, cascode=False, dummies=1, role=No
             raise GonlayError(f"ratio {ratio!r} has more outputs than gonlay names")
         devices = [Device(name, REFERENCE if index == 0 else OUTPUT_LETTERS[index - 1], count)
                    for index, (name, count) in enumerate(zip(names, counts))]
-        order = centroid_order({device.letter: device.units for device in devices})
+        order = row_order({device.letter: device.units for device in devices}, rows, "mirror row")
     else:
         outputs = [name for name in sized_units if name != "reference" and name != "replica"]
         devices = [Device("reference", letters.get("reference", REFERENCE),
@@ -209,7 +246,9 @@ def plan(sizing_path, kind="nmos", ratio=None, cascode=False, dummies=1, role=No
             devices.append(Device(f"out{index}", letters.get(name, OUTPUT_LETTERS[index - 1]),
                                   int(sizing.number(data, "devices", role, "units", name)), sized_as=name))
         order = sizing.value(data, "devices", role, "order")
-    check_order(order, {device.letter: device.units for device in devices}, "mirror row")
+    letter_counts = {device.letter: device.units for device in devices}
+    check_order(order, letter_counts, "mirror row")
+    grid = folded(order, letter_counts, rows, "mirror row")
 
     mirror = Mirror(cell=cell or ("mirror" if kind == "nmos" else "mirror_p"), kind=kind, role=role,
                     model=model, devices=devices,
@@ -217,7 +256,8 @@ def plan(sizing_path, kind="nmos", ratio=None, cascode=False, dummies=1, role=No
                                "unit width"),
                     length_nm=nm(l_um if l_um is not None else sizing.number(data, "devices", role, "l_um"),
                                  "gate length"),
-                    order=order, cascode=cascode, dummies=dummies, command=command, source=str(sizing_path))
+                    order=order, cascode=cascode, dummies=dummies, rows=rows, grid=grid, command=command,
+                    source=str(sizing_path))
     if not cascode:
         return mirror
 
@@ -240,7 +280,7 @@ def plan(sizing_path, kind="nmos", ratio=None, cascode=False, dummies=1, role=No
         mirror.replica = replica or 0
         counts = {device.letter: device.cascode_units for device in devices}
         counts[REPLICA] = mirror.replica
-        cascode_order = centroid_order({letter: count for letter, count in counts.items() if count})
+        cascode_order = row_order({letter: count for letter, count in counts.items() if count}, rows, "cascode row")
     else:
         cascode_units = dict(sizing.value(data, "devices", cascode_role, "units"))
         for device in devices:
@@ -250,12 +290,14 @@ def plan(sizing_path, kind="nmos", ratio=None, cascode=False, dummies=1, role=No
         counts[letters.get("replica", REPLICA)] = mirror.replica
         cascode_order = sizing.value(data, "devices", cascode_role, "order")
         if mirror.replica != cascode_units.get("replica", 0):
-            cascode_order = centroid_order({letter: count for letter, count in counts.items() if count})
+            cascode_order = row_order({letter: count for letter, count in counts.items() if count}, rows,
+                                      "cascode row")
     if mirror.replica < 0:
         raise GonlayError(f"--replica must be 0 or more, not {mirror.replica}")
     if mirror.replica and mirror.gate != "port":
         raise GonlayError("a replica needs the cascode gate on a port (--cascode-gate port)")
     mirror.cascode_order = check_order(cascode_order, counts, "cascode row")
+    mirror.cascode_grid = folded(mirror.cascode_order, counts, rows, "cascode row")
     return mirror
 
 
@@ -288,7 +330,7 @@ def netlist(mirror):
     else:
         sizes = [("", unit)]
     for prefix, size in sizes:
-        for index in range(2 * mirror.dummies):
+        for index in range(2 * mirror.dummies * mirror.rows):
             lines.append(f"x{prefix}dummy_{index} {supply} {supply} {supply} {supply} {mirror.model} {size}")
     lines += [f".ends {mirror.cell}", ""]
     return "\n".join(lines)
@@ -309,13 +351,13 @@ class Unit:
         return self.letter == DUMMY
 
 
-def row_units(mirror, cascode):
+def row_units(mirror, cascode, order):
     """Units of one row from left to right, dummies at both ends."""
     supply = mirror.supply
     by_letter = {device.letter: device for device in mirror.devices}
     dummies = [Unit(DUMMY, supply, supply, supply)] * mirror.dummies
     units = []
-    for letter in (mirror.cascode_order if cascode else mirror.order):
+    for letter in order:
         if cascode and letter not in by_letter:
             units.append(Unit(letter, "cg", "rep", "cg"))
             continue
@@ -338,6 +380,10 @@ class Placed:
     pitch: int
     below: list             # band of tracks under the Activ, nearest first
     above: list             # band of tracks over the gate contacts, nearest first
+    cascode: bool = False
+    drains_up: bool = True
+    depth: int = 0          # tracks held below and above, at least the bands'
+    height: int = 0
     gate_y: int = 0
     x: int = 0
 
@@ -364,33 +410,47 @@ def draw(mirror, tech, cache_dir):
     pitch = track["width"] + track["space"]
     supply = mirror.supply
 
-    # ---- rows and their bands of tracks
-    sizes = [(mirror.unit_nm, mirror.length_nm)]
+    # ---- rows and their bands of tracks, a mirror row and its cascode row for each fold
+    sizes = [(mirror.unit_nm, mirror.length_nm, False, mirror.grid)]
     if mirror.cascode:
-        sizes.append((mirror.cascode_unit_nm, mirror.cascode_length_nm))
+        sizes.append((mirror.cascode_unit_nm, mirror.cascode_length_nm, True, mirror.cascode_grid))
     placed = []
-    for number, (width, length) in enumerate(sizes):
-        row = mos.harvest_row(tech, template, mos.Row(device=mirror.kind, finger_nm=width, length_nm=length,
-                                                      fingers=1))
-        units = row_units(mirror, cascode=number == 1)
-        below = unique([unit.source for unit in units if not unit.dummy] + ([supply] if mirror.dummies else []))
-        above = unique([unit.gate for unit in units if not unit.dummy]
-                       + [unit.drain for unit in units if not unit.dummy]
-                       + ([supply] if mirror.dummies else []))
-        step = mos.PLACEMENT_STEP
-        unit_pitch = -(-(row.activ_width + UNIT_GAP_NM) // step) * step
-        placed.append(Placed(row=row, units=units, pitch=unit_pitch, below=below, above=above))
+    for fold_row in range(mirror.rows):
+        for width, length, cascode, grid in sizes:
+            row = mos.harvest_row(tech, template, mos.Row(device=mirror.kind, finger_nm=width, length_nm=length,
+                                                          fingers=1))
+            units = row_units(mirror, cascode, grid[fold_row])
+            # A drain runs up past its gate contact, which a short gate brings within
+            # Metal1 spacing of the drain stripe, so such a row takes its drains down.
+            pad = tech.vias["gate"]["size"] // 2 + tech.vias["gate"]["enclosure"][1]
+            up = abs(row.gate_centre(0) - row.stripes[1]) >= stripe["width"] // 2 + pad + tech.rule("M1.b")
+            drains = [unit.drain for unit in units if not unit.dummy]
+            below = unique([unit.source for unit in units if not unit.dummy] + ([] if up else drains)
+                           + ([supply] if mirror.dummies else []))
+            above = unique([unit.gate for unit in units if not unit.dummy] + (drains if up else [])
+                           + ([supply] if mirror.dummies else []))
+            step = mos.PLACEMENT_STEP
+            unit_pitch = -(-(row.activ_width + UNIT_GAP_NM) // step) * step
+            placed.append(Placed(row=row, units=units, pitch=unit_pitch, below=below, above=above, cascode=cascode,
+                                 drains_up=up))
 
-    # gate rows on the track pitch, the cascode row's lower band above the mirror row's upper band
+    # Every row of a kind holds as many tracks as its fullest fold, so the folds
+    # stack on one pitch and the array's centroids stay where the orders put them.
+    for line in placed:
+        alike = [other for other in placed if other.cascode == line.cascode]
+        line.depth = max(len(other.below) for other in alike)
+        line.height = max(len(other.above) for other in alike)
+
+    # gate rows on the track pitch, each row's lower band above the upper band of the row below
     rows_y = {}
     for number, line in enumerate(placed):
         if number == 0:
             line.gate_y = 0
         else:
-            ceiling = max(rows_y.values())
             line.gate_y = ceiling + pitch
-            while first_below(line, pitch) - (len(line.below) - 1) * pitch < ceiling + pitch:
+            while first_below(line, pitch) - (line.depth - 1) * pitch < ceiling + pitch:
                 line.gate_y += pitch
+        ceiling = line.gate_y + line.height * pitch
         line.row.y = line.gate_y - mos.GATE_ROW_OFFSET - line.row.finger_nm
         inside = line.gate_y - pitch
         if inside < line.row.y:
@@ -466,9 +526,9 @@ def draw(mirror, tech, cache_dir):
                          vias=[False, True])
             spans.setdefault(key, []).append(gate_column)
 
-            # source down, drain up, a dummy's both down
+            # source down, drain up unless the gate is short, a dummy's both down
             ends = [(source_x, ("below", number, unit.source)),
-                    (drain_x, ("below" if unit.dummy else "above", number, unit.drain))]
+                    (drain_x, ("above" if line.drains_up and not unit.dummy else "below", number, unit.drain))]
             for offset, key in ends:
                 column = column_index[x + offset]
                 wiring.route([(column, row_index[("inside", number)]), (column, row_index[key])], key[2],
@@ -523,7 +583,8 @@ def summarise(mirror, guard):
     rows = {"mirror": mirror.order}
     if mirror.cascode:
         rows["cascode"] = mirror.cascode_order
-    return {
+    ends = DUMMY * mirror.dummies
+    summary = {
         "cell": mirror.cell,
         "ports": mirror.ports,
         "type": mirror.kind,
@@ -534,7 +595,7 @@ def summarise(mirror, guard):
                     for device in mirror.devices},
         "ratio": ":".join(str(device.units) for device in mirror.devices),
         "dummies_per_end": mirror.dummies,
-        "rows": {name: DUMMY * mirror.dummies + order + DUMMY * mirror.dummies for name, order in rows.items()},
+        "rows": {name: ends + order + ends for name, order in rows.items()},
         "centroid_unit": {name: centroids(order, sorted(set(order))) for name, order in rows.items()},
         "unit_w_um": mirror.unit_nm / 1000,
         "l_um": mirror.length_nm / 1000,
@@ -548,6 +609,19 @@ def summarise(mirror, guard):
         "ring_um": [value / 1000 for value in (guard.left, guard.bottom, guard.right, guard.top)],
         "sizing": mirror.source,
     }
+    if mirror.rows == 1:
+        return summary
+
+    # ---- folded arrays, bottom row first, centroids as (row, unit) without the dummies
+    grids = {"mirror": mirror.grid}
+    if mirror.cascode:
+        grids["cascode"] = mirror.cascode_grid
+    del summary["centroid_unit"]
+    summary["fold_rows"] = mirror.rows
+    summary["rows"] = {name: [ends + line + ends for line in grid] for name, grid in grids.items()}
+    summary["centroid_cell"] = {name: {letter: list(centroid(grid, letter)) for letter in sorted(set("".join(grid)))}
+                                for name, grid in grids.items()}
+    return summary
 
 
 def build(mirror, tech, output, cache_dir):

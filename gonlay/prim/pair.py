@@ -69,6 +69,8 @@ def unit_order(pattern, units):
 
 def plan(sizing_path, pattern=None, guard="ptap", units=None, w_um=None, l_um=None, cell="pair", command=""):
     ring.check_kind(guard)
+    if guard != "ptap":
+        raise GonlayError(f"an NMOS pair needs a ptap ring tied to vss, not an {guard} ring")
     data = None
     if pattern is None or units is None or w_um is None or l_um is None:
         data = sizing.load(sizing_path)

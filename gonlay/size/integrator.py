@@ -112,7 +112,7 @@ def devices(ota):
     found = {}
     for name, role in ota.roles:
         found[name] = {"kind": role.kind, "model": netlist.MODELS[role.kind], "w_um": role.w_um,
-                       "l_um": role.l_um, "ng": 1, "units": dict(role.units),
+                       "l_um": role.l_um, "ng": role.fingers, "units": dict(role.units),
                        "unit_count": role.total_units, "order": role.order, "fixed": role.fixed}
     return found
 

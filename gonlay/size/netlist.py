@@ -78,13 +78,15 @@ def text(ota, command):
         units = " ".join(f"{device}:{count}" for device, count in role.units)
         lines += ["",
                   f"* {TITLES[name]}",
-                  f"* gonlay: role {name} kind {role.kind} w {role.w_um:g} l {role.l_um:g} ng 1 "
+                  f"* gonlay: role {name} kind {role.kind} w {role.w_um:g} l {role.l_um:g} "
+                  f"ng {role.fingers} "
                   f"units {units} order {role.order}"]
         for device, count in role.units:
             drain, gate, source, bulk = connections[device]
             for index in range(count):
                 lines.append(f"x{name}_{device}_{index} {drain} {gate} {source} {bulk} "
-                             f"{MODELS[role.kind]} w={_um(role.w_um)} l={_um(role.l_um)} ng=1")
+                             f"{MODELS[role.kind]} w={_um(role.w_um)} l={_um(role.l_um)} "
+                             f"ng={role.fingers}")
     lines += [".ends ota_fc", ""]
     return "\n".join(lines)
 

@@ -8,25 +8,11 @@ from functools import lru_cache
 import numpy as np
 
 from ..errors import GonlayError
-from ..prim.centroid import centroid_order
+from ..roles import ROLES, centroid_order
 
 # ----------------------------------------------------------------------------
 # roles and their units
 # ----------------------------------------------------------------------------
-# Each role is one kind of device drawn from equal units, and each of its
-# devices carries a letter of the role's common-centroid order.
-ROLES = {
-    "pair":         ("nmos", {"a": "A", "b": "B"}),
-    "bias":         ("nmos", {"reference": "R", "tail": "T", "pmos_reference": "P",
-                              "generator": "G"}),
-    "bias_cascode": ("nmos", {"reference": "R", "tail": "T", "pmos_reference": "P",
-                              "generator": "G"}),
-    "fold":         ("pmos", {"reference": "R", "a": "A", "b": "B"}),
-    "fold_cascode": ("pmos", {"reference": "R", "a": "A", "b": "B", "replica": "V"}),
-    "load":         ("nmos", {"a": "A", "b": "B"}),
-    "load_cascode": ("nmos", {"a": "A", "b": "B"}),
-    "generator":    ("pmos", {"triode": "T"}),
-}
 SIZED = ("pair", "bias", "bias_cascode", "fold", "fold_cascode", "load", "load_cascode")
 SEARCHED = ("fold", "fold_cascode", "load", "load_cascode")
 
@@ -41,12 +27,27 @@ NOMINAL_BIAS = {
     "load_cascode": (0.30, 0.25),
 }
 
-PAIR_UNITS   = 2          # per side, in ABBA order
-WEAKEST      = 0.98       # share of the table's peak gm/Id that a width is taken at, at most
-GRID_UM      = 0.01
-MIN_WIDTH_UM = 0.15
-VDS_FLOOR    = 0.01       # lowest Vds of the table
-VSB_CEILING  = 0.30       # highest Vsb of the table
+# fingers of one unit, as its leaf cell draws it
+FINGERS = {
+    "pair":         2,        # two fingers around the unit's drain
+    "bias":         1,
+    "bias_cascode": 1,
+    "fold":         1,
+    "fold_cascode": 1,
+    "load":         1,
+    "load_cascode": 1,
+    "generator":    1,
+}
+
+PAIR_UNITS      = 2       # per side, in ABBA order
+WEAKEST         = 0.98    # share of the table's peak gm/Id that a width is taken at, at most
+GRID_UM         = 0.01
+VDS_FLOOR       = 0.01    # lowest Vds of the table
+VSB_CEILING     = 0.30    # highest Vsb of the table
+
+# The sg13_lv_nmos and sg13_lv_pmos PCells widen a narrower finger than this,
+# so the drawn device would no longer be the sized one.
+PCELL_FINGER_UM = 0.30
 
 
 @dataclass(frozen=True)
@@ -185,6 +186,11 @@ def plan(design, source="design"):
         for key, value in size.items():
             if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
                 raise GonlayError(f"{where}.fixed.{role}.{key} = {value!r} is not a length")
+        fingers = FINGERS[role]
+        if "w_um" in size and size["w_um"] / fingers < PCELL_FINGER_UM - 1e-9:
+            raise GonlayError(f"{where}.fixed.{role}.w_um = {size['w_um']!r} is drawn as fingers of "
+                              f"{size['w_um'] / fingers:g} um, narrower than the PCell's "
+                              f"{PCELL_FINGER_UM:g} um")
 
     return Plan(vcm=vcm,
                 ibias=_number(ota, "ibias_a", where, low=0),
@@ -219,6 +225,10 @@ class Role:
         return self.w_um * self.l_um * self.total_units
 
     @property
+    def fingers(self):
+        return FINGERS[self.name]
+
+    @property
     def order(self):
         letters = ROLES[self.name][1]
         return centroid_order({letters[device]: count for device, count in self.units})
@@ -246,8 +256,10 @@ def unit_current(plan, role):
     return plan.pair_current / PAIR_UNITS if role == "pair" else plan.unit_current
 
 
-def snap(width_um):
-    return max(MIN_WIDTH_UM, round(math.ceil(round(width_um / GRID_UM, 6)) * GRID_UM, 2))
+def snap(width_um, fingers=1):
+    """Width rounded up to the grid, and to the PCell's narrowest finger."""
+    floor = round(fingers * PCELL_FINGER_UM, 2)
+    return max(floor, round(math.ceil(round(width_um / GRID_UM, 6)) * GRID_UM, 2))
 
 
 def size_role(plan, table, role, length):
@@ -264,7 +276,7 @@ def size_role(plan, table, role, length):
         _, peak = table.gm_id_range(kind, "tt", 27, length, vds, vsb)
         target = min(dict(plan.gm_id)[role], WEAKEST * peak)
         found = table.by_gm_id(kind, "tt", 27, length, vds, vsb, target)
-        width = snap(unit_current(plan, role) / found.id_per_um)
+        width = snap(unit_current(plan, role) / found.id_per_um, FINGERS[role])
     return Role(role, kind, width, length, _units(plan, role), fixed=bool(fixed))
 
 
@@ -348,7 +360,8 @@ def generator_width(plan, table, replica, length):
     current = plan.unit_current
     vsg = _diode(table, replica, "tt", 27, current, vsb=plan.fold_vsd) + plan.fold_vsd
     triode = Role("generator", "pmos", 1.0, length, _units(plan, "generator"))
-    return snap(current / _density(table, triode, "tt", 27, round(vsg, 9), plan.fold_vsd, 0.0))
+    return snap(current / _density(table, triode, "tt", 27, round(vsg, 9), plan.fold_vsd, 0.0),
+                FINGERS["generator"])
 
 
 @dataclass(frozen=True)

@@ -86,3 +86,35 @@
   args:     [--ratio, "1:2"]
   env:      {PDK_ROOT: nokit}
   message:  kit ihp-sg13g2 not found
+
+- name:     rows_zero
+  args:     [--cascode, --rows, "0"]
+  message:  --rows must be 1 or more, not 0
+
+- name:     rows_garbled
+  args:     [--cascode, --rows, three]
+  message:  "invalid int value: 'three'"
+
+- name:     bias_in_two_rows
+  args:     [--cascode, --rows, "2"]
+  message:  21 units don't fold into 2 rows of equal length
+
+- name:     bias_in_four_rows
+  args:     [--cascode, --rows, "4"]
+  message:  21 units don't fold into 4 rows of equal length
+
+- name:     bias_in_more_rows_than_units
+  args:     [--cascode, --rows, "22"]
+  message:  21 units don't fold into 22 rows of equal length
+
+- name:     one_unit_in_even_rows
+  args:     [--ratio, "4:1:1", --units, "4", --rows, "2"]
+  message:  odd unit counts (A 1, B 1) need the centre row of an odd number of rows, and 2 rows have none
+
+- name:     two_odd_counts_in_odd_rows
+  args:     [--ratio, "1:1:1", --units, "3", --rows, "3"]
+  message:  hold more than one odd count, so no common centroid
+
+- name:     cascode_row_does_not_fold
+  args:     [--type, pmos, --cascode, --rows, "3"]
+  message:  "cascode row can't be folded: 7 units don't fold into 3 rows"

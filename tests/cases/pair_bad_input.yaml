@@ -27,6 +27,10 @@
   args:     [--guard, ring]
   message:  "guard kind 'ring' is unknown"
 
+- name:     nmos_in_ntap
+  args:     [--guard, ntap]
+  message:  an NMOS pair needs a ptap ring
+
 - name:     missing_sizing
   args:     [--interdigitate, ABBA]
   sizing:   tests/cases/pair/no_such_sizing.json

@@ -1,11 +1,32 @@
 # ----------------------------------------------------------------------------
-# centroid.py  common-centroid unit patterns and ratio parsing
+# roles.py  OTA device roles and common-centroid unit orders
 # ----------------------------------------------------------------------------
 import re
 from fractions import Fraction
 
-from ..errors import GonlayError
+from .errors import GonlayError
 
+# ----------------------------------------------------------------------------
+# roles and their units
+# ----------------------------------------------------------------------------
+# Each role is one kind of device drawn from equal units, and each of its
+# devices carries a letter of the role's common-centroid order.
+ROLES = {
+    "pair":         ("nmos", {"a": "A", "b": "B"}),
+    "bias":         ("nmos", {"reference": "R", "tail": "T", "pmos_reference": "P",
+                              "generator": "G"}),
+    "bias_cascode": ("nmos", {"reference": "R", "tail": "T", "pmos_reference": "P",
+                              "generator": "G"}),
+    "fold":         ("pmos", {"reference": "R", "a": "A", "b": "B"}),
+    "fold_cascode": ("pmos", {"reference": "R", "a": "A", "b": "B", "replica": "V"}),
+    "load":         ("nmos", {"a": "A", "b": "B"}),
+    "load_cascode": ("nmos", {"a": "A", "b": "B"}),
+    "generator":    ("pmos", {"triode": "T"}),
+}
+
+# ----------------------------------------------------------------------------
+# common-centroid orders
+# ----------------------------------------------------------------------------
 RATIO = re.compile(r"^\s*(\d+)\s*:\s*(\d+)\s*$")
 
 
@@ -102,3 +123,33 @@ def centroid_order(counts):
         slots += [((index + 0.5) / half, letter) for index in range(half)]
     left = "".join(letter for _, letter in sorted(slots))
     return left + "".join(odd) + left[::-1]
+
+
+def fold(counts, rows, order=None):
+    """A common-centroid order cut into rows of equal length, bottom row first.
+
+    A palindrome read row by row turns into itself under a half turn of the
+    array, so every device keeps its centroid on the array's centre and the one
+    odd count, if any, takes the centre cell. The order is used when it is a
+    palindrome holding the counts, else one is made from the counts.
+    """
+    if rows < 1:
+        raise GonlayError(f"a fold needs 1 or more rows, not {rows}")
+    total = sum(counts.values())
+    if total % rows:
+        raise GonlayError(f"{total} units don't fold into {rows} rows of equal length; "
+                          f"the number of rows must divide the unit count")
+    odd = [letter for letter, count in counts.items() if count % 2]
+    if odd and rows % 2 == 0:
+        named = ", ".join(f"{letter} {counts[letter]}" for letter in odd)
+        raise GonlayError(f"odd unit counts ({named}) need the centre row of an odd number of rows, "
+                          f"and {rows} rows have none")
+    if len(odd) > 1:
+        raise GonlayError(f"unit counts {counts} hold more than one odd count, so no common centroid "
+                          f"in {rows} rows")
+
+    drawn = {letter: count for letter, count in counts.items() if count}
+    if order is None or order != order[::-1] or {letter: order.count(letter) for letter in set(order)} != drawn:
+        order = centroid_order(drawn)
+    columns = total // rows
+    return [order[row * columns:(row + 1) * columns] for row in range(rows)]

@@ -1,0 +1,411 @@
+# ----------------------------------------------------------------------------
+# ota_fc.py  the folded-cascode OTA from its leaves
+# ----------------------------------------------------------------------------
+import json
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from laygo2.object.database import Design
+from laygo2.object.physical import Rect
+
+from .. import __version__
+from .. import layout as layout_export
+from ..errors import GonlayError
+from ..klayout import run as klayout_run
+from ..prim import mirror, pair, single, sizing
+from ..prim.wiring import Wiring
+from . import netlist as sized_netlist
+
+CELL = "ota_fc"
+PORTS = ["vdd", "vss", "ibias", "inp", "inn", "out"]
+PCELL_MIN_FINGER_UM = 0.3     # the kit's PCell widens a narrower finger
+
+LEAF_GAP_NM = 2000            # outline to outline, rings and NWell margins included
+NWELL_MARGIN_NM = 240         # NWell beyond an ntap ring
+RAIL_GAP_NM = 1500            # rail edge to the nearest leaf outline
+CHANNEL_GAP_NM = 1500         # channel's outer tracks to the leaves beside it
+PAD_LENGTH_NM = 500           # Metal3 pad of a via stack, long enough for the least area
+
+# Pairs of nets routed as mirror images about the block's axis, side a left.
+MIRRORED = [("fold_a", "fold_b")]
+
+
+@dataclass
+class Leaf:
+    name: str                 # cell name, for example ota_pair
+    role: str                 # instance name in the block, for example pair
+    kind: str
+    tier: int                 # 0 at the bottom
+    nets: dict                # leaf port -> block net
+    program: dict = field(default_factory=dict)
+    design: object = None
+    outline: tuple = ()       # leaf coordinates, rings and NWell included
+    text: str = ""            # the leaf's subcircuit
+    x: int = 0
+    y: int = 0
+
+    @property
+    def ports(self):
+        return list(self.nets)
+
+    def box(self):
+        x0, y0, x1, y1 = self.outline
+        return (x0 + self.x, y0 + self.y, x1 + self.x, y1 + self.y)
+
+
+@dataclass
+class Drop:
+    net: str
+    leaf: str
+    x: int
+    y: int                    # the pin's track
+    target: int               # the channel track or rail it joins
+
+
+# ----------------------------------------------------------------------------
+# leaves
+# ----------------------------------------------------------------------------
+def _outline(guard, kind):
+    x0, y0, x1, y1 = guard.outer
+    margin = NWELL_MARGIN_NM if kind == "pmos" else 0
+    return (x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+
+
+def plan_leaves(subcircuit, data, sizing_path, tech, cache_dir, command, rows=1):
+    """Every leaf drawn by its generator, with its ports on the block's nets."""
+    sized_netlist.check_devices(subcircuit, data, sizing_path)
+    roles = subcircuit.roles
+    for name in ("pair", "bias", "bias_cascode", "fold", "fold_cascode", "load", "load_cascode", "generator"):
+        if name not in roles:
+            raise GonlayError(f"{subcircuit.source} has no role {name}, which ota_fc draws")
+    narrow = [f"{role.name} ({role.w_um / role.ng:g} um)" for role in roles.values()
+              if role.w_um / role.ng < PCELL_MIN_FINGER_UM - 1e-9]
+    if narrow:
+        raise GonlayError(f"fingers narrower than the {PCELL_MIN_FINGER_UM} um that the kit's PCell draws: "
+                          f"{', '.join(narrow)}; rerun `gonlay size integrator`")
+    if roles["pair"].ng != 2:
+        raise GonlayError(f"the pair leaf draws each unit as two fingers, and role pair gives ng "
+                          f"{roles['pair'].ng}")
+
+    leaves = []
+    drawn = pair.plan(sizing_path, cell="ota_pair", command=command)
+    leaves.append(Leaf("ota_pair", "pair", "nmos", 2, dict(zip(pair.PORTS, [
+        "inp", "inn", "fold_a", "fold_b", "tail", "vss"]))))
+    leaves[-1].program, leaves[-1].design, guard = pair.draw(drawn, tech, cache_dir)
+    leaves[-1].outline, leaves[-1].text = _outline(guard, "nmos"), pair.netlist(drawn)
+
+    bias = mirror.plan(sizing_path, kind="nmos", cascode=True, dummies=1, cell="ota_bias", command=command,
+                       **({"rows": rows} if rows != 1 else {}))
+    names = {"ref": "ibias", "out1": "tail", "out2": "pmos_gate", "out3": "pmos_cascode_gate",
+             "mid1": "tail_mid", "mid2": "pmos_reference_mid", "mid3": "generator_mid", "vss": "vss"}
+    if [device.sized_as for device in bias.devices] != ["reference", "tail", "pmos_reference", "generator"]:
+        raise GonlayError(f"the bias mirror's devices are {[device.sized_as for device in bias.devices]}, not "
+                          f"reference, tail, pmos_reference and generator")
+    leaves.append(Leaf("ota_bias", "bias", "nmos", 0, {port: names[port] for port in bias.ports}))
+    leaves[-1].program, leaves[-1].design, guard, _ = mirror.draw(bias, tech, cache_dir)
+    leaves[-1].outline, leaves[-1].text = _outline(guard, "nmos"), mirror.netlist(bias)
+
+    load_units = roles["load"].units
+    if load_units.get("a") != load_units.get("b") or set(load_units) != {"a", "b"}:
+        raise GonlayError(f"role load has units {load_units}, not equal a and b")
+    load = mirror.plan(sizing_path, ratio="1:1", units=load_units["a"], role="load", cascode=True, dummies=1,
+                       cell="ota_load", command=command)
+    leaves.append(Leaf("ota_load", "load", "nmos", 1, dict(zip(load.ports, ["mirror_in", "out", "load_b",
+                                                                             "vss"]))))
+    leaves[-1].program, leaves[-1].design, guard, _ = mirror.draw(load, tech, cache_dir)
+    leaves[-1].outline, leaves[-1].text = _outline(guard, "nmos"), mirror.netlist(load)
+
+    fold = mirror.plan(sizing_path, kind="pmos", cascode=True, dummies=1, cell="ota_fold", command=command)
+    if fold.ports != ["ref", "cg", "rep", "out1", "out2", "mid1", "mid2", "vdd"]:
+        raise GonlayError(f"the folding sources' leaf has ports {fold.ports}")
+    leaves.append(Leaf("ota_fold", "fold", "pmos", 3, dict(zip(fold.ports, [
+        "pmos_gate", "pmos_cascode_gate", "generator_source", "mirror_in", "out", "fold_a", "fold_b", "vdd"]))))
+    leaves[-1].program, leaves[-1].design, guard, _ = mirror.draw(fold, tech, cache_dir)
+    leaves[-1].outline, leaves[-1].text = _outline(guard, "pmos"), mirror.netlist(fold)
+
+    generator = roles["generator"]
+    triode = single.plan("ota_gen", "pmos", generator.w_um, generator.l_um, "generator_source",
+                         "pmos_cascode_gate", command=command)
+    leaves.append(Leaf("ota_gen", "gen", "pmos", 3, dict(zip(triode.ports, triode.ports))))
+    leaves[-1].program, leaves[-1].design, guard = single.draw(triode, tech, cache_dir)
+    leaves[-1].outline, leaves[-1].text = _outline(guard, "pmos"), single.netlist(triode)
+    return leaves
+
+
+# ----------------------------------------------------------------------------
+# floorplan
+# ----------------------------------------------------------------------------
+def pins(leaf):
+    """Metal2 pins of a leaf in block coordinates, by port."""
+    found = {}
+    for pin in leaf.design.pins.values():
+        (x0, y0), (x1, y1) = pin.xy.tolist()
+        if pin.layer[0] != "Metal2":
+            raise GonlayError(f"{leaf.name} pin {pin.netname} is on {pin.layer[0]}, not Metal2")
+        found[pin.netname] = (min(x0, x1) + leaf.x, min(y0, y1) + leaf.y, max(x0, x1) + leaf.x,
+                              max(y0, y1) + leaf.y)
+    missing = [port for port in leaf.ports if port not in found]
+    if missing:
+        raise GonlayError(f"{leaf.name} has no pin for its ports {', '.join(missing)}")
+    return found
+
+
+def _snap(value, step=10):
+    return (value // step) * step
+
+
+def place(leaves, channel_height):
+    """NMOS tiers up from the vss rail, the channel, then the PMOS tier under the vdd rail."""
+    tiers = sorted({leaf.tier for leaf in leaves})
+    y = 0
+    channel = None
+    for tier in tiers:
+        row = [leaf for leaf in leaves if leaf.tier == tier]
+        if channel is None and all(leaf.kind == "pmos" for leaf in row):
+            channel = (y - LEAF_GAP_NM + CHANNEL_GAP_NM, y - LEAF_GAP_NM + CHANNEL_GAP_NM + channel_height)
+            y = channel[1] + CHANNEL_GAP_NM
+        # the first leaf of a tier is centred on the axis, the rest follow at its right
+        x = None
+        for leaf in row:
+            x0, y0, x1, y1 = leaf.outline
+            if x is None:
+                leaf.x = _snap(-(x0 + x1) // 2)
+            else:
+                leaf.x = _snap(x - x0 + 9)
+            leaf.y = _snap(y - y0 + 9)
+            x = leaf.box()[2] + LEAF_GAP_NM
+        y = max(leaf.box()[3] for leaf in row) + LEAF_GAP_NM
+    if channel is None:
+        raise GonlayError("the floorplan has no PMOS tier above the NMOS tiers")
+    return channel
+
+
+# ----------------------------------------------------------------------------
+# routing
+# ----------------------------------------------------------------------------
+class Columns:
+    """Metal4 columns, each taken over y intervals, kept a pitch from their neighbours."""
+
+    def __init__(self, pitch, step=10):
+        self.pitch = pitch
+        self.step = step
+        self.taken = []
+
+    def free(self, x, low, high):
+        return all(abs(x - other) >= self.pitch or high + self.pitch <= start or low - self.pitch >= end
+                   for other, start, end, _ in self.taken)
+
+    def take(self, x, low, high, net):
+        self.taken.append((x, low, high, net))
+
+    def candidates(self, span, centre):
+        """Places inside span, nearest the centre first, on the step."""
+        first = -(-span[0] // self.step) * self.step
+        last = (span[1] // self.step) * self.step
+        centre = (centre // self.step) * self.step
+        found = []
+        for offset in range(0, max(centre - first, last - centre) + self.step, self.step):
+            for x in (centre - offset, centre + offset) if offset else (centre,):
+                if first <= x <= last:
+                    found.append(x)
+        return found
+
+
+def _interval(y, target, pad):
+    return min(y, target) - pad, max(y, target) + pad
+
+
+def route_drops(leaves, targets, pitch, pad):
+    """One drop per leaf pin of a routed net, from the pin's track to its net's channel track or rail.
+
+    The narrowest pins choose first, and a mirrored pair of nets takes columns
+    at equal distances from the axis.
+    """
+    columns = Columns(pitch)
+    placed = {leaf.name: pins(leaf) for leaf in leaves}
+    jobs = []
+    for leaf in leaves:
+        ports = {net: port for port, net in leaf.nets.items()}
+        paired = set()
+        for left, right in MIRRORED:
+            if left in ports and right in ports:
+                boxes = (placed[leaf.name][ports[left]], placed[leaf.name][ports[right]])
+                jobs.append((min(box[2] - box[0] for box in boxes), leaf, (left, right), boxes))
+                paired |= {left, right}
+        for net, port in ports.items():
+            if net in targets and net not in paired:
+                box = placed[leaf.name][port]
+                jobs.append((box[2] - box[0], leaf, (net,), (box,)))
+
+    drops = []
+    for _, leaf, nets, boxes in sorted(jobs, key=lambda job: (job[0], job[1].name, job[2])):
+        heights = [(box[1] + box[3]) // 2 for box in boxes]
+        intervals = [_interval(y, targets[net], pad) for net, y in zip(nets, heights)]
+        if len(nets) == 2:
+            choices = [(-distance, distance) for distance in range(pitch // 2, 400 * pitch, 10)]
+        else:
+            choices = [(x,) for x in columns.candidates((boxes[0][0], boxes[0][2]),
+                                                        (boxes[0][0] + boxes[0][2]) // 2)]
+        for xs in choices:
+            if all(box[0] <= x <= box[2] and columns.free(x, *interval)
+                   for x, box, interval in zip(xs, boxes, intervals)):
+                for x, net, y, interval in zip(xs, nets, heights, intervals):
+                    columns.take(x, *interval, net)
+                    drops.append(Drop(net, leaf.name, x, y, targets[net]))
+                break
+        else:
+            raise GonlayError(f"no free Metal4 column reaches {' and '.join(nets)} in {leaf.name}")
+    return drops
+
+
+def routed_nets(leaves):
+    """Nets that join two leaves or reach a port, in a fixed order."""
+    counts = {}
+    for leaf in leaves:
+        for net in leaf.nets.values():
+            counts[net] = counts.get(net, 0) + 1
+    return [net for net in sorted(counts) if (counts[net] > 1 or net in PORTS) and net not in ("vdd", "vss")]
+
+
+def draw(leaves, tech, cache_dir):
+    track = tech.grid("block_track")
+    drop = tech.grid("block_drop")
+    rail = tech.grid("block_rail")
+    pitch = track["width"] + track["space"]
+    signals = routed_nets(leaves)
+
+    # ---- floorplan, the channel holding one Metal3 track per net
+    channel = place(leaves, (len(signals) - 1) * pitch)
+    rows = {net: channel[0] + index * pitch for index, net in enumerate(signals)}
+    boxes = [leaf.box() for leaf in leaves]
+    left, right = min(box[0] for box in boxes), max(box[2] for box in boxes)
+    bottom, top = min(box[1] for box in boxes), max(box[3] for box in boxes)
+    rows["vss"] = _snap(bottom - RAIL_GAP_NM - rail["width"] // 2)
+    rows["vdd"] = _snap(top + RAIL_GAP_NM + rail["width"] // 2) + 10
+    pad = max(tech.via_pad("via3")[0], PAD_LENGTH_NM // 2)
+    drops = route_drops(leaves, rows, pitch, pad)
+
+    # ---- grids over every drop column, pin track, channel track and rail
+    widths = {rows[net]: rail["width"] if net in ("vdd", "vss") else track["width"] for net in rows}
+    for found in drops:
+        widths.setdefault(found.y, track["width"])
+    xs = sorted({found.x for found in drops} | {_snap(left), _snap(right) + 10})
+    columns = [(x, drop["width"]) for x in xs]
+    grid_rows = sorted(widths.items())
+    column_index = {x: index for index, x in enumerate(xs)}
+    row_index = {y: index for index, (y, _) in enumerate(grid_rows)}
+    design = Design(name=CELL, libname="gonlay")
+    upper = Wiring(design, tech.routing_grid("block_m34", columns, grid_rows, "via3", drop["layer"], track["layer"]))
+    lower = Wiring(design, tech.routing_grid("block_m23", columns, grid_rows, "via2", track["layer"], "Metal2"))
+
+    # ---- drops: via stack on the pin, Metal4 to the channel or rail
+    spans = {}
+    for found in drops:
+        column, pin_row, target_row = column_index[found.x], row_index[found.y], row_index[found.target]
+        lower.via((column, pin_row), found.net)
+        upper.via((column, pin_row), found.net)
+        design.append(Rect(xy=[[found.x - track["width"] // 2, found.y - PAD_LENGTH_NM // 2],
+                               [found.x + track["width"] // 2, found.y + PAD_LENGTH_NM // 2]],
+                           layer=[track["layer"], "drawing"], netname=found.net))
+        upper.route([(column, pin_row), (column, target_row)], found.net, vias=[False, True],
+                    direction="vertical")
+        spans.setdefault(found.net, []).append(column)
+
+    # ---- channel tracks and rails, each port labelled on its own
+    last = len(xs) - 1
+    for net, y in sorted(rows.items(), key=lambda item: item[1]):
+        if net in ("vdd", "vss"):
+            start, end = 0, last
+        else:
+            found = sorted(spans.get(net, []))
+            if not found:
+                raise GonlayError(f"net {net} has no drop")
+            start, end = found[0], found[-1]
+            if start == end:
+                end = start + 1 if start < last else start - 1
+                start, end = sorted((start, end))
+        upper.route([(start, row_index[y]), (end, row_index[y])], net, direction="horizontal")
+        if net in PORTS:
+            upper.pin(net, (start, row_index[y]), (end, row_index[y]), direction="horizontal")
+
+    program = layout_export.export(design, tech)
+    program["cells"] = []
+    program["instances"] = []
+    for leaf in leaves:
+        part = dict(leaf.program)
+        part["cell"] = leaf.name
+        program["cells"].append(part)
+        program["instances"].append({"cell": leaf.name, "x": leaf.x, "y": leaf.y})
+    outline = (_snap(left), rows["vss"] - rail["width"] // 2, _snap(right) + 10, rows["vdd"] + rail["width"] // 2)
+    return program, drops, outline, channel
+
+
+# ----------------------------------------------------------------------------
+# views
+# ----------------------------------------------------------------------------
+def schematic(leaves, command):
+    lines = [
+        f"* {CELL}: generated by gonlay {__version__}, {command or 'gonlay block ota_fc'}",
+        "* do not edit, regenerate with the command above",
+        "* every leaf drawn by gonlay's primitive generators, its devices and dummies repeated below",
+        "",
+    ]
+    for leaf in leaves:
+        lines += [line for line in leaf.text.splitlines() if not line.startswith("* do not edit")] + [""]
+    lines.append(f".subckt {CELL} {' '.join(PORTS)}")
+    for leaf in leaves:
+        lines.append(f"x{leaf.role} {' '.join(leaf.nets[port] for port in leaf.ports)} {leaf.name}")
+    lines += [f".ends {CELL}", ""]
+    return "\n".join(lines)
+
+
+def summarise(leaves, outline, drops, channel, source, sizing_path):
+    width, height = outline[2] - outline[0], outline[3] - outline[1]
+    return {
+        "cell": CELL,
+        "ports": PORTS,
+        "from": str(source),
+        "sizing": str(sizing_path),
+        "outline_um": [value / 1000 for value in outline],
+        "width_um": width / 1000,
+        "height_um": height / 1000,
+        "area_um2": round(width * height / 1e6, 3),
+        "aspect": round(max(width, height) / min(width, height), 3),
+        "channel_um": [value / 1000 for value in channel],
+        "leaves": {leaf.role: {"cell": leaf.name, "tier": leaf.tier, "x_um": leaf.x / 1000, "y_um": leaf.y / 1000,
+                               "box_um": [value / 1000 for value in leaf.box()], "nets": leaf.nets}
+                   for leaf in leaves},
+        "drops": [{"net": found.net, "leaf": found.leaf, "x_um": found.x / 1000} for found in drops],
+    }
+
+
+def build(source, sizing_path, output, tech, cache_dir, command="", rows=1):
+    subcircuit = sized_netlist.read(source, CELL)
+    if subcircuit.ports != PORTS:
+        raise GonlayError(f"{source}: .subckt {CELL} has ports {subcircuit.ports}, not {PORTS}")
+    data = sizing.load(sizing_path)
+    leaves = plan_leaves(subcircuit, data, sizing_path, tech, cache_dir, command, rows=rows)
+    program, drops, outline, channel = draw(leaves, tech, cache_dir)
+
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    gds = output.with_suffix(".gds")
+    written = []
+    try:
+        klayout_run.realise(program, gds)
+        written.append(gds)
+        texts = ((".spice", schematic(leaves, command)),
+                 (".json", json.dumps(summarise(leaves, outline, drops, channel, source, sizing_path), indent=1,
+                                      sort_keys=True) + "\n"))
+        for suffix, content in texts:
+            path = output.with_suffix(suffix)
+            partial = path.with_name(path.name + ".partial")
+            partial.write_text(content)
+            os.replace(partial, path)
+            written.append(path)
+    except BaseException:
+        for path in written:
+            path.unlink(missing_ok=True)
+        raise
+    return gds, summarise(leaves, outline, drops, channel, source, sizing_path)

@@ -138,12 +138,12 @@ following table, with W and L per unit.
 
 | role | kind | W/L (um) | units | order |
 |------|------|----------|-------|-------|
-| pair | nmos | 3.53/4 | a 2, b 2 | ABBA |
+| pair | nmos | 3.53/4, two fingers | a 2, b 2 | ABBA |
 | bias | nmos | 1.53/10 | reference 6, tail 12, PMOS reference 2, generator 1 | TRTTPRTTRTGTRTTRPTTRT |
 | bias_cascode | nmos | 0.31/8 | as bias | as bias |
 | fold | pmos | 1.69/8 | reference 2, a 8, b 8 | ABABRABABBABARBABA |
 | fold_cascode | pmos | 4.23/4 | reference 2, a 2, b 2, replica 1 | ABRVRBA |
-| generator | pmos | 0.26/8 | triode 1 | T |
+| generator | pmos | 0.32/10 | triode 1 | T |
 | load | nmos | 0.51/4 | a 2, b 2 | ABBA |
 | load_cascode | nmos | 2.41/8 | a 2, b 2 | ABBA |
 
