@@ -15,7 +15,8 @@ Their fixes are part of the plan. This document records for each finding what co
 is either a test or run that exists now or the step of gonlay architecture, section 9 (Order of
 work) that will build the cover. Steps are cited by number and name (for example step 7, sim).
 Steps 1 to 3 are built, with both parts of step 2, size (the OTA, then the switches and the
-per-cycle offset budget), and both issues of step 4, the mirrors and the switch cells.
+per-cycle offset budget), both issues of step 4, the mirrors and the switch cells, and step 5,
+the block ota_fc.
 
 
 1 Findings of the plan review
@@ -57,8 +58,11 @@ The fourteen findings are listed below with the severity given in Design review 
        build/pair.gds in the copy with ``.venv/bin/gonlay prim pair ... -o build/pair``, a
        relative path, and signoff's faults check runs the ptap ring rule on it. Its copy fails
        LVS as well, because the ring is the pair's only substrate tie (see section 4, Cover
-       added with the input pair). The cascode and short faults (step 5, block ota_fc) and
-       the C1 fault (step 6, sc_core and block integrator) are not built yet.
+       added with the input pair). The cascode fault of signoff/integrator.toml remakes the
+       sized netlist and the block in the copy with relative paths and fails
+       spec:ota_dc_gain, and its copy, drawn outside CI, passed signoff's drc and lvs against
+       its own schematic. The short fault remakes the block and fails lvs. The C1 fault
+       (step 6, sc_core and block integrator) is not built yet.
    * - DR-3
      - high
      - With KLAYOUT_PATH unset or the kit named ``nokit``, every device would be drawn by
@@ -150,8 +154,8 @@ The fourteen findings are listed below with the severity given in Design review 
        at vcm - 0.2 V, vcm and vcm + 0.2 V, and chooses the cascode and mirror lengths from it.
        It simulates the sized schematic at that point with ota_ac, and
        tests/test_size_integrator.py checks that the budget line and the three measurements
-       are there. The extracted OTA (step 5, block ota_fc) and the crossings (step 7, sim)
-       are not built yet.
+       are there. signoff measures 71.06 dB at fast and 85 C on the extracted block. The
+       crossings (step 7, sim) are not run yet.
    * - DR-11
      - medium
      - ``gonlay sim`` was a foreground sweep longer than a shell command may run. Its 174
@@ -187,7 +191,8 @@ The fourteen findings are listed below with the severity given in Design review 
        mismatch sigma comes to about 0.055 %, inside 0.1 %.
      - None is needed, because the plan is sound on all three points.
      - The Ron figure is confirmed by tgate_ron on the extracted tgate (89.38 kohm at slow and
-       -40 C), and the gm ro figure is to be confirmed by ota_ac and the cascode fault (step 5, block ota_fc). For the
+       -40 C), and the gm ro figure by the cascode fault, whose extracted copy reads 55.3 dB
+       at slow and 85 C against 71.06 dB for the block as sized. For the
        ratio sigma, the step 1 run of ``signoff run signoff/prims.toml`` measured 0.0583 %
        over 40 samples against the hand estimate of about 0.055 %.
 
@@ -322,7 +327,8 @@ and primitive steps). They are listed below with their cover.
        choice meets the rows.
      - tests/test_size_integrator.py fixes both cascode lengths at the kit's minimum (0.13 um)
        in a copy of the design file and checks that the netlist is written and the gain miss
-       is listed. The fault itself comes with step 5, block ota_fc.
+       is listed. The fault cascode_l_minimum of signoff/integrator.toml builds this way
+       (DR-20).
 
 
 4 Cover added with the input pair
@@ -379,7 +385,12 @@ with their cover.
        sizing that searches the other lengths again wins gain back, so the cascode fault can
        be planted so that it is not caught.
      - The fault fixes both cascode roles at 0.13 um and pins every other size.
-     - Not built yet (step 5, block ota_fc).
+     - tests/faults/cascode_l_minimum.patch fixes fold_cascode and load_cascode at 0.13 um
+       and pins every other role to the committed devices section. The test
+       test_cascode_fault_copy_misses_the_gain_row of tests/test_size_integrator.py applies
+       the patch to a copy and checks that ``gonlay size`` predicts at most 57 dB (55.5 dB) and
+       lists the miss. signoff's faults check catches the fault by spec:ota_dc_gain (55.3 dB
+       at slow and 85 C on the extracted copy).
    * - DR-21
      - medium
      - The step formula read -200 % on negative steps, and the mean i(vdd) is negative.
@@ -404,7 +415,12 @@ with their cover.
      - A two-row common-centroid order has no centre cell for a role of one unit, and the
        bias mirror must fold to keep the block within 3:1.
      - A leaf with an odd role folds into an odd number of rows.
-     - Not built yet (step 5, block ota_fc).
+     - ``gonlay prim mirror --rows N`` cuts the palindrome order into N rows, which puts a
+       one-unit device in the centre cell of an odd row count and refuses it with an even
+       one. The bias mirror is drawn as 3 x 7 (TRTTPRT, TRTGTRT, TRPTTRT), and
+       tests/test_mirror.py checks every device's two-dimensional centroid in both arrays,
+       the generator unit in the centre cell and the refusals. The block is 1.99 times as
+       wide as high, which tests/test_block_ota.py holds to at most 3.
 
 
 7 Cover added with the switch cells
@@ -425,3 +441,26 @@ The extracted netlists give some devices junction areas that the drawn diffusion
 (tgate's NMOS dummy on b has as = 7.92 um2 and ps = 58.7 um, where the drawn NMOS diffusions on
 b come to about 0.7 um2). The droop rows are met with these netlists, and the cause has not been
 traced.
+
+
+8 Cover added with the OTA block
+================================
+
+The block step found three faults of its own, each mended with its case. The mirror generator
+ran every drain up past its gate contact, which at the 0.13 um cascodes of the cascode fault
+merged the drains of the load and the folding sources with their gates: the faulted copy failed
+LVS with out joined to pmos_gate, pmos_cascode_gate and mirror_in. A row whose gate brings the
+contact within Metal1 spacing of the drain stripe now takes its drains down, and
+tests/test_mirror.py draws such a row. The sizing drew the pair as one finger per unit while
+the pair generator draws two, and sized the generator at 0.26 um, which the kit's PCell widens.
+The devices section now gives each role's finger count, every finger is at least 0.3 um, and
+tests/test_block_ota.py checks that the drawn schematic holds exactly the sized devices and the
+dummies. gonlay/size and gonlay/prim imported each other. The roles and the common-centroid
+orders now live in gonlay/roles.py, and tests/test_roles.py checks that neither gonlay/size
+nor gonlay/roles imports gonlay/prim.
+
+signoff's LVS passed a folded mirror while its schematic held 8 dummies fewer than the layout,
+apparently because netgen merges parallel dummies whose terminals are all on the supply. The
+schematic now lists every drawn dummy, and tests/test_block_ota.py counts them, but signoff's
+LVS alone does not catch a wrong count of such dummies.
+

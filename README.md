@@ -5,10 +5,10 @@ into DRC- and LVS-clean cells on laygo2 templates and grids, and the cells are c
 ngspice over corners and mismatch after extraction. The first block is a stray-insensitive
 switched-capacitor integrator with a folded-cascode OTA, clocked at 50 kHz for microwatt sensor
 front ends. The common-centroid capacitor array `cap_cc` that sets the gain C1/C2, the
-OTA's input pair `pair`, its cascoded current mirrors `mirror` and `mirror_p`, and the
-integrator's switches `tgate` and `tgate_vg` are drawn and signed off now. The OTA is sized by
-`gonlay size`, and signoff holds its schematic to the OTA's rows until it is drawn. The switches
-are sized by the same command, which divides the per-cycle offset at zero input among the OTA,
+OTA's input pair `pair`, its cascoded current mirrors `mirror` and `mirror_p`, the
+integrator's switches `tgate` and `tgate_vg`, and the OTA itself, `ota_fc`, are drawn and signed
+off now. The OTA is sized by `gonlay size` and drawn by `gonlay block ota_fc` from its sized
+netlist. The switches are sized by the same command, which divides the per-cycle offset at zero input among the OTA,
 the switches' charge and leakage. The other cells are listed in `signoff/pending`.
 
 ## 1 Set-up
@@ -454,7 +454,8 @@ finger with its gate on vss and both sides on tail closes each end.
 `--units`, `--w` and `--l` override the sizing, and `--interdigitate` defaults to the sizing's
 order. A longer row repeats the pattern mirrored (ABAB with 4 units per device is ABABBABA). A
 pattern with letters other than A and B, unequal counts of A and B, a unit count that the
-pattern does not divide, or two centroids that differ is refused, as is an unknown guard kind.
+pattern does not divide, or two centroids that differ is refused, as is an unknown guard kind
+and any ring but ptap, because an NMOS pair must sit in a ptap ring tied to vss.
 A missing sizing file names `gonlay size integrator`, and a missing key is named in full (for
 example devices.pair.w_um).
 
@@ -581,10 +582,94 @@ gm/Id 25 and L = 10 um keeps about 0.13 V on the diode there, and narrow cascode
 and L = 8 um follow the output less, which gives 0.64 %. A lower gm/Id would ease the ratio error
 further, but the 250 nA reference then gives too little area at L = 10 um for the sigma row.
 
-## 9 Guard rings and the kit's rules
+## 9 Folded-cascode OTA block
+
+`gonlay block ota_fc --from build/ota_fc.spice --rows 3` draws the OTA whole from the sized
+subcircuit. It reads the `* gonlay: role` lines and the instances under them, checks them against
+the devices section of `build/size/integrator.json`, and draws each leaf with its primitive
+generator as a subcell of the block. The outputs are `build/block/ota_fc.gds`,
+`build/block/ota_fc.spice` and `build/block/ota_fc.json` (outline, area, leaf placement and every
+drop of the block wiring). The schematic repeats every device and dummy of every leaf as its
+leaf's subcircuit, names the generator in its header, and is committed as `cells/ota_fc.spice`,
+which signoff's rebuilt check compares with the built one. The whole block is realised in one
+KLayout run, and equal inputs give byte-identical GDS.
+
+The leaves are listed below with the block's net on each leaf port.
+
+| leaf | roles | generator | ring | nets |
+|------|-------|-----------|------|------|
+| ota_pair | pair | pair, ABBA, two fingers per unit | ptap | inp, inn, fold_a, fold_b, tail |
+| ota_bias | bias, bias_cascode | mirror, 6:12:2:1 with stacked cascodes, folded into 3 rows of 7 | ptap | ibias, tail, pmos_gate, pmos_cascode_gate |
+| ota_load | load, load_cascode | mirror, 2:2 with stacked cascodes | ptap | mirror_in, out |
+| ota_fold | fold, fold_cascode | mirror, 2:8:8 with port cascodes 2:2:2 and the replica | ntap | pmos_gate, pmos_cascode_gate, generator_source, mirror_in, out, fold_a, fold_b |
+| ota_gen | generator | one PMOS of 0.32/10 um | ntap | generator_source, pmos_cascode_gate |
+
+The floorplan is shown below, drawn by `doc/floorplan.py` from the GDS of commit 9b4de2c. The
+NMOS leaves stand in three tiers on a vss rail at the bottom (bias, then load, then pair) and
+the PMOS leaves in one tier under a vdd rail at the top. The pair, the load and the folding
+sources are centred on the block's vertical axis. Between the NMOS and PMOS tiers lies a channel
+with one Metal3 track per net. Each leaf pin is reached by a Via2 and Via3 stack on its Metal2
+track and a Metal4 drop to the net's channel track or rail, so the block wiring crosses the
+leaves only on Metal4. The narrowest pins choose their columns first, and fold_a and fold_b take
+columns at equal distances either side of the axis in the pair and in the folding sources, so
+the two folded branches are wired as mirror images.
+
+![ota_fc floorplan](doc/ota_fc_floorplan.png)
+
+Drawn in one row, the bias mirror is 258 um wide and made the block 3.15 times as wide as high.
+`gonlay prim mirror --rows N` folds a mirror and its cascodes into N rows with a two-dimensional
+common centroid: the one-dimensional palindrome order is cut into N rows, so that a half turn
+maps the array onto itself and the single generator unit of an odd row count lands in the centre
+cell (TRTTPRT, TRTGTRT and TRPTTRT for the bias mirror, DR-23). A ratio whose units the rows do
+not divide, or a device of one unit in an even number of rows, is refused. Folded into three
+rows, the block is 204.7 x 103.0 um (21082 um2, 1.99 times as wide as high). The folding
+sources' cascode row of 7 units cannot fold into equal rows, and the 186 um of that leaf now set
+the width. The area is a stretch row of `signoff/integrator.toml` (ota_area, at most
+10000 um2), which is missed. A mirror whose gate is too short for a drain to pass its gate
+contact at Metal1 spacing (the 0.13 um cascodes of the cascode fault) takes its drains down to
+the tracks below the row.
+
+The sizing now writes what the leaves draw. The devices section and the role lines give each
+role's finger count (two for the pair, one elsewhere), and every finger is at least the 0.3 um
+that the kit's PCell draws faithfully. The generator, formerly 0.26/8 um, is 0.32/10 um, the
+design file's generator length being 10 um. tests/test_block_ota.py checks that the drawn
+schematic holds exactly the sized devices plus 22 dummies.
+
+The figures below are from `signoff run signoff/integrator.toml` at commit 9b4de2c, on the
+extracted block, beside `signoff sim` of the same rows on `cells/ota_fc.spice` at the same
+corners, with 40 fixed-seed mismatch samples for the sigma.
+
+| row | limit | schematic | extracted | where |
+|-----|-------|-----------|-----------|-------|
+| ota_dc_gain | at least 60 dB | 71.01 dB | 71.06 dB | fast, 85 C |
+| ota_offset_sigma | at most 2 mV | 1.292 mV | 1.105 mV | typ, 85 C |
+| ota_area (stretch) | at most 10000 um2 | | 21288 um2, missed | layout |
+
+The gain moves by 0.05 dB, because the block wiring only adds capacitance and a DC gain at 1 Hz
+does not see it. The sigma differs by 15 %. The extracted netlist names and orders its devices
+otherwise, so each seed draws other deviations, and a sigma from 40 samples has a standard error
+of about 11 %, which covers most of the difference. Both are within their rows.
+
+Two planted faults belong to the block, and signoff's faults check catches both in the run
+above. cascode_l_minimum fixes both cascode roles at 0.13 um and pins every other role to the
+committed devices section in `designs/integrator.yaml`, and its build remakes the sized netlist
+and the block. `gonlay size` then predicts 55.5 dB against the 60 dB row, and signoff measures
+55.3 dB at slow and 85 C on the extracted copy. The copy was also drawn outside CI and passed
+signoff's drc and lvs against its own schematic, so the gain row and not LVS catches it.
+ota_out_folded_short runs the out channel track on over a fold_b drop with a Via3 where they
+cross, and LVS finds out joined to the folded node.
+
+A device with no role line, a role line whose unit counts differ from its instances, an instance
+with m=, an unknown model, a missing `--from` file and a devices section without a role are
+refused with a message, and nothing is written (tests/cases/block_netlist_bad.yaml and
+tests/test_block_ota.py). With the harvested templates cached, `gonlay block ota_fc` took 4.8 s
+on all cores and 4.1 s under `taskset -c 0,1` at commit 9b4de2c, and 47 s either way from an
+empty cache, because every leaf's PCells and ring bars are harvested once.
+
+## 10 Guard rings and the kit's rules
 
 Each kind of guard ring has its own rule in rules/, and `make rules` runs both on every MOS cell
-(pair, mirror, mirror_p, tgate and tgate_vg), as CI does. The ptap ring rule, `rules/ptap_ring.py`, passes only
+(pair, mirror, mirror_p, tgate and tgate_vg) and on the block ota_fc, as CI does. The ptap ring rule, `rules/ptap_ring.py`, passes only
 when every NMOS gate lies in the hole of a closed, contacted ptap ring with a closed Metal1
 loop, and when every ptap reaches the cell's vss label through metal and vias alone, never
 through the substrate. The n-well ring rule, `rules/ntap_ring.py`, asks the same of every PMOS
@@ -599,7 +684,7 @@ check of its own for a rule of that deck. The generators place substrate and wel
 the latch-up rules hold by construction, because every device sits inside its own ring, and the
 deck reports no latch-up violation on pair, mirror, mirror_p, tgate or tgate_vg.
 
-## 10 Layout of the repository
+## 11 Layout of the repository
 
 The folders are used as below.
 
@@ -607,7 +692,9 @@ The folders are used as below.
 |----------------|----------|
 | gonlay/tech    | SG13G2 layers, rule values with their rule names, track grids and via templates |
 | gonlay/klayout | scripts run by `klayout -zz -r` (harvest, realise) and their callers |
-| gonlay/prim    | primitive generators (capcc, pair, mirror, tgate), MOS rows, tap rings, routing on grids, common-centroid patterns |
+| gonlay/prim    | primitive generators (capcc, pair, mirror, tgate, single), MOS rows, tap rings, routing on grids |
+| gonlay/block   | the sized-netlist reader and the block ota_fc |
+| gonlay/roles.py | the OTA's roles and the common-centroid orders, read by prim, size and block |
 | gonlay/size    | relations of the notes and their worked values, MOS tables and Pelgrom constants, switch constants, OTA and switch sizing, the budgets and their comparison with ngspice |
 | gonlay/sim     | the project's own ngspice runs (headers, run folders, one thread each), the extracted switches against the sizing |
 | designs        | designer's choices |
@@ -615,5 +702,5 @@ The folders are used as below.
 | benches        | ngspice decks shared by signoff and the tests |
 | rules          | the ptap ring rule |
 | signoff        | configurations, the locked limits and `pending` |
-| doc            | the table of the design review |
+| doc            | the table of the design review, the block floorplan and its script |
 | tests          | pytest, with own inputs in tests/cases and planted faults in tests/faults |
