@@ -704,3 +704,4 @@ The folders are used as below.
 | signoff        | configurations, the locked limits and `pending` |
 | doc            | the table of the design review, the block floorplan and its script |
 | tests          | pytest, with own inputs in tests/cases and planted faults in tests/faults |
+| benchmarks     | measurements of speed that gate nothing (`threads.py`: CPU over wall time of one ngspice run) |
