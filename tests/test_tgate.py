@@ -290,12 +290,7 @@ def test_equal_inputs_equal_bytes(cells, tmp_path, template_cache):
 BAD = yaml.safe_load((CASES / "tgate_bad_input.yaml").read_text())
 
 
-def bad_case(case):
-    marks = [pytest.mark.xfail(strict=True, reason=case["xfail"])] if "xfail" in case else []
-    return pytest.param(case, id=case["name"], marks=marks)
-
-
-@pytest.mark.parametrize("case", [bad_case(case) for case in BAD])
+@pytest.mark.parametrize("case", BAD, ids=[case["name"] for case in BAD])
 def test_bad_input(tmp_path, case):
     output = tmp_path / "out" / "tgate"
     sizing = ROOT / case.get("sizing", "tests/cases/tgate/sizing.json")

@@ -1,10 +1,7 @@
 # ----------------------------------------------------------------------------
 # ota_fc.py  the folded-cascode OTA from its leaves
 # ----------------------------------------------------------------------------
-import json
-import os
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect
@@ -12,8 +9,8 @@ from laygo2.object.physical import Rect
 from .. import __version__
 from .. import layout as layout_export
 from ..errors import GonlayError
-from ..klayout import run as klayout_run
 from ..prim import mirror, pair, single, sizing
+from ..prim import output as output_files
 from ..prim.wiring import Wiring
 from . import netlist as sized_netlist
 
@@ -22,7 +19,6 @@ PORTS = ["vdd", "vss", "ibias", "inp", "inn", "out"]
 PCELL_MIN_FINGER_UM = 0.3     # the kit's PCell widens a narrower finger
 
 LEAF_GAP_NM = 2000            # outline to outline, rings and NWell margins included
-NWELL_MARGIN_NM = 240         # NWell beyond an ntap ring
 RAIL_GAP_NM = 1500            # rail edge to the nearest leaf outline
 CHANNEL_GAP_NM = 1500         # channel's outer tracks to the leaves beside it
 PAD_LENGTH_NM = 500           # Metal3 pad of a via stack, long enough for the least area
@@ -66,12 +62,6 @@ class Drop:
 # ----------------------------------------------------------------------------
 # leaves
 # ----------------------------------------------------------------------------
-def _outline(guard, kind):
-    x0, y0, x1, y1 = guard.outer
-    margin = NWELL_MARGIN_NM if kind == "pmos" else 0
-    return (x0 - margin, y0 - margin, x1 + margin, y1 + margin)
-
-
 def plan_leaves(subcircuit, data, sizing_path, tech, cache_dir, command, rows=1):
     """Every leaf drawn by its generator, with its ports on the block's nets."""
     sized_netlist.check_devices(subcircuit, data, sizing_path)
@@ -93,7 +83,7 @@ def plan_leaves(subcircuit, data, sizing_path, tech, cache_dir, command, rows=1)
     leaves.append(Leaf("ota_pair", "pair", "nmos", 2, dict(zip(pair.PORTS, [
         "inp", "inn", "fold_a", "fold_b", "tail", "vss"]))))
     leaves[-1].program, leaves[-1].design, guard = pair.draw(drawn, tech, cache_dir)
-    leaves[-1].outline, leaves[-1].text = _outline(guard, "nmos"), pair.netlist(drawn)
+    leaves[-1].outline, leaves[-1].text = guard.extent, pair.netlist(drawn)
 
     bias = mirror.plan(sizing_path, kind="nmos", cascode=True, dummies=1, cell="ota_bias", command=command,
                        **({"rows": rows} if rows != 1 else {}))
@@ -104,7 +94,7 @@ def plan_leaves(subcircuit, data, sizing_path, tech, cache_dir, command, rows=1)
                           f"reference, tail, pmos_reference and generator")
     leaves.append(Leaf("ota_bias", "bias", "nmos", 0, {port: names[port] for port in bias.ports}))
     leaves[-1].program, leaves[-1].design, guard, _ = mirror.draw(bias, tech, cache_dir)
-    leaves[-1].outline, leaves[-1].text = _outline(guard, "nmos"), mirror.netlist(bias)
+    leaves[-1].outline, leaves[-1].text = guard.extent, mirror.netlist(bias)
 
     load_units = roles["load"].units
     if load_units.get("a") != load_units.get("b") or set(load_units) != {"a", "b"}:
@@ -114,7 +104,7 @@ def plan_leaves(subcircuit, data, sizing_path, tech, cache_dir, command, rows=1)
     leaves.append(Leaf("ota_load", "load", "nmos", 1, dict(zip(load.ports, ["mirror_in", "out", "load_b",
                                                                              "vss"]))))
     leaves[-1].program, leaves[-1].design, guard, _ = mirror.draw(load, tech, cache_dir)
-    leaves[-1].outline, leaves[-1].text = _outline(guard, "nmos"), mirror.netlist(load)
+    leaves[-1].outline, leaves[-1].text = guard.extent, mirror.netlist(load)
 
     fold = mirror.plan(sizing_path, kind="pmos", cascode=True, dummies=1, cell="ota_fold", command=command)
     if fold.ports != ["ref", "cg", "rep", "out1", "out2", "mid1", "mid2", "vdd"]:
@@ -122,14 +112,14 @@ def plan_leaves(subcircuit, data, sizing_path, tech, cache_dir, command, rows=1)
     leaves.append(Leaf("ota_fold", "fold", "pmos", 3, dict(zip(fold.ports, [
         "pmos_gate", "pmos_cascode_gate", "generator_source", "mirror_in", "out", "fold_a", "fold_b", "vdd"]))))
     leaves[-1].program, leaves[-1].design, guard, _ = mirror.draw(fold, tech, cache_dir)
-    leaves[-1].outline, leaves[-1].text = _outline(guard, "pmos"), mirror.netlist(fold)
+    leaves[-1].outline, leaves[-1].text = guard.extent, mirror.netlist(fold)
 
     generator = roles["generator"]
     triode = single.plan("ota_gen", "pmos", generator.w_um, generator.l_um, "generator_source",
                          "pmos_cascode_gate", command=command)
     leaves.append(Leaf("ota_gen", "gen", "pmos", 3, dict(zip(triode.ports, triode.ports))))
     leaves[-1].program, leaves[-1].design, guard = single.draw(triode, tech, cache_dir)
-    leaves[-1].outline, leaves[-1].text = _outline(guard, "pmos"), single.netlist(triode)
+    leaves[-1].outline, leaves[-1].text = guard.extent, single.netlist(triode)
     return leaves
 
 
@@ -268,7 +258,7 @@ def routed_nets(leaves):
     return [net for net in sorted(counts) if (counts[net] > 1 or net in PORTS) and net not in ("vdd", "vss")]
 
 
-def draw(leaves, tech, cache_dir):
+def draw(leaves, tech):
     track = tech.grid("block_track")
     drop = tech.grid("block_drop")
     rail = tech.grid("block_rail")
@@ -386,26 +376,7 @@ def build(source, sizing_path, output, tech, cache_dir, command="", rows=1):
         raise GonlayError(f"{source}: .subckt {CELL} has ports {subcircuit.ports}, not {PORTS}")
     data = sizing.load(sizing_path)
     leaves = plan_leaves(subcircuit, data, sizing_path, tech, cache_dir, command, rows=rows)
-    program, drops, outline, channel = draw(leaves, tech, cache_dir)
-
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    gds = output.with_suffix(".gds")
-    written = []
-    try:
-        klayout_run.realise(program, gds)
-        written.append(gds)
-        texts = ((".spice", schematic(leaves, command)),
-                 (".json", json.dumps(summarise(leaves, outline, drops, channel, source, sizing_path), indent=1,
-                                      sort_keys=True) + "\n"))
-        for suffix, content in texts:
-            path = output.with_suffix(suffix)
-            partial = path.with_name(path.name + ".partial")
-            partial.write_text(content)
-            os.replace(partial, path)
-            written.append(path)
-    except BaseException:
-        for path in written:
-            path.unlink(missing_ok=True)
-        raise
-    return gds, summarise(leaves, outline, drops, channel, source, sizing_path)
+    program, drops, outline, channel = draw(leaves, tech)
+    summary = summarise(leaves, outline, drops, channel, source, sizing_path)
+    gds = output_files.write_cell(program, output, schematic(leaves, command), summary)
+    return gds, summary

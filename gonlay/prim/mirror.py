@@ -29,7 +29,6 @@ DUMMY = "D"
 OUTPUT_LETTERS = "ABCEFGHIJKLMNOPQSTUWXYZ"
 
 UNIT_GAP_NM = 300        # Activ to Activ between units, pSD of neighbours merges
-NWELL_MARGIN_NM = 240    # NWell beyond the ntap ring, as the ntap1 PCell draws it
 
 
 @dataclass
@@ -550,10 +549,6 @@ def draw(mirror, tech, cache_dir):
         spans[key] += [0, last]
         for column in (0, last):
             wiring.via((column, row_index[key]), supply)
-    if mirror.guard == "ntap":
-        x0, y0, x1, y1 = guard.outer
-        design.append(Rect(xy=[[x0 - NWELL_MARGIN_NM, y0 - NWELL_MARGIN_NM],
-                               [x1 + NWELL_MARGIN_NM, y1 + NWELL_MARGIN_NM]], layer=["NWell", "drawing"]))
 
     # ---- tracks, one column longer where a single via would leave too little metal
     extents = {}

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 from dataclasses import dataclass
 
+from laygo2.object.physical import Rect
+
 from ..errors import GonlayError
 from .mos import microns
 from .wiring import Wiring
@@ -12,6 +14,7 @@ from .wiring import Wiring
 KINDS = {"ptap": ("ptap1", 780, "tap_ring"), "ntap": ("ntap1", 1000, "ntap_ring")}
 
 CLEARANCE_NM = 1000     # from the ring's inner Activ edge to anything inside
+NWELL_MARGIN_NM = 240   # NWell beyond an ntap ring, as the ntap1 PCell draws it
 STEP = 10
 CONT_SPACE_NM = 180     # Cnt.b
 
@@ -40,6 +43,13 @@ class Ring:
     def outer(self):
         half = self.bar // 2
         return (self.left - half, self.bottom - half, self.right + half, self.top + half)
+
+    @property
+    def extent(self):
+        """Outer edge of the ring and, for an ntap ring, of the NWell around it."""
+        margin = NWELL_MARGIN_NM if self.kind == "ntap" else 0
+        x0, y0, x1, y1 = self.outer
+        return (x0 - margin, y0 - margin, x1 + margin, y1 + margin)
 
 
 def check_kind(kind):
@@ -123,4 +133,9 @@ def draw(design, tech, cache_dir, ring, net):
                              [(ring.bottom, track["width"]), (ring.top, track["width"])], "via1",
                              track["layer"], track["layer"])
     Wiring(design, loop).route([(0, 0), (1, 0), (1, 1), (0, 1), (0, 0)], net)
+
+    # one NWell over an ntap ring and everything inside it
+    if ring.kind == "ntap":
+        x0, y0, x1, y1 = ring.extent
+        design.append(Rect(xy=[[x0, y0], [x1, y1]], layer=["NWell", "drawing"]))
     return ring

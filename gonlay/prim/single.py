@@ -17,7 +17,6 @@ KINDS = {
     "nmos": {"supply": "vss", "guard": "ptap", "model": "sg13_lv_nmos"},
     "pmos": {"supply": "vdd", "guard": "ntap", "model": "sg13_lv_pmos"},
 }
-NWELL_MARGIN_NM = 240    # NWell beyond the ntap ring, as the ntap1 PCell draws it
 
 
 @dataclass
@@ -124,10 +123,6 @@ def draw(single, tech, cache_dir):
     last = len(columns) - 1
     for column in (0, last):
         wiring.via((column, row_index[supply]), supply)
-    if single.kind == "pmos":
-        x0, y0, x1, y1 = guard.outer
-        design.append(Rect(xy=[[x0 - NWELL_MARGIN_NM, y0 - NWELL_MARGIN_NM],
-                               [x1 + NWELL_MARGIN_NM, y1 + NWELL_MARGIN_NM]], layer=["NWell", "drawing"]))
 
     # ---- tracks and pins across the ring's inside
     for net in (single.gate, single.drain, supply):

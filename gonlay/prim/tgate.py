@@ -44,7 +44,6 @@ ROWS_BELOW = ["a", "b"]
 CLOCK_ROWS = {True: ["clkb", "clk"], False: ["clk", "clkb"]}
 
 RING_GAP_NM = 600        # ptap ring to ntap ring, which holds NW.f with the NWell margin
-NWELL_MARGIN_NM = 240    # NWell beyond the ntap ring, as the ntap1 PCell draws it
 
 
 @dataclass
@@ -220,7 +219,7 @@ def draw(gate, tech, cache_dir):
     left = 0
     for kind in gate.kinds:
         reach = ring.CLEARANCE_NM + ring.KINDS[KINDS[kind]["guard"]][1] + ring.STEP
-        margin = NWELL_MARGIN_NM if kind == "pmos" else 0
+        margin = ring.NWELL_MARGIN_NM if kind == "pmos" else 0
         x = left + margin + reach
         for _, row in rows[kind]:
             row.x = x - row.bbox[0]
@@ -280,7 +279,7 @@ def draw(gate, tech, cache_dir):
                 wiring.route([(column, row_index["inside"]), (column, row_index[net])], net, vias=[False, True])
                 spans.setdefault(net, []).append(column)
 
-        # ---- ring, NWell around the ntap ring
+        # ---- ring, and one pSD over the PMOS devices
         guard = guards[kind]
         supply = KINDS[kind]["supply"]
         ring.draw(design, tech, cache_dir, guard, supply)
@@ -299,9 +298,6 @@ def draw(gate, tech, cache_dir):
             design.append(Rect(xy=[[min(box[0] for box in boxes), min(box[1] for box in boxes)],
                                    [max(box[2] for box in boxes), max(box[3] for box in boxes)]],
                                layer=["pSD", "drawing"]))
-            x0, y0, x1, y1 = guard.outer
-            design.append(Rect(xy=[[x0 - NWELL_MARGIN_NM, y0 - NWELL_MARGIN_NM],
-                                   [x1 + NWELL_MARGIN_NM, y1 + NWELL_MARGIN_NM]], layer=["NWell", "drawing"]))
 
     # ---- rails of unused supplies, and of a clock that no gate takes, run across the cell
     for net in gate.rails + [net for net in gate.clocks if net not in spans]:
