@@ -700,7 +700,7 @@ The folders are used as below.
 | designs        | designer's choices |
 | cells          | committed schematics, generated ones marked with their generator |
 | benches        | ngspice decks shared by signoff and the tests |
-| rules          | the ptap ring rule |
+| rules          | the ptap and n-well ring rules and their shared part |
 | signoff        | configurations, the locked limits and `pending` |
 | doc            | the table of the design review, the block floorplan and its script |
 | tests          | pytest, with own inputs in tests/cases and planted faults in tests/faults |
