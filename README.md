@@ -199,7 +199,11 @@ short of Vds and the output branches carry more current than planned.
 
 `signoff run signoff/integrator.toml` holds the schematic to the OTA's rows until the layout
 exists. At commit 5152d1e it gave ota_dc_gain/schematic 70.96 dB at worst (fast, 85 C) and
-ota_offset_sigma/schematic 1.266 mV at worst (typ, 85 C, 40 samples), both met.
+ota_offset_sigma/schematic 1.266 mV at worst (typ, 85 C, 40 samples), both met. Since the pair
+is drawn with two fingers per unit and the generator at 0.32/10 um (section 9), the same
+`gonlay size` run in the `.ci/run` of commit d64fe64 measures 58.37 dB for gain_error and
+1.504 mV for ota_offset_sigma on its 40 samples, against 1.26 mV predicted and inside the
+prediction's 30 % tolerance. Section 9 gives signoff's figures of the drawn block.
 
 ## 6 Switches and the per-cycle offset
 
@@ -294,16 +298,18 @@ predicted and measured parts in mV.
 
 | point | OTA, predicted | OTA, measured | switches, predicted | switches, measured | OTA input, predicted | OTA input, measured | delta, predicted | delta, measured |
 |-------|------|------|------|------|------|------|------|------|
-| tt, 27 C, 1.2 V | -0.023 | -0.023 | -0.006 | -0.006 | +0.009 | +0.004 | -0.021 | -0.025 |
-| ss, -40 C, 1.08 V | +0.007 | +0.008 | +0.000 | +0.000 | +0.005 | +0.003 | +0.013 | +0.012 |
-| ff, 85 C, 1.32 V | -0.080 | -0.121 | -0.140 | -0.130 | -0.048 | -0.055 | -0.269 | -0.306 |
-| ff, 85 C, 1.08 V | -0.085 | -0.127 | +0.007 | +0.008 | +0.022 | +0.020 | -0.056 | -0.100 |
-| tt, 85 C, 1.2 V | -0.049 | -0.054 | -0.004 | -0.004 | +0.005 | +0.003 | -0.049 | -0.055 |
+| tt, 27 C, 1.2 V | -0.023 | -0.023 | -0.006 | -0.006 | +0.009 | +0.007 | -0.021 | -0.022 |
+| ss, -40 C, 1.08 V | +0.007 | +0.008 | +0.000 | +0.000 | +0.005 | +0.004 | +0.013 | +0.013 |
+| ff, 85 C, 1.32 V | -0.080 | -0.121 | -0.140 | -0.130 | -0.048 | -0.047 | -0.268 | -0.298 |
+| ff, 85 C, 1.08 V | -0.085 | -0.127 | +0.007 | +0.008 | +0.023 | +0.028 | -0.055 | -0.091 |
+| tt, 85 C, 1.2 V | -0.049 | -0.054 | -0.004 | -0.004 | +0.005 | +0.006 | -0.049 | -0.052 |
 
 The measured systematic offset of the OTA is 50 % above its prediction at ff and 85 C, inside the
 0.1 mV tolerance of part 1. The pair keeps what the worse of the two leaves of the OTA's
-allotment, 0.15 - 0.127 = 0.022 mV. signoff's [limits] holds only its own bars, so the project's
-own row pair_offset_share in `signoff/prims.toml` holds pair_dc.vos_mv to -0.022 to 0.022 mV.
+allotment, 0.15 - 0.1267 = 0.0233 mV. signoff's [limits] holds only its own bars, so the
+project's own row pair_offset_share in `signoff/prims.toml` holds pair_dc.vos_mv to -0.022 to
+0.022 mV, the share of the run at commit 03fd4fc, which is inside today's share and which
+tests/test_size_switches.py holds to be so.
 The switches' charge share tightens the pedestal rows of the drawn switches (section 6.4).
 
 ### 6.3 Switch benches
@@ -329,11 +335,13 @@ gate current at the Vgs of the OTA model) with ota_mc. Every one of the 38 compa
 below lies inside its tolerance. Ron agrees within 0.6 % at the peak and 2.2 % at vcm, the
 pedestal within 0.036 mV (inside the split allowance), the droop within 17 % (tolerance 25 %),
 delta within 0.011 mV (inside the allowance and a quarter of the leakage) and the OTA's input
-current within 0.35 pA (2.39 pA predicted and 2.74 pA measured at ff, 85 C and 1.32 V).
+current within 0.26 pA (-1.13 pA predicted and -1.39 pA measured at ff, 85 C and 1.08 V).
 
 The figures of this section are printed by `gonlay size integrator --cs 1p --ci 1p --fc 50k
---eps 1e-3 --itot 3u` at commit 03fd4fc, and the signoff figures are from `signoff run
-signoff/prims.toml` at the same commit.
+--eps 1e-3 --itot 3u` in the `.ci/run` of a clean clone at commit d64fe64, and the signoff
+figures are from `signoff run signoff/prims.toml` at commit 03fd4fc. Between the two the pair
+was drawn with two fingers per unit and the generator resized (section 9), which moved the OTA's
+input current and the measured delta by at most 0.009 mV.
 
 ### 6.4 Switch cells
 
