@@ -59,9 +59,10 @@ The fourteen findings are listed below with the severity given in Design review 
        relative path, and signoff's faults check runs the ptap ring rule on it. Its copy fails
        LVS as well, because the ring is the pair's only substrate tie (see section 4, Cover
        added with the input pair). The cascode fault of signoff/integrator.toml remakes the
-       sized netlist and the block in the copy with relative paths and fails
-       spec:ota_dc_gain, and its copy, drawn outside CI, passed signoff's drc and lvs against
-       its own schematic. The short fault remakes the block and fails lvs. The C1 fault
+       sized netlist, the block and its committed schematic in the copy with relative paths
+       and fails spec:ota_dc_gain. test_fault_copy_passes_lvs of tests/test_fault_copies.py
+       plants it in a copy of the project, runs its build and shows that signoff's lvs passes
+       on the copy. The short fault remakes the block and fails lvs. The C1 fault
        (step 6, sc_core and block integrator) is not built yet.
    * - DR-3
      - high

@@ -662,8 +662,10 @@ Two planted faults belong to the block, and signoff's faults check catches both 
 above. cascode_l_minimum fixes both cascode roles at 0.13 um and pins every other role to the
 committed devices section in `designs/integrator.yaml`, and its build remakes the sized netlist
 and the block. `gonlay size` then predicts 55.5 dB against the 60 dB row, and signoff measures
-55.3 dB at slow and 85 C on the extracted copy. The copy was also drawn outside CI and passed
-signoff's drc and lvs against its own schematic, so the gain row and not LVS catches it.
+55.3 dB at slow and 85 C on the extracted copy. Because the fault is a change of design, its
+build also copies the drawn schematic onto `cells/ota_fc.spice`, as a designer would commit it.
+tests/test_fault_copies.py plants the fault in a copy of the project, runs its build and shows
+that signoff's lvs passes on the copy, so the gain row and not LVS catches it.
 ota_out_folded_short runs the out channel track on over a fold_b drop with a Via3 where they
 cross, and LVS finds out joined to the folded node.
 
