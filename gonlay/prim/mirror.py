@@ -13,7 +13,7 @@ from ..errors import GonlayError
 from ..roles import ROLES, centroid, centroid_order, fold
 from . import mos, ring, sizing
 from . import output as output_files
-from .wiring import Wiring
+from .wiring import cell_grids
 
 # supply, guard ring and sizing role of each polarity
 KINDS = {
@@ -488,16 +488,11 @@ def draw(mirror, tech, cache_dir):
                 centres[x + centre] = stripe["width"]
     columns = sorted(centres.items())
     column_index = {x: index for index, (x, _) in enumerate(columns)}
-    ordered_rows = sorted(rows_y.items(), key=lambda item: item[1])
-    row_index = {name: index for index, (name, _) in enumerate(ordered_rows)}
     if len(set(rows_y.values())) != len(rows_y):
         raise GonlayError("two track rows of the mirror fall on one height")
 
     design = Design(name=mirror.cell, libname="gonlay")
-    wiring = Wiring(design, tech.routing_grid("mirror", columns, [(y, track["width"]) for _, y in ordered_rows],
-                                              "via1", stripe["layer"], track["layer"]))
-    contacts = Wiring(design, tech.routing_grid("gate", columns, [(y, track["width"]) for _, y in ordered_rows],
-                                                "gate", stripe["layer"], "GatPoly"))
+    wiring, contacts, row_index = cell_grids(design, tech, "mirror", columns, rows_y, stripe, track)
 
     # ---- units
     spans = {}

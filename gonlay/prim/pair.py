@@ -11,7 +11,7 @@ from .. import layout as layout_export
 from ..errors import GonlayError
 from . import mos, ring, sizing
 from . import output as output_files
-from .wiring import Wiring
+from .wiring import cell_grids
 
 PORTS = ["inp", "inn", "drain_a", "drain_b", "tail", "vss"]
 GATE = {"A": "inp", "B": "inn", "D": "vss"}
@@ -174,13 +174,9 @@ def draw(pair, tech, cache_dir):
             gate_column.append(len(columns))
             columns.append((row.gate_centre(index), stripe["width"]))
     columns.append((guard.right, tech.grid(guard.track)["width"]))
-    ordered_rows = sorted(rows_y.items(), key=lambda item: item[1])
-    row_index = {name: index for index, (name, _) in enumerate(ordered_rows)}
-    grid_rows = [(y, track["width"]) for _, y in ordered_rows]
 
     design = Design(name=pair.cell, libname="gonlay")
-    wiring = Wiring(design, tech.routing_grid("mos", columns, grid_rows, "via1", stripe["layer"], track["layer"]))
-    contacts = Wiring(design, tech.routing_grid("gate", columns, grid_rows, "gate", stripe["layer"], "GatPoly"))
+    wiring, contacts, row_index = cell_grids(design, tech, "mos", columns, rows_y, stripe, track)
 
     # ---- device row
     placement = tech.placement_grid("row", mos.PLACEMENT_STEP, pitch, offset_y=row.y)

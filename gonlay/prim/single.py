@@ -10,7 +10,7 @@ from .. import __version__
 from .. import layout as layout_export
 from ..errors import GonlayError
 from . import mos, ring
-from .wiring import Wiring
+from .wiring import cell_grids
 
 # supply, guard ring and model of each polarity
 KINDS = {
@@ -90,14 +90,9 @@ def draw(single, tech, cache_dir):
     columns = sorted({guard.left: width, guard.right: width, row.stripes[0]: stripe["width"],
                       row.stripes[1]: stripe["width"], row.gate_centre(0): stripe["width"]}.items())
     column_index = {x: index for index, (x, _) in enumerate(columns)}
-    ordered_rows = sorted(rows_y.items(), key=lambda item: item[1])
-    row_index = {name: index for index, (name, _) in enumerate(ordered_rows)}
-    grid_rows = [(y, track["width"]) for _, y in ordered_rows]
 
     design = Design(name=single.cell, libname="gonlay")
-    wiring = Wiring(design, tech.routing_grid("single", columns, grid_rows, "via1", stripe["layer"],
-                                              track["layer"]))
-    contacts = Wiring(design, tech.routing_grid("gate", columns, grid_rows, "gate", stripe["layer"], "GatPoly"))
+    wiring, contacts, row_index = cell_grids(design, tech, "single", columns, rows_y, stripe, track)
 
     # ---- device
     placement = tech.placement_grid("row", mos.PLACEMENT_STEP, pitch, offset_y=row.y)

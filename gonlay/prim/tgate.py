@@ -14,7 +14,7 @@ from ..errors import GonlayError
 from ..size.switches import GRID_UM, KIT_MIN_LENGTH_UM, KIT_MIN_WIDTH_UM, POSITIONS
 from . import mos, ring, sizing
 from . import output as output_files
-from .wiring import Wiring
+from .wiring import Wiring, cell_grids
 
 PORTS = ["a", "b", "clk", "clkb", "vdd", "vss"]
 SWITCH = "S"
@@ -240,15 +240,9 @@ def draw(gate, tech, cache_dir):
                 columns[row.x + x] = stripe["width"]
     ordered_columns = sorted(columns.items())
     column_index = {x: index for index, (x, _) in enumerate(ordered_columns)}
-    ordered_rows = sorted(rows_y.items(), key=lambda item: item[1])
-    row_index = {name: index for index, (name, _) in enumerate(ordered_rows)}
-    grid_rows = [(y, track["width"]) for _, y in ordered_rows]
 
     design = Design(name=gate.cell, libname="gonlay")
-    wiring = Wiring(design, tech.routing_grid("tgate", ordered_columns, grid_rows, "via1", stripe["layer"],
-                                              track["layer"]))
-    contacts = Wiring(design, tech.routing_grid("gate", ordered_columns, grid_rows, "gate", stripe["layer"],
-                                                "GatPoly"))
+    wiring, contacts, row_index = cell_grids(design, tech, "tgate", ordered_columns, rows_y, stripe, track)
 
     spans = {}
     for kind in gate.kinds:

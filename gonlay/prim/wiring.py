@@ -51,3 +51,12 @@ class Wiring:
         pin = Pin(xy=[[x - half, y - half], [x + half, y + half]], layer=list(layer), name=net, netname=net)
         self.design.append(pin)
         return pin
+
+
+def cell_grids(design, tech, name, columns, rows_y, stripe, track):
+    """Track and gate-contact grids of a MOS cell on shared columns, and each named track's row."""
+    ordered_rows = sorted(rows_y.items(), key=lambda item: item[1])
+    grid_rows = [(y, track["width"]) for _, y in ordered_rows]
+    wiring = Wiring(design, tech.routing_grid(name, columns, grid_rows, "via1", stripe["layer"], track["layer"]))
+    contacts = Wiring(design, tech.routing_grid("gate", columns, grid_rows, "gate", stripe["layer"], "GatPoly"))
+    return wiring, contacts, {track_name: index for index, (track_name, _) in enumerate(ordered_rows)}
