@@ -8,7 +8,7 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, copy_kit_constants
 
 CONFIG = ROOT / "signoff" / "integrator.toml"
 FAULTS = [fault for fault in tomllib.loads(CONFIG.read_text())["fault"]
@@ -25,9 +25,7 @@ def project_copy(folder):
 
     # kit constants and harvested templates, so the copy measures nothing twice
     (folder / "build" / "size").mkdir(parents=True)
-    for path in (ROOT / "build" / "size").glob("*.*"):
-        if path.name.startswith(("mos-", "pelgrom-", "switch-")):
-            shutil.copy2(path, folder / "build" / "size" / path.name)
+    copy_kit_constants(folder / "build" / "size")
     shutil.copytree(ROOT / "build" / "templates", folder / "build" / "templates")
     (folder / ".venv").symlink_to(ROOT / ".venv")
     return folder

@@ -10,7 +10,7 @@ import subprocess
 import pytest
 import yaml
 
-from conftest import CASES, ROOT, run_gonlay
+from conftest import CASES, ROOT, copy_kit_constants, run_gonlay
 from gonlay import roles
 from gonlay.size import budget, ota
 from gonlay.units import quantity
@@ -32,16 +32,7 @@ def built():
 @pytest.fixture(scope="module")
 def kit_cache(tmp_path_factory):
     """The kit constants of the build, copied so a test run can't disturb make's."""
-    source = ROOT / "build" / "size"
-    cache = tmp_path_factory.mktemp("size")
-    copied = 0
-    for path in source.glob("*.*"):
-        if path.name.startswith(("mos-", "pelgrom-", "switch-")):
-            shutil.copy(path, cache / path.name)
-            copied += 1
-    if not copied:
-        pytest.fail("no kit constants under build/size; make test runs gonlay size first")
-    return cache
+    return copy_kit_constants(tmp_path_factory.mktemp("size"))
 
 
 def size(tmp_path, cache, design=None, extra=(), env=None):
