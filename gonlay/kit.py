@@ -12,6 +12,10 @@ from .errors import GonlayError
 
 KIT = "ihp-sg13g2"
 
+# The sg13_lv_nmos and sg13_lv_pmos PCells widen a narrower finger than this,
+# so the drawn device would no longer be the sized one.
+PCELL_FINGER_UM = 0.30
+
 
 def kit_root():
     pdk_root = os.environ.get("PDK_ROOT")

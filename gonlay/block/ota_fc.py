@@ -9,6 +9,7 @@ from laygo2.object.physical import Rect
 from .. import __version__
 from .. import layout as layout_export
 from ..errors import GonlayError
+from ..kit import PCELL_FINGER_UM
 from ..prim import mirror, pair, single, sizing
 from ..prim import output as output_files
 from ..prim.wiring import Wiring
@@ -16,7 +17,6 @@ from . import netlist as sized_netlist
 
 CELL = "ota_fc"
 PORTS = ["vdd", "vss", "ibias", "inp", "inn", "out"]
-PCELL_MIN_FINGER_UM = 0.3     # the kit's PCell widens a narrower finger
 
 LEAF_GAP_NM = 2000            # outline to outline, rings and NWell margins included
 RAIL_GAP_NM = 1500            # rail edge to the nearest leaf outline
@@ -70,9 +70,9 @@ def plan_leaves(subcircuit, data, sizing_path, tech, cache_dir, command, rows=1)
         if name not in roles:
             raise GonlayError(f"{subcircuit.source} has no role {name}, which ota_fc draws")
     narrow = [f"{role.name} ({role.w_um / role.ng:g} um)" for role in roles.values()
-              if role.w_um / role.ng < PCELL_MIN_FINGER_UM - 1e-9]
+              if role.w_um / role.ng < PCELL_FINGER_UM - 1e-9]
     if narrow:
-        raise GonlayError(f"fingers narrower than the {PCELL_MIN_FINGER_UM} um that the kit's PCell draws: "
+        raise GonlayError(f"fingers narrower than the {PCELL_FINGER_UM} um that the kit's PCell draws: "
                           f"{', '.join(narrow)}; rerun `gonlay size integrator`")
     if roles["pair"].ng != 2:
         raise GonlayError(f"the pair leaf draws each unit as two fingers, and role pair gives ng "

@@ -8,6 +8,7 @@ from functools import lru_cache
 import numpy as np
 
 from ..errors import GonlayError
+from ..kit import PCELL_FINGER_UM
 from ..roles import ROLES, centroid_order
 
 # ----------------------------------------------------------------------------
@@ -44,10 +45,6 @@ WEAKEST         = 0.98    # share of the table's peak gm/Id that a width is take
 GRID_UM         = 0.01
 VDS_FLOOR       = 0.01    # lowest Vds of the table
 VSB_CEILING     = 0.30    # highest Vsb of the table
-
-# The sg13_lv_nmos and sg13_lv_pmos PCells widen a narrower finger than this,
-# so the drawn device would no longer be the sized one.
-PCELL_FINGER_UM = 0.30
 
 
 @dataclass(frozen=True)
