@@ -18,7 +18,7 @@ xdut   vdd vss ibias vcm vg out ota_fc
 cl     out    0      {cload}
 
 * ---- Tian probe, voltage run first
-vprobe out    fb     dc 0 ac 1
+vprobe out    vo     dc 0 ac 1
 iprobe 0      out    dc 0 ac 0
 
 * ---- switches held in phase 2
@@ -26,11 +26,11 @@ iprobe 0      out    dc 0 ac 0
 * with C1 and C2 near a few hertz, which is why the crossover is the highest
 * frequency at which |T| falls through 1.
 c1     vg     vcm    {c1}
-c2     vg     fb     {c2}
-lfb    fb     vg     {lbias}
+c2     vg     vo     {c2}
+lfb    vo     vg     {lbias}
 
 .control
-save v(out) v(fb) v(vcm) i(vprobe)
+save v(out) v(vo) v(vcm) i(vprobe)
 
 * ---- operating point
 op
@@ -39,7 +39,7 @@ set operating = $curplot
 
 * ---- voltage and current injection
 ac dec 50 1 1g
-let tv = -v(out) / v(fb)
+let tv = -v(out) / v(vo)
 set voltage = $curplot
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
@@ -70,10 +70,10 @@ end
 
 * ---- crossover, phase margin and figures
 if abs(vout_offset_mv) > 10
-  echo "ota_loop: output $&vout_offset_mv mV off vcm, more than 10 mV, so no phase margin"
+  echo "output $&vout_offset_mv mV off vcm, more than 10 mV, so no phase margin"
 else
   if cross < 0
-    echo "ota_loop: |T| does not fall through 1 between 1 Hz and 1 GHz, so no phase margin"
+    echo "|T| does not fall through 1 between 1 Hz and 1 GHz, so no phase margin"
   else
     let below = cross - 1
     let share = tdb[below] / (tdb[below] - tdb[cross])

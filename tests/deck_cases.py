@@ -61,3 +61,18 @@ def printed(text, pattern):
     assert match, f"{pattern} not in the log"
     return [float(value) for value in match.groups()]
 
+
+
+def figures_with(bench, cells, folder, corner=TYPICAL):
+    """figures of a bench that holds more than one cell."""
+    measured = run(compose(bench, cells, **corner), prepare(folder))
+    log_of(folder)
+    return measured
+
+
+def refused_with(bench, cells, folder, message):
+    with pytest.raises(GonlayError, match="no figure"):
+        figures_with(bench, cells, folder)
+    text = log_of(folder)
+    assert message in text
+    return text
