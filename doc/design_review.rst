@@ -42,7 +42,14 @@ The fourteen findings are listed below with the severity given in Design review 
      - int_loop adds 1 GH from sc_core.vo to vg on the sc_core side of the probe and gives no
        figure when ``|vout - vcm|`` exceeds 10 mV at the operating point. A test shows that ten
        times the inductance moves the margin by less than 0.5 deg.
-     - Not built yet (step 6, sc_core and block integrator).
+     - benches/int_loop.sp holds ota_fc and sc_core in phase 2 with lbias = 1 GH from
+       sc_core.vo to vg and refuses a figure when the OTA output sits more than 10 mV from
+       vcm. tests/test_int_loop_bench.py reads two-pole references of 44.96 and 60.0 deg within
+       1 deg, reads a loop that falls through 1 twice at its last fall, and requires no figure
+       for a loop that never reaches 1 and for offsets of +-11 mV (+-9 mV still gives one).
+       Ten times the inductance leaves the margin on cells/ota_fc.spice with a stand-in core
+       unchanged, well inside 0.5 deg. The operating point sits within 0.12 mV of vcm at every
+       corner of signoff's run.
    * - DR-2
      - high
      - A fault patch to designs or generators leaves the copied build as it was, so every
