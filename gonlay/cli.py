@@ -96,6 +96,20 @@ def block_ota_fc(args):
           f"({summary['area_um2']:g} um2, aspect {summary['aspect']:g}), {gds}")
 
 
+def block_sc_core(args):
+    from . import kit
+    from .block import sc_core
+    from .tech import load
+
+    kit.kit_root()
+    command = command_line()
+    gds, summary = sc_core.build(args.sizing, args.design, args.output, load(), args.cache, command,
+                                 floorplan_path=args.floorplan)
+    print(f"{summary['cell']}: {len(summary['leaves'])} leaves, {summary['width_um']:g} x {summary['height_um']:g} um "
+          f"({summary['area_um2']:g} um2, aspect {summary['aspect']:g}), {len(summary['crossings'])} phase "
+          f"crossings of vg and C1's top plate, {summary['unshielded']} unshielded, {gds}")
+
+
 def size_integrator(args):
     from . import kit
     from .size import integrator
@@ -181,6 +195,15 @@ def parser():
     ota.add_argument("--cache", default="build/templates", help="harvested template cache")
     ota.add_argument("-o", "--output", default="build/block/ota_fc", help="output prefix; .gds, .spice and .json")
     ota.set_defaults(run=block_ota_fc)
+
+    core = blocks.add_parser("sc_core", help="C1 and C2 in their common-centroid array with the five switches")
+    core.add_argument("--sizing", default="build/size/integrator.json",
+                      help="devices and switches sections of gonlay size")
+    core.add_argument("--design", default="designs/integrator.yaml")
+    core.add_argument("--floorplan", help="track order and switch sides (default: the built-in floorplan)")
+    core.add_argument("--cache", default="build/templates", help="harvested template cache")
+    core.add_argument("-o", "--output", default="build/block/sc_core", help="output prefix; .gds, .spice and .json")
+    core.set_defaults(run=block_sc_core)
 
     size = commands.add_parser("size", help="hand analysis and sizing")
     sized = size.add_subparsers(dest="block", required=True)
