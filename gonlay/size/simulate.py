@@ -28,6 +28,7 @@ class Job:
     supply: bool = False  # also print the current from vdd
     cells: tuple = ()     # (instance, cell) written over the cell name of an instance
     gate: bool = False    # also print the current that the OTA's inp delivers into its source
+    includes: tuple = ()  # cell netlists of this job alone, after the shared ones
 
 
 def _renamed(deck, job):
@@ -44,6 +45,7 @@ def _renamed(deck, job):
 
 def _deck(job, netlist, params_fixed):
     netlists = [netlist] if isinstance(netlist, (str, os.PathLike)) else list(netlist)
+    netlists += list(job.includes)
     deck = _renamed(compose(BENCHES / f"{job.bench}.sp", netlists, **job.corner), job)
     for name, value in (*params_fixed, *job.params):
         pattern = re.compile(rf"^\.param\s+{name}\s*=\s*\S+", re.MULTILINE)

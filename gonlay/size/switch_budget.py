@@ -1,13 +1,14 @@
 # ----------------------------------------------------------------------------
 # switch_budget.py  switch sizing, the delta budget and its benches
 # ----------------------------------------------------------------------------
+import dataclasses
 import math
 import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import GonlayError
-from . import compare, delta, netlist, simulate, switch_kit, switches
+from . import compare, delta, netlist, simulate, step, switch_kit, switches
 from .budget import DELTA_MAX_V
 from . import ota as ota_model
 
@@ -149,6 +150,152 @@ def choose_vg(kit, plan, candidates, assemble, folder, vcm, c1, c2, command):
     return best.switch, tried
 
 
+# ----------------------------------------------------------------------------
+# vg-side sizes by the step bench (DR-24)
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class StepTried:
+    kind: str             # "one cell" or "s4 alone"
+    switch: object        # the tried vg-side size
+    chosen: dict          # position -> switch
+    names: dict           # position -> cell
+    prefix: str           # run names of its step runs
+    measured: dict        # condition -> sign -> step errors
+    predicted: dict       # condition -> sign -> step.Prediction
+    delta_measured: dict  # condition -> delta in V, int_zero with the OTA's measured parts
+    lines: list           # predicted delta budget lines
+    reasons: tuple        # why it is not taken, empty when it meets everything
+
+    @property
+    def worst(self):
+        return step.worst_of(self.measured)
+
+    @property
+    def met(self):
+        return not self.reasons
+
+
+def step_candidates(plan, base, free_vg):
+    """The int_zero choice, then each step width for every free vg-side gate and for s4 alone."""
+    found = [("one cell", base, {name: base for name in free_vg})]
+    if set(free_vg) != {"s3", "s4", "reset"}:
+        return found
+    ratio = base.wp / base.wn if base.wn else 0.0
+    for kind in ("one cell", "s4 alone"):
+        for width in sorted(plan.step_widths):
+            if width <= base.wn:
+                continue
+            switch = switches.check_switch(
+                switches.Switch(width, round(round(width * ratio / switches.GRID_UM)
+                                             * switches.GRID_UM, 2), base.length),
+                "switches.vg.step_widths_um")
+            sizes = {name: switch for name in free_vg} if kind == "one cell" \
+                else {**{name: base for name in free_vg}, "s4": switch}
+            found.append((kind, switch, sizes))
+    return found
+
+
+def choose_by_step(kit, table, ota, plan, base, free_vg, assemble, parts, allotted, ota_netlist,
+                   ibias, folder, vcm, c1, c2, command):
+    """Every candidate on the step bench and int_zero, and the one taken.
+
+    One cell for s3, s4 and reset is preferred to a separate s4, and within a
+    kind the smallest that meets the step error margin, the measured delta and
+    the predicted delta budget. None is taken when no candidate meets them.
+    """
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    entries, all_jobs = [], []
+    for number, (kind, switch, sizes) in enumerate(step_candidates(plan, base, free_vg)):
+        chosen = assemble(sizes)
+        cells = write_cells(chosen, folder / f"cells_{number}", command)
+        _, names = cell_sizes(chosen)
+        includes = tuple(cells.values())
+        prefix = f"c{number}"
+        for job in step.jobs(prefix, names):
+            all_jobs.append(dataclasses.replace(job, params=(*job.params, ("ibias", ibias)),
+                                                includes=includes))
+        for condition in CHOICE_POINTS:
+            job = integrator_job(f"{prefix}_zero_{_tag(condition)}", condition, names, c1, c2)
+            all_jobs.append(dataclasses.replace(job, includes=includes))
+        entries.append((kind, switch, chosen, names, prefix))
+    for condition in CHOICE_POINTS:
+        all_jobs.append(simulate.Job(f"ota_{_tag(condition)}", "ota_mc", _corner(condition),
+                                     params=(("ibias", ibias),), gate=True))
+    figures = simulate.run_jobs(all_jobs, [ota_netlist, step.cap_netlist()], folder / "runs",
+                                params_fixed=(("vcm", vcm),))
+
+    cycle = 2 * (switches.PHASE_S + switches.GAP_S)
+    tried = []
+    for kind, switch, chosen, names, prefix in entries:
+        measured = step.measured(figures, prefix)
+        points = delta_points(kit, chosen, parts, c1, c2, plan, vcm)
+        deltas = {condition: points[condition].delta for condition in step.HARD_POINTS}
+        predicted = step.predictions(kit, table, ota, chosen, deltas, c1, c2, vcm)
+        delta_measured = {}
+        for condition in CHOICE_POINTS:
+            tag = _tag(condition)
+            delta_measured[condition] = (
+                _figure(figures, f"{prefix}_zero_{tag}", "delta_mv") * 1e-3
+                + _figure(figures, f"ota_{tag}", "offset_mv") * 1e-3 * c1 / c2
+                - _figure(figures, f"ota_{tag}", "input_pa") * 1e-12 * cycle / c2)
+        lines = delta.check(points.values(), allotted, DELTA_MAX_V)
+        reasons = []
+        worst, condition, sign = step.worst_of(measured)
+        if abs(worst) > plan.step_error_max:
+            reasons.append(f"step error {worst:+.3f} % at {switches.label(condition)}")
+        for condition, value in delta_measured.items():
+            if abs(value) > DELTA_MAX_V:
+                reasons.append(f"delta {value * 1e3:+.3f} mV at {switches.label(condition)}")
+        reasons += [f"{line.what} share {line.value * 1e3:.4f} mV over {line.limit * 1e3:.4g}"
+                    for line in lines if not line.met]
+        tried.append(StepTried(kind, switch, chosen, names, prefix, measured, predicted,
+                               delta_measured, lines, tuple(reasons)))
+
+    taken = None
+    for kind in ("one cell", "s4 alone"):
+        meeting = [entry for entry in tried if entry.kind == kind and entry.met]
+        if meeting:
+            taken = min(meeting, key=lambda entry: (entry.switch.area_um2, entry.switch.wn))
+            break
+    return taken, tried, figures
+
+
+def step_table(tried, taken, limit):
+    header = ("candidate", "s3 s4 reset", *(switches.label(c) for c in step.HARD_POINTS),
+              *(f"delta {switches.label(c)}" for c in CHOICE_POINTS), "charge", "leakage", "")
+    rows = []
+    for entry in tried:
+        sizes = " ".join(f"{entry.chosen[name].wn:g}" for name in ("s3", "s4", "reset"))
+        cells = []
+        for condition in step.HARD_POINTS:
+            worst = max((entry.measured[condition][sign]["worst"] for sign in step.RUNS), key=abs)
+            cells.append(f"{worst:+.3f}")
+        shares = {line.what: line for line in entry.lines}
+        verdict = "chosen" if entry is taken else ("meets" if entry.met else "; ".join(entry.reasons))
+        rows.append((entry.kind, sizes, *cells,
+                     *(f"{entry.delta_measured[c] * 1e3:+.4f}" for c in CHOICE_POINTS),
+                     f"{shares['charge'].value * 1e3:.4f}", f"{shares['leakage'].value * 1e3:.4f}",
+                     verdict))
+    return (f"vg-side candidates on int_step_sized, worst step error in % of either sign (within "
+            f"{limit:g} %), measured delta in mV and predicted shares in mV\n"
+            + compare.columns([header, *rows]))
+
+
+def step_comparison(entry):
+    """Predicted worst step error of each run beside the bench's, for the compare table."""
+    predictions, measured = [], {}
+    for condition in step.HARD_POINTS:
+        for sign in step.RUNS:
+            value = entry.predicted[condition][sign].worst
+            point = f"int_step_sized {'+' if sign == 'p' else '-'}0.2 V first, {switches.label(condition)}"
+            predictions.append(compare.Prediction("step_error_pct", point, value, "%",
+                                                  step.tolerance(value), False))
+            measured[("step_error_pct", point)] = entry.measured[condition][sign]["worst"]
+    return predictions, measured
+
+
 def _figure(figures, run, name):
     if run not in figures or name not in figures[run]:
         raise GonlayError(f"run {run} printed no {name}")
@@ -249,6 +396,44 @@ def measurements(expected, figures):
             for key, (run, figure) in expected.measured_keys.items()}
 
 
+def step_report(tried, taken, plan, compared):
+    def runs(entry):
+        return {switches.label(condition): {
+                    ("+0.2 V first" if sign == "p" else "-0.2 V first"): {
+                        "steps_v": list(step.RUNS[sign]),
+                        "measured_pct": list(entry.measured[condition][sign]["steps"]),
+                        "measured_worst_pct": entry.measured[condition][sign]["worst"],
+                        "predicted_pct": list(entry.predicted[condition][sign].errors),
+                        "predicted_worst_pct": entry.predicted[condition][sign].worst,
+                        "predicted_static_pct": entry.predicted[condition][sign].static_pct,
+                        "predicted_settle_pct": entry.predicted[condition][sign].settle_pct,
+                        "predicted_delta_mv": entry.predicted[condition][sign].pedestal_mv}
+                    for sign in step.RUNS}
+                for condition in step.HARD_POINTS}
+
+    worst, condition, _ = step.worst_of(taken.measured)
+    return {
+        "bench": f"benches/{step.BENCH}.sp", "cap_cell": str(step.CAP_CELL),
+        "row_pct": {"min": -0.5, "max": 0.5},
+        "margin": {"max_pct": plan.step_error_max,
+                   "reason": "a fifth of the gain_error row kept for the drawn core's parasitics"},
+        "prediction": "finite DC gain of the OTA model, the pedestal per cycle and a single RC "
+                      "of s4 and s2 at vcm with C1; not s4 conducting near its threshold",
+        "tolerance_pct": {"fixed": step.TOLERANCE_PCT, "share": step.TOLERANCE_SHARE},
+        "chosen": {"kind": taken.kind,
+                   "wn_um": {name: taken.chosen[name].wn for name in ("s3", "s4", "reset")},
+                   "worst_pct": worst, "worst_point": switches.label(condition)},
+        "candidates": [{"kind": entry.kind, "switch": entry.switch.label(),
+                        "wn_um": {name: entry.chosen[name].wn for name in ("s3", "s4", "reset")},
+                        "cells": dict(entry.names), "chosen": entry is taken, "met": entry.met,
+                        "reasons": list(entry.reasons), "runs": runs(entry),
+                        "delta_measured_mv": {switches.label(c): value * 1e3
+                                              for c, value in entry.delta_measured.items()},
+                        "shares_mv": {line.what: line.value * 1e3 for line in entry.lines}}
+                       for entry in tried],
+    }
+
+
 # ----------------------------------------------------------------------------
 # the switch part of gonlay size
 # ----------------------------------------------------------------------------
@@ -303,14 +488,34 @@ def size(values, plan, switch_plan, allotted, rows, table, evaluation, ota_netli
                                      vcm, c1, c2, command)
     else:
         vg_switch = None
-    chosen = assemble(vg_switch)
+
+    # the vg-side gates again on a 0.2 V step of either sign through the sized OTA
+    def assemble_sizes(sizes):
+        chosen = assemble(vg_switch)
+        chosen.update(sizes)
+        return chosen
+
+    parts = ota_parts(table, evaluation.ota, kit, conditions)
+    base = vg_switch if free_vg else fixed["s4"]
+    taken, step_tried, step_figures = choose_by_step(
+        kit, table, evaluation.ota, switch_plan, base, free_vg, assemble_sizes, parts, allotted,
+        ota_netlist, plan.ibias, Path(work) / "step_candidates", vcm, c1, c2, command)
+    step_text = step_table(step_tried, taken, switch_plan.step_error_max)
+    if taken is None:
+        if free_vg:
+            print(step_text)
+            raise GonlayError(f"gain_error: no vg-side candidate keeps the step error within "
+                              f"{switch_plan.step_error_max:g} % at every hard point with delta "
+                              f"and its allotment met")
+        taken = step_tried[0]
+        misses += [f"step error of the fixed vg-side switches: {reason}" for reason in taken.reasons]
+    chosen = taken.chosen
     cells, names = cell_sizes(chosen)
     groups = {cell: next(position.group for position in switches.POSITIONS
                          if position.name in positions)
               for cell, (_, positions) in cells.items()}
 
     # delta at every condition
-    parts = ota_parts(table, evaluation.ota, kit, conditions)
     points = delta_points(kit, chosen, parts, c1, c2, switch_plan, vcm)
     lines = delta.check(points.values(), allotted, DELTA_MAX_V)
     ota_worst = max(abs(point.ota) for point in points.values())
@@ -344,8 +549,10 @@ def size(values, plan, switch_plan, allotted, rows, table, evaluation, ota_netli
 
     expected = switch_predictions(kit, cells, groups, vcm, switch_plan.split_error, chosen, c2)
     expected = with_ota_input(expected, parts)
-    compared = compare.compare(expected.predictions,
-                               measurements(expected, {**measured_figures, **ota_figures}))
+    step_expected, step_measured = step_comparison(taken)
+    compared = compare.compare([*expected.predictions, *step_expected],
+                               {**measurements(expected, {**measured_figures, **ota_figures}),
+                                **step_measured})
     outside = compare.mismatches(compared)
     misses += [f"prediction outside tolerance: {row.prediction.name} at {row.prediction.point} "
                f"predicted {row.predicted:.4g}, measured {row.measured:.4g} {row.prediction.unit}"
@@ -419,6 +626,8 @@ def size(values, plan, switch_plan, allotted, rows, table, evaluation, ota_netli
                                *(_mv(entry.measured[c]) for c in CHOICE_POINTS),
                                "chosen" if entry.switch == vg_switch else "") for entry in tried]))
     print()
+    print(step_text)
+    print()
     print(f"delta at zero input per cycle (mV), the charge with its allowance for an unequal split")
     header = ("point", "ota", "charge", "allowance", "switch leakage", "ota input", "delta",
               "worst", "limit")
@@ -489,6 +698,7 @@ def size(values, plan, switch_plan, allotted, rows, table, evaluation, ota_netli
                          "unit": row.prediction.unit, "predicted": float(row.predicted),
                          "tolerance": float(row.tolerance), "measured": float(row.measured),
                          "inside": bool(row.inside)} for row in compared],
+        "step_error": step_report(step_tried, taken, switch_plan, compared),
     }
     delta_report = {
         "max_mv": DELTA_MAX_V * 1e3,

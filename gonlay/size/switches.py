@@ -107,6 +107,8 @@ class Plan:
     vg_widths: tuple
     vg_lengths: tuple
     simulated: int
+    step_widths: tuple        # um, tried for the vg-side gates and for s4 alone on the step bench
+    step_error_max: float     # %, the worst step error allowed there
     split_error: float
     fixed: tuple              # (position, Switch)
 
@@ -175,16 +177,19 @@ def plan(design, source="design"):
         vg_widths=_list(vg, "widths_um", f"{where}.vg", 0),
         vg_lengths=_list(vg, "lengths_um", f"{where}.vg", 0),
         simulated=int(_number(vg, "simulated", f"{where}.vg", low=0)),
+        step_widths=_list(vg, "step_widths_um", f"{where}.vg", 0),
+        step_error_max=_number(vg, "step_error_max_pct", f"{where}.vg", low=0, high=0.5),
         split_error=_number(section, "split_error", where, low=0, high=1, open_low=False),
         fixed=tuple(pinned),
     )
     if found.input_length < KIT_MIN_LENGTH_UM or min(found.vg_lengths) < KIT_MIN_LENGTH_UM:
         raise GonlayError(f"{where}: a switch length is under the kit's minimum of "
                           f"{KIT_MIN_LENGTH_UM:g} um")
-    if min(found.vg_widths) < 2 * KIT_MIN_WIDTH_UM:
-        raise GonlayError(f"{where}.vg.widths_um holds {min(found.vg_widths):g} um, which leaves "
-                          f"its half-width dummies under the kit's minimum width of "
-                          f"{KIT_MIN_WIDTH_UM:g} um")
+    for key, widths in (("widths_um", found.vg_widths), ("step_widths_um", found.step_widths)):
+        if min(widths) < 2 * KIT_MIN_WIDTH_UM:
+            raise GonlayError(f"{where}.vg.{key} holds {min(widths):g} um, which leaves "
+                              f"its half-width dummies under the kit's minimum width of "
+                              f"{KIT_MIN_WIDTH_UM:g} um")
     return found
 
 
