@@ -565,6 +565,8 @@ def summarise(leaves, array, data, outline, drops, ports, bands, found, floorpla
                    for leaf in leaves},
         "drops": [{"net": item.net, "leaf": item.leaf, "x_um": item.x / 1000} for item in drops],
         "crossings": found,
+        "crossings_of": {"phases": PHASES, "nets": WATCHED, "shield": SHIELD,
+                         "shapes": "the block wiring and the leaves' own wiring; the kit's PCells are not looked into"},
         "unshielded": sum(1 for item in found if item["shield"] is None),
     }
 
