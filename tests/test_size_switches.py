@@ -190,10 +190,25 @@ def test_dr15_budget_covers_85_c_at_both_supply_ends(built):
 
 def test_dr15_vg_side_differs_from_the_input_switches(built):
     chosen = sized(built)
-    assert chosen["s3"] == chosen["s4"] == chosen["reset"]
+    assert chosen["s3"] == chosen["reset"]
     assert chosen["s3"] != chosen["s1"]
     # a PMOS junction in its n-well would feed vg tens of picoamperes at 85 C
-    assert chosen["s3"].wp == 0
+    assert chosen["s3"].wp == chosen["s4"].wp == 0
+
+
+# DR-24: s4 meets a negative step near its threshold at ss and -40 C, so the
+# step bench may widen it alone, and it then has a cell of its own.
+def test_dr24_s4_on_its_own_cell(built):
+    chosen = sized(built)
+    devices = built["devices"]["switches"]
+    assert chosen["s4"].wn >= chosen["s3"].wn
+    if chosen["s4"] != chosen["s3"]:
+        assert devices["s4"]["cell"] == "tgate_s4"
+        assert devices["s3"]["cell"] == devices["reset"]["cell"] == "tgate_vg"
+    found = built["switches"]["step_error"]
+    assert found["chosen"]["wn_um"]["s4"] == chosen["s4"].wn
+    assert abs(found["chosen"]["worst_pct"]) <= found["margin"]["max_pct"]
+    assert sum(entry["chosen"] for entry in found["candidates"]) == 1
     positions = built["switches"]["positions"]
     assert abs(positions["s3"]["leakage_pa"]) < abs(positions["s1"]["leakage_pa"]) / 5
 

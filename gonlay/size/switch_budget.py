@@ -501,14 +501,17 @@ def size(values, plan, switch_plan, allotted, rows, table, evaluation, ota_netli
         kit, table, evaluation.ota, switch_plan, base, free_vg, assemble_sizes, parts, allotted,
         ota_netlist, plan.ibias, Path(work) / "step_candidates", vcm, c1, c2, command)
     step_text = step_table(step_tried, taken, switch_plan.step_error_max)
+    # A designer's fixed OTA or switch sizes can put the row out of reach, and
+    # then the int_zero choice is kept and the miss listed.
+    ota_fixed = [name for name, role in evaluation.ota.roles if role.fixed]
     if taken is None:
-        if free_vg:
+        if free_vg and not ota_fixed:
             print(step_text)
             raise GonlayError(f"gain_error: no vg-side candidate keeps the step error within "
                               f"{switch_plan.step_error_max:g} % at every hard point with delta "
                               f"and its allotment met")
         taken = step_tried[0]
-        misses += [f"step error of the fixed vg-side switches: {reason}" for reason in taken.reasons]
+        misses += [f"step bench with the fixed sizes: {reason}" for reason in taken.reasons]
     chosen = taken.chosen
     cells, names = cell_sizes(chosen)
     groups = {cell: next(position.group for position in switches.POSITIONS
