@@ -34,23 +34,24 @@ $(VENV)/.installed: requirements.txt
 # ---- layouts and netlists
 SOURCES := $(VENV)/.installed designs/integrator.yaml $(wildcard gonlay/*.py gonlay/*/*.py)
 
-MOS_CELLS := pair mirror mirror_p tgate tgate_vg
-VG_BENCHES := tgate_vg_ron tgate_vg_inj tgate_vg_leak
+MOS_CELLS := pair mirror mirror_p tgate tgate_vg tgate_s4
+VG_BENCHES := tgate_vg_ron tgate_vg_inj tgate_vg_leak tgate_s4_ron tgate_s4_inj tgate_s4_leak
 
-build: build/cap_cc.gds build/ota_fc.spice build/size/tgate.spice build/size/tgate_vg.spice $(MOS_CELLS:%=build/%.gds) \
-       $(VG_BENCHES:%=build/benches/%.sp) build/block/ota_fc.gds
+build: build/cap_cc.gds build/ota_fc.spice build/size/tgate.spice build/size/tgate_vg.spice build/size/tgate_s4.spice \
+       $(MOS_CELLS:%=build/%.gds) \
+       $(VG_BENCHES:%=build/benches/%.sp) build/block/ota_fc.gds build/block/sc_core.gds
 
 build/cap_cc.gds: $(SOURCES) gonlay/tech/sg13g2.yaml
 	$(GONLAY) prim capcc --ratio 1:1 --dummy-ring -o build/cap_cc
 
 # the sized OTA schematic, which signoff holds to the OTA's rows until it is drawn,
 # and the sized switch schematics that gonlay size runs its switch benches on
-SIZE_BENCHES := ota_ac ota_mc ota_loop tgate_ron tgate_inj tgate_leak int_zero
+SIZE_BENCHES := ota_ac ota_mc ota_loop tgate_ron tgate_inj tgate_leak int_zero int_step_sized
 
-build/ota_fc.spice: $(SOURCES) $(SIZE_BENCHES:%=benches/%.sp) signoff/integrator.limits.toml signoff/prims.limits.toml
+build/ota_fc.spice: $(SOURCES) $(SIZE_BENCHES:%=benches/%.sp) cells/cap_cc.spice signoff/integrator.limits.toml signoff/prims.limits.toml
 	$(GONLAY) size integrator --cs 1p --ci 1p --fc 50k --eps 1e-3 --itot 3u
 
-build/size/tgate.spice build/size/tgate_vg.spice: build/ota_fc.spice
+build/size/tgate.spice build/size/tgate_vg.spice build/size/tgate_s4.spice: build/ota_fc.spice
 
 build/pair.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
 	$(GONLAY) prim pair --interdigitate ABBA --guard ptap -o build/pair
@@ -62,37 +63,54 @@ build/mirror.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
 build/mirror_p.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
 	$(GONLAY) prim mirror --type pmos --cascode --dummies 1 -o build/mirror_p
 
-# the input switch s1 (and s2), and the vg-side gate of s3, s4 and reset
+# the input switch s1 (and s2), and the vg-side gate of s3 and reset
 build/tgate.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
 	$(GONLAY) prim tgate --w-ratio 3.5 --half-dummies -o build/tgate
 
 build/tgate_vg.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
 	$(GONLAY) prim tgate --position s3 --half-dummies -o build/tgate_vg
 
+# s4 on its own gate, wider than s3's to finish phase 2 at slow and -40 C (DR-24)
+build/tgate_s4.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
+	$(GONLAY) prim tgate --position s4 --half-dummies -o build/tgate_s4
+
 # the OTA drawn whole from its sized netlist
 build/block/ota_fc.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
 	$(GONLAY) block ota_fc --from build/ota_fc.spice --rows 3
 
-# The vg-side gate's decks are the tgate decks with the cell renamed, and the
+# the switched-capacitor core, its switches as the sizing names them
+build/block/sc_core.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
+	$(GONLAY) block sc_core
+
+# The vg-side gates' decks are the tgate decks with the cell renamed, and the
 # injection deck holds its input at vcm, where those gates work. signoff
 # compares the committed copies in benches/ with these.
-build/benches/tgate_vg_%.sp: benches/tgate_%.sp
+define vg_deck
 	@mkdir -p $(@D)
-	sed -e '1s/^\* tgate_\([a-z]*\):/* tgate_vg_\1:/' -e '1s/ tgate\([ ,]\)/ tgate_vg\1/' \
-	    -e '1a * generated from $< by make, do not edit' -e 's/ tgate$$/ tgate_vg/' \
+	sed -e '1s/^\* tgate_\([a-z]*\):/* $(1)_\1:/' -e '1s/ tgate\([ ,]\)/ $(1)\1/' \
+	    -e '1a * generated from $< by make, do not edit' -e 's/ tgate$$/ $(1)/' \
 	    -e 's/^\.param vin      = {vdd\/2}  \$$ input held while the switch is closed$$/.param vin      = {vcm}    $$ input held at vcm, where the vg-side gates work/' \
 	    $< > $@.partial
 	mv $@.partial $@
+endef
+
+build/benches/tgate_vg_%.sp: benches/tgate_%.sp
+	$(call vg_deck,tgate_vg)
+
+build/benches/tgate_s4_%.sp: benches/tgate_%.sp
+	$(call vg_deck,tgate_s4)
 
 vg-benches: $(VG_BENCHES:%=build/benches/%.sp)
 	cp $^ benches/
 
 # ---- guard-ring rules on every MOS cell
-rules: $(MOS_CELLS:%=build/%.gds) build/block/ota_fc.gds
+rules: $(MOS_CELLS:%=build/%.gds) build/block/ota_fc.gds build/block/sc_core.gds
 	@for cell in $(MOS_CELLS); do \
 	  for rule in ptap_ring ntap_ring; do $(BIN)/python rules/$$rule.py build/$$cell.gds $$cell || exit 1; done; \
 	done
-	@for rule in ptap_ring ntap_ring; do $(BIN)/python rules/$$rule.py build/block/ota_fc.gds ota_fc || exit 1; done
+	@for block in ota_fc sc_core; do \
+	  for rule in ptap_ring ntap_ring; do $(BIN)/python rules/$$rule.py build/block/$$block.gds $$block || exit 1; done; \
+	done
 
 # ---- tests
 test: build
