@@ -15,8 +15,8 @@ Their fixes are part of the plan. This document records for each finding what co
 is either a test or run that exists now or the step of gonlay architecture, section 9 (Order of
 work) that will build the cover. Steps are cited by number and name (for example step 7, sim).
 Steps 1 to 3 are built, with both parts of step 2, size (the OTA, then the switches and the
-per-cycle offset budget), both issues of step 4, the mirrors and the switch cells, and step 5,
-the block ota_fc.
+per-cycle offset budget), both issues of step 4, the mirrors and the switch cells, step 5,
+the block ota_fc, and the first issue of step 6, the block sc_core with the int_loop bench.
 
 
 1 Findings of the plan review
@@ -417,7 +417,13 @@ with their cover.
        (556.7 kohm predicted), which drifts -0.063 and -0.130 mV per cycle there. The cell
        tgate_vg is drawn by ``gonlay prim tgate --position s3 --half-dummies``, and the project's
        own row tgate_vg_ron_vcm holds it to 600 kohm at vcm at every corner (562.7 kohm on the
-       extracted cell at slow and -40 C).
+       extracted cell at slow and -40 C). Since DR-24, s4 is drawn on its own cell tgate_s4
+       (NMOS 0.8 um), which the rows tgate_s4_ron_vcm, tgate_s4_pedestal_share and
+       tgate_s4_droop hold in the same way (498.4 kohm at slow and -40 C, 0.0248 mV and
+       0.0196 mV at fast and 85 C on the extracted cell). ``gonlay block sc_core`` places
+       tgate_vg at s3 and reset and tgate_s4 at s4 as the sizing names them, and
+       tests/test_block_sc_core.py checks that each position's drawn devices are the sized
+       ones.
    * - DR-23
      - medium
      - A two-row common-centroid order has no centre cell for a role of one unit, and the
@@ -471,4 +477,57 @@ signoff's LVS passed a folded mirror while its schematic held 8 dummies fewer th
 apparently because netgen merges parallel dummies whose terminals are all on the supply. The
 schematic now lists every drawn dummy, and tests/test_block_ota.py counts them, but signoff's
 LVS alone does not catch a wrong count of such dummies.
+
+
+9 Finding of the integrator check
+=================================
+
+The integrator was assembled from the committed cells before sc_core was drawn, and one finding,
+DR-24, is given in Design review of the plan, section 5 (Integrator check before the core is
+drawn). It is listed below with its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 31 30 26
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-24
+     - high
+     - At ss, wcs, -40 C and 1.08 V the -0.2 V steps end -0.78 % short, because s4 conducts
+       near its threshold with its source on vg while C1's top plate sits about 0.2 V above
+       it.
+     - The vg-side switches are also sized with a full 0.2 V step of either sign through the
+       sized OTA at the hard points, and ``gonlay size`` compares the step error with its
+       prediction.
+     - ``gonlay size`` runs benches/int_step_sized.sp (the sized OTA, the sized switches and
+       cells/cap_cc.spice with the kit's MIM model and the corner's passives) with +0.2 V and
+       -0.2 V first at five hard points on nine candidates, and keeps the smallest whose worst
+       step error lies within 0.4 % while delta keeps 0.4 mV and its allotments. One cell for
+       all three gates fails (-0.523 % at 0.78 um, and from 0.8 um the charge and leakage
+       shares exceed their allotments), so s4 has its own cell tgate_s4 of NMOS 0.8 um, which
+       gives -0.377 % at that point and delta -0.304 mV at ff, 85 C and 1.32 V.
+       tests/test_int_step_sized.py runs the bench with today's sizes at ss, wcs, -40 C and
+       1.08 V (outside the row, tests/cases/int_step_sized/) and with the new ones (inside),
+       and reads an ideal OTA of gain 1000 within a tenth of its 0.2 % on either sign. The
+       prediction misses the bench at that point and at two others, which signoff/pending
+       lists (gonlay:check:step_prediction). The gain-error row itself is held on the drawn
+       integrator in the next issue of step 6.
+
+
+10 Cover added with the core block
+==================================
+
+``gonlay block sc_core`` draws the capacitor array and the five switches as one block with the
+phase lines entering from the left edge on Metal3, below the switch row, and vg and vo on the
+right edge. Its JSON lists every overlap of a phase net with vg or C1's top plate in the block
+wiring and the leaves' own wiring, with the vss shape that shields it, and the built block has
+none. tests/test_block_sc_core.py fails on any unshielded crossing in the built JSON and draws
+tests/cases/sc_core_crossing, a floorplan that runs vg among the phase tracks, whose four
+crossings are listed as unshielded. The list does not look inside the kit's PCells, where the
+extraction finds all of the coupling between the phase nets and vg or C1's top plate (18 to
+48 aF per pair, README section 10).
 
