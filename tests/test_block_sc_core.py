@@ -120,6 +120,17 @@ def test_summary(block):
     assert "crossings" in summary and "unshielded" in summary
 
 
+def test_vo_shielded_from_feedback_nets(block):
+    signal = block["summary"]["tracks"]["signal_tracks"]
+    shield = signal.index(sc_core.SHIELD_TRACK)
+    assert signal.index("vo") < shield < min(signal.index("vg"), signal.index("c1_top"))
+    assert signal.index("c1_bottom") < shield
+
+    # the reset switch's vss drop stands between its vo and vg drops
+    drops = {item["net"]: item["x_um"] for item in block["summary"]["drops"] if item["leaf"] == "reset"}
+    assert min(drops["vo"], drops["vg"]) < drops["vss"] < max(drops["vo"], drops["vg"])
+
+
 def test_no_unshielded_crossing(block):
     unshielded = [item for item in block["summary"]["crossings"] if item["shield"] is None]
     assert not unshielded

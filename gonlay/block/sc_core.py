@@ -26,6 +26,7 @@ PORTS = ["vdd", "vss", "vcm", "vin", "vg", "vo", "p1", "p1b", "p2", "p2b", "rst"
 PHASES = ["p1", "p1b", "p2", "p2b", "rst", "rstb"]
 WATCHED = ["vg", "c1_top"]            # nets that no phase line may cross unshielded
 SHIELD = "vss"
+SHIELD_TRACK = "vss_shield"          # a second vss track, between vo and the nets of C2's feedback side
 SUPPLIES = ("vdd", "vss")
 CAP_NETS = {"c1_top": "c1_top", "c1_bottom": "c1_bottom", "c2_top": "vg", "c2_bottom": "vo", "vss": "vss"}
 
@@ -35,9 +36,11 @@ PORT_EDGES = {net: OTA_EDGE if net in ("vg", "vo") else "left" for net in PORTS}
 
 # Signal tracks are counted upward from the switch row and phase tracks
 # downward from it, so that no phase line runs between the switches and the
-# array. vcm runs between vo and vg, so that C2 gains no track-to-track coupling.
+# array. Any capacitance from vo to vg or c1_top adds to C2 and lowers the
+# gain C1/C2 (1 fF is 0.1 %), so vo runs low, vg and c1_top run at the top,
+# and the vss shield track lies between them.
 FLOORPLAN = {
-    "signal_tracks": ["vss", "vdd", "vin", "c1_bottom", "vo", "vcm", "vg", "c1_top"],
+    "signal_tracks": ["vss", "vdd", "vin", "vcm", "vo", "c1_bottom", SHIELD_TRACK, "vg", "c1_top"],
     "phase_tracks":  ["p1", "p1b", "p2", "p2b", "rst", "rstb"],
     "left":          ["s1", "s2"],
     "right":         ["s3", "s4", "reset"],
@@ -62,6 +65,7 @@ class Drop:
     y: int                    # the pin's track or the trunk's access
     target: int               # the channel track it joins
     layer: str                # the pin's layer
+    track: str = ""           # that track's name
 
 
 @dataclass
@@ -235,10 +239,14 @@ def _snap(value, step=PLACEMENT_STEP):
     return (value // step) * step
 
 
-def track_widths(tech, nets):
+def track_net(name):
+    return SHIELD if name == SHIELD_TRACK else name
+
+
+def track_widths(tech, names):
     track, rail = tech.grid("block_track"), tech.grid("block_rail")
-    return {net: (rail["width"], rail["space"]) if net in SUPPLIES else (track["width"], track["space"])
-            for net in nets}
+    return {name: (rail["width"], rail["space"]) if name in SUPPLIES else (track["width"], track["space"])
+            for name in names}
 
 
 def stack_tracks(nets, widths, start, direction):
@@ -305,6 +313,19 @@ def access(layer, box):
     return x, box[1]
 
 
+def target_track(leaf, net, rows):
+    """The track a leaf pin's drop joins, which is its net's own but for one case.
+
+    A switch that joins vo to vg or c1_top (the reset switch) takes its vss
+    drop on up to the shield track, so that a vss column stands between its
+    vo and vg drops over their whole run.
+    """
+    nets = set(leaf.nets.values())
+    if net == SHIELD and SHIELD_TRACK in rows and leaf.role != "cap" and "vo" in nets and nets & set(WATCHED):
+        return SHIELD_TRACK
+    return net
+
+
 def route_drops(leaves, rows, pitch, pad):
     """One Metal4 drop per leaf pin, from the pin to its net's track.
 
@@ -318,23 +339,24 @@ def route_drops(leaves, rows, pitch, pad):
         placed = pins(leaf)
         for port, net in leaf.nets.items():
             layer, box = placed[port]
+            track = target_track(leaf, net, rows)
             if leaf.role == "cap":
                 x, y = access(layer, box)
-                interval = (min(y, rows[net]) - pad, max(y, rows[net]) + pad)
+                interval = (min(y, rows[track]) - pad, max(y, rows[track]) + pad)
                 if not columns.free(x, *interval):
                     raise GonlayError(f"the drop of {net} from the capacitor array meets another at x = {x} nm")
                 columns.take(x, *interval, net)
-                drops.append(Drop(net, leaf.role, x, y, rows[net], layer))
+                drops.append(Drop(net, leaf.role, x, y, rows[track], layer, track))
             else:
-                jobs.append((box[2] - box[0], leaf.role, port, net, layer, box))
+                jobs.append((box[2] - box[0], leaf.role, port, net, layer, box, track))
 
-    for _, role, port, net, layer, box in sorted(jobs, key=lambda job: job[:3]):
+    for _, role, port, net, layer, box, track in sorted(jobs, key=lambda job: job[:3]):
         y = (box[1] + box[3]) // 2
-        interval = (min(y, rows[net]) - pad, max(y, rows[net]) + pad)
+        interval = (min(y, rows[track]) - pad, max(y, rows[track]) + pad)
         for x in columns.candidates((box[0], box[2]), (box[0] + box[2]) // 2):
             if columns.free(x, *interval):
                 columns.take(x, *interval, net)
-                drops.append(Drop(net, role, x, y, rows[net], layer))
+                drops.append(Drop(net, role, x, y, rows[track], layer, track))
                 break
         else:
             raise GonlayError(f"no free Metal4 column reaches {net} at {role}.{port}")
@@ -357,7 +379,7 @@ def draw(leaves, floorplan, tech):
 
     # ---- grids over every drop column, pin or access height and track
     xs = sorted({found.x for found in drops} | {x for pair in edges.values() for x in pair})
-    heights = {rows[net]: widths[net][0] for net in rows}
+    heights = {rows[name]: widths[name][0] for name in rows}
     for found in drops:
         heights.setdefault(found.y, track["width"])
     columns = [(x, drop["width"]) for x in xs]
@@ -401,22 +423,33 @@ def draw(leaves, floorplan, tech):
             upper.via(point, found.net)
         upper.route([point, (point[0], row_index[found.target])], found.net, vias=[False, True],
                     direction="vertical")
-        spans.setdefault(found.net, []).append(point[0])
+        spans.setdefault(found.track, []).append(point[0])
+
+        # a drop that passes a track of its own net is joined to it there
+        low, high = sorted((found.y, found.target))
+        for name, y in rows.items():
+            if track_net(name) == found.net and name != found.track and low < y < high:
+                upper.via((point[0], row_index[y]), found.net)
+                spans.setdefault(name, []).append(point[0])
 
     # ---- tracks, ports running out to their edge
     ports = {}
-    for net, y in sorted(rows.items(), key=lambda item: item[1]):
-        found = list(spans.get(net, []))
+    for name, y in sorted(rows.items(), key=lambda item: item[1]):
+        net = track_net(name)
+        found = list(spans.get(name, []))
         if not found:
-            raise GonlayError(f"net {net} has no drop")
-        if net in PORTS:
+            raise GonlayError(f"track {name} has no drop")
+        if name == SHIELD_TRACK:
+            # the shield runs from the left edge's port column out to the right edge, beside vo's port
+            found += [column_index[edges["left"][1]], column_index[edges["right"][0]]]
+        if name in PORTS:
             outer, inner = edges[PORT_EDGES[net]]
             found += [column_index[outer], column_index[inner]]
         start, end = min(found), max(found)
         if start == end:
             end = start + 1
         upper.route([(start, row_index[y]), (end, row_index[y])], net, direction="horizontal")
-        if net in PORTS:
+        if name in PORTS:
             outer, inner = edges[PORT_EDGES[net]]
             ends = sorted((column_index[outer], column_index[inner]))
             made = upper.pin(net, (ends[0], row_index[y]), (ends[1], row_index[y]), direction="horizontal")
