@@ -243,8 +243,13 @@ def test_dr15_droop_of_one_open_switch_by_hand(built, kit, tmp_path, cell):
 
 def test_dr15_integrator_drift_by_hand(built, kit, tmp_path):
     chosen = sized(built)
-    measured = deck_figures("int_zero", [BUILT / "tgate.spice", BUILT / "tgate_vg.spice"],
-                            tmp_path / "run", HOT)["delta_mv"]
+    cells = {position: found["cell"] for position, found in built["devices"]["switches"].items()}
+    netlists = [BUILT / f"{cell}.spice" for cell in sorted(set(cells.values()))]
+    text = compose(ROOT / "benches" / "int_zero.sp", netlists,
+                   process=HOT[0], temp=HOT[1], vdd=HOT[2])
+    # the deck's s4 is tgate_vg, so it takes s4's own cell where the sizing gives one
+    text = re.sub(r"^(xs4\s.*\s)tgate_vg$", rf"\g<1>{cells['s4']}", text, flags=re.MULTILINE)
+    measured = run(text, prepare(tmp_path / "run"))["delta_mv"]
 
     # vg's side of the reset gate and of s4, and the top plate's side of s3 and s4
     vg = open_side_current(kit, chosen["reset"], "mid") + open_side_current(kit, chosen["s4"], "mid")

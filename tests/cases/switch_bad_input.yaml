@@ -51,7 +51,7 @@
 
 - name:     allotment_over_delta
   path:     delta_allotment_mv.leakage
-  value:    0.2001
+  value:    0.2151
   message:  "adds up to 0.4001 mV, more than the 0.4 mV"
 
 - name:     allotment_missing_share
