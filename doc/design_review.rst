@@ -506,12 +506,14 @@ drawn). It is listed below with its cover.
      - ``gonlay size`` runs benches/int_step_sized.sp (the sized OTA, the sized switches and
        cells/cap_cc.spice with the kit's MIM model and the corner's passives) with +0.2 V and
        -0.2 V first at five hard points on nine candidates, and keeps the smallest whose worst
-       step error lies within 0.4 % while delta keeps 0.4 mV and its allotments. One cell for
-       all three gates fails (-0.523 % at 0.78 um, and from 0.8 um the charge and leakage
-       shares exceed their allotments), so s4 has its own cell tgate_s4 of NMOS 0.8 um, which
-       gives -0.377 % at that point and delta -0.304 mV at ff, 85 C and 1.32 V.
+       step error lies within 0.25 %, half of the row, while delta keeps 0.4 mV and its
+       allotments. One cell for all three gates fails (-0.303 % at 0.82 um, and at 0.9 um the
+       charge and leakage shares exceed their allotments), so s4 has its own cell tgate_s4 of
+       NMOS 0.9 um, which gives -0.193 % at that point and delta -0.315 mV at ff, 85 C and
+       1.32 V. A first choice of 0.8 um with 0.4 % as the bound read -0.64 % there on the
+       extracted core (section 10), which is why half of the row is kept back.
        tests/test_int_step_sized.py runs the bench with today's sizes at ss, wcs, -40 C and
-       1.08 V (outside the row, tests/cases/int_step_sized/) and with the new ones (inside),
+       1.08 V (outside the row, tests/cases/int_step_sized/) and with the chosen ones (inside),
        and reads an ideal OTA of gain 1000 within a tenth of its 0.2 % on either sign. The
        prediction misses the bench at that point and at two others, which signoff/pending
        lists (gonlay:check:step_prediction). The gain-error row itself is held on the drawn
@@ -530,4 +532,15 @@ tests/cases/sc_core_crossing, a floorplan that runs vg among the phase tracks, w
 crossings are listed as unshielded. The list does not look inside the kit's PCells, where the
 extraction finds all of the coupling between the phase nets and vg or C1's top plate (18 to
 48 aF per pair, README section 10).
+
+The step of the integrator was also run on the drawn core before the integrator is drawn
+(``doc/core_step.py``, README section 10), and it gave two findings that no review had named.
+The block wiring first added 1.2 fF across C2 and 1.1 fF from C1's top plate to vo, which
+lowered every step by about 0.23 % at typ and 27 C. vo now runs below a second vss track and
+vg and C1's top plate above it, which leaves 5.1 fF from vg to vo (4.7 fF of it in cap_cc and
+the reset cell) and 0.9 fF from C1's top plate to vo. The first step after reset is off by up
+to 1.8 %, because C1's top plate floats during reset at a voltage that leakage sets (0.725 V
+at ff and -40 C) and the array couples it to vg by 18.0 fF. The gain-error row is held on the
+drawn integrator in the next issue of step 6, where this is settled, and signoff/pending says
+so.
 

@@ -6,10 +6,11 @@ ngspice over corners and mismatch after extraction. The first block is a stray-i
 switched-capacitor integrator with a folded-cascode OTA, clocked at 50 kHz for microwatt sensor
 front ends. The common-centroid capacitor array `cap_cc` that sets the gain C1/C2, the
 OTA's input pair `pair`, its cascoded current mirrors `mirror` and `mirror_p`, the
-integrator's switches `tgate` and `tgate_vg`, and the OTA itself, `ota_fc`, are drawn and signed
-off now. The OTA is sized by `gonlay size` and drawn by `gonlay block ota_fc` from its sized
-netlist. The switches are sized by the same command, which divides the per-cycle offset at zero input among the OTA,
-the switches' charge and leakage. The other cells are listed in `signoff/pending`.
+integrator's switches `tgate`, `tgate_vg` and `tgate_s4`, the OTA itself, `ota_fc`, and the
+switched-capacitor core `sc_core` are drawn and signed off now. The OTA is sized by
+`gonlay size` and drawn by `gonlay block ota_fc` from its sized netlist, and `gonlay block
+sc_core` draws the capacitors and switches of the integrator as one block. The switches are sized by the same command, which divides the per-cycle offset at zero input among the OTA,
+the switches' charge and leakage, and checks the step error of the assembled schematic. The other cells are listed in `signoff/pending`.
 
 ## 1 Set-up
 
@@ -212,8 +213,9 @@ s4 take C1's top plate to vcm in phase 1 and to the virtual ground vg in phase 2
 lies across C2. Each switch has a dummy of half its width at each side, with source and drain
 shorted and the gate on the opposite phase, so that the dummy takes back the channel charge that
 the switch releases. `gonlay size` sizes the switches after the OTA and writes their sized
-schematics to `build/size/tgate.spice` and `build/size/tgate_vg.spice`. The ports of both cells
-are `a b clk clkb vdd vss`, b being the capacitor or vg side.
+schematics to `build/size/tgate.spice`, `build/size/tgate_vg.spice` and
+`build/size/tgate_s4.spice`. The ports of every switch cell are `a b clk clkb vdd vss`, b being
+the capacitor or vg side.
 
 The sizes of the run below are listed in the following table.
 
@@ -222,7 +224,7 @@ The sizes of the run below are listed in the following table.
 | s1 | vin and C1 bottom | p1 | tgate | 1.02/3.56/0.13 | n 0.51, p 1.78 |
 | s2 | C1 bottom and vcm | p2 | tgate | 1.02/3.56/0.13 | n 0.51, p 1.78 |
 | s3 | C1 top and vcm | p1 | tgate_vg | 0.74/-/0.13 | n 0.37 |
-| s4 | C1 top and vg | p2 | tgate_vg | 0.74/-/0.13 | n 0.37 |
+| s4 | C1 top and vg | p2 | tgate_s4 | 0.9/-/0.13 | n 0.45 |
 | reset | vg and vo | rst | tgate_vg | 0.74/-/0.13 | n 0.37 |
 
 ### 6.1 Sizing
@@ -243,6 +245,46 @@ or with an equal PMOS, 0.6 to 1.0 um, L 0.13 or 0.2 um) that meets the Ron share
 smallest on the zero-input integrator at ff and 1.32 V at -40 and 85 C, and keeps the one that
 drifts least. The widths chosen from and the share are in `designs/integrator.yaml`, and a size
 given under `switches.fixed` is taken as given.
+
+The zero-input integrator cannot see how far a step is carried over in phase 2. At the start of
+phase 2 of a negative step, C1's top plate jumps about 0.2 V above vg, and s4, with its source on
+vg, conducts near its threshold at ss, -40 C and 1.08 V. With the OTA's low bandwidth there the
+transfer ends short, and the 0.74 um gate left the -0.2 V steps -0.78 % short against the
+0.5 % gain-error row (DR-24). `gonlay size` therefore runs `benches/int_step_sized.sp`, the
+integrator of the sized OTA, the sized switches and `cells/cap_cc.spice` (the kit's MIM model,
+with the corner's capacitor section), with steps of +0.2, -0.2, -0.2 and +0.2 V and with the
+opposite signs, at five hard points. Each candidate must keep its worst step error within
+`step_error_max_pct` (0.25 %, so that half of the row is left for the drawn core's
+parasitics), delta within 0.4 mV and the charge and leakage shares within their allotments. The
+candidates are the zero-input choice, then 0.78, 0.8, 0.82 and 0.9 um for all three gates and
+for s4 alone, and one cell for all three is preferred. The table below gives the worst step
+error of either order in % and the predicted shares in mV, as `gonlay size` prints them.
+
+| candidate (s3/s4/reset, um) | ss, -40 C, 1.08 V | ss, 85 C, 1.08 V | tt, 27 C, 1.2 V | ff, -40 C, 1.32 V | ff, 85 C, 1.32 V | charge | leakage | refused by |
+|------|------|------|------|------|------|------|------|------|
+| 0.74/0.74/0.74 | -0.781 | -0.067 | -0.043 | +0.132 | -0.193 | 0.0468 | 0.1882 | step error |
+| 0.78/0.78/0.78 | -0.523 | -0.045 | -0.043 | +0.138 | -0.198 | 0.0492 | 0.1995 | step error |
+| 0.8/0.8/0.8 | -0.425 | -0.067 | -0.043 | +0.143 | -0.203 | 0.0505 | 0.2052 | step error |
+| 0.82/0.82/0.82 | -0.303 | -0.040 | -0.043 | +0.141 | -0.206 | 0.0517 | 0.2108 | step error |
+| 0.9/0.9/0.9 | -0.146 | -0.067 | -0.044 | +0.130 | -0.221 | 0.0567 | 0.2334 | both shares |
+| 0.74/0.78/0.74 | -0.476 | -0.067 | -0.043 | +0.135 | -0.196 | 0.0484 | 0.1944 | step error |
+| 0.74/0.8/0.74 | -0.377 | -0.067 | -0.044 | +0.136 | -0.199 | 0.0492 | 0.1975 | step error |
+| 0.74/0.82/0.74 | -0.303 | -0.067 | -0.043 | +0.136 | -0.200 | 0.0501 | 0.2007 | step error |
+| 0.74/0.9/0.74 | -0.193 | -0.067 | -0.044 | +0.117 | -0.208 | 0.0537 | 0.2131 | none, chosen |
+
+No single gate meets the step error and both allotments, so s4 is drawn on its own cell
+tgate_s4, an NMOS of 0.9 um, and s3 and reset stay on tgate_vg. Near 0.8 um the error at ss
+and -40 C halves for about every 0.1 um of s4. An earlier choice of 0.8 um with a fifth of the
+row kept back was drawn in sc_core, and the step bench on the extracted core read -0.64 % there
+on the negative steps (section 10), so half of the row is now kept back. To let the wider s4 in,
+0.02 mV of delta's OTA share moved to the switches (section 6.2).
+
+The step error is predicted from the OTA model's finite gain, the pedestal per cycle and one RC
+of s4 and s2 with C1, within 0.02 % and a quarter of the prediction. The prediction holds at ss
+and 85 C and at ff and 85 C, but it cannot see s4's threshold at ss and -40 C (-0.039 %
+predicted, -0.193 % measured), and at ff and -40 C the bench reads +0.117 % against -0.068 %
+predicted, a positive error on both orders that has not been traced. These misses stand in
+`signoff/pending`. The figures are printed by `make build` at commit c583e49.
 
 | candidate | delta at ff, -40 C, 1.32 V (mV) | delta at ff, 85 C, 1.32 V (mV) |
 |-----------|-----------------|-----------------|
@@ -281,14 +323,15 @@ counts for the whole 20 us cycle, and leakage into C1's top plate only from the 
 to the end of phase 2, because s3 returns the plate to vcm. The OTA's own input current into vg
 is counted with the leakage. With equal splits the switches' charge cancels, so the budget
 allows 4 % of each vg-side switch's bare pedestal (`split_error`) on top. The design file splits
-the 0.4 mV into allotments, which the shares are held to at their worst conditions, listed below.
+the 0.4 mV into allotments, which the shares are held to at their worst conditions, listed below
+as `make build` prints them at commit c583e49.
 
 | share | allotted | worst | where |
 |-------|----------|-------|-------|
-| delta, with the charge allowance | 0.4 mV | 0.315 mV | ff, 85 C, 1.32 V |
-| OTA offset | 0.15 mV | 0.085 mV | ff, 85 C, 1.08 V |
-| switches' charge | 0.05 mV | 0.047 mV | ff, 85 C, 1.32 V |
-| leakage | 0.2 mV | 0.188 mV | ff, 85 C, 1.32 V |
+| delta, with the charge allowance | 0.4 mV | 0.347 mV | ff, 85 C, 1.32 V |
+| OTA offset | 0.13 mV | 0.085 mV | ff, 85 C, 1.08 V |
+| switches' charge | 0.055 mV | 0.054 mV | ff, 85 C, 1.32 V |
+| leakage | 0.215 mV | 0.213 mV | ff, 85 C, 1.32 V |
 
 delta is measured at the four compared points of the OTA and at tt, 85 C and 1.2 V.
 benches/int_zero.sp runs the integrator at zero input for 8 cycles after reset with an ideal OTA
@@ -298,18 +341,19 @@ predicted and measured parts in mV.
 
 | point | OTA, predicted | OTA, measured | switches, predicted | switches, measured | OTA input, predicted | OTA input, measured | delta, predicted | delta, measured |
 |-------|------|------|------|------|------|------|------|------|
-| tt, 27 C, 1.2 V | -0.023 | -0.023 | -0.006 | -0.006 | +0.009 | +0.007 | -0.021 | -0.022 |
+| tt, 27 C, 1.2 V | -0.023 | -0.023 | -0.009 | -0.006 | +0.009 | +0.007 | -0.023 | -0.023 |
 | ss, -40 C, 1.08 V | +0.007 | +0.008 | +0.000 | +0.000 | +0.005 | +0.004 | +0.013 | +0.013 |
-| ff, 85 C, 1.32 V | -0.080 | -0.121 | -0.140 | -0.130 | -0.048 | -0.047 | -0.268 | -0.298 |
-| ff, 85 C, 1.08 V | -0.085 | -0.127 | +0.007 | +0.008 | +0.023 | +0.028 | -0.055 | -0.091 |
-| tt, 85 C, 1.2 V | -0.049 | -0.054 | -0.004 | -0.004 | +0.005 | +0.006 | -0.049 | -0.052 |
+| ff, 85 C, 1.32 V | -0.080 | -0.121 | -0.167 | -0.147 | -0.048 | -0.047 | -0.295 | -0.315 |
+| ff, 85 C, 1.08 V | -0.085 | -0.127 | +0.005 | +0.005 | +0.023 | +0.028 | -0.058 | -0.094 |
+| tt, 85 C, 1.2 V | -0.049 | -0.054 | -0.007 | -0.005 | +0.005 | +0.006 | -0.052 | -0.054 |
 
 The measured systematic offset of the OTA is 50 % above its prediction at ff and 85 C, inside the
 0.1 mV tolerance of part 1. The pair keeps what the worse of the two leaves of the OTA's
-allotment, 0.15 - 0.1267 = 0.0233 mV. signoff's [limits] holds only its own bars, so the
-project's own row pair_offset_share in `signoff/prims.toml` holds pair_dc.vos_mv to -0.022 to
-0.022 mV, the share of the run at commit 03fd4fc, which is inside today's share and which
-tests/test_size_switches.py holds to be so.
+allotment, 0.13 - 0.1267 = 0.0033 mV. The pair's systematic offset is nil by symmetry
+(below 1e-9 mV on the extracted pair), so 0.02 mV of the OTA's former 0.15 mV went to the
+wider s4 of section 6.1. signoff's [limits] holds only its own bars, so the project's own row
+pair_offset_share in `signoff/prims.toml` holds pair_dc.vos_mv to -0.003 to 0.003 mV, inside
+today's share, which tests/test_size_switches.py holds to be so.
 The switches' charge share tightens the pedestal rows of the drawn switches (section 6.4).
 
 ### 6.3 Switch benches
@@ -347,7 +391,8 @@ input current and the measured delta by at most 0.009 mV.
 
 `gonlay prim tgate --w-ratio 3.5 --half-dummies` draws the input switch, cell tgate, from the
 devices section of `build/size/integrator.json`, and `gonlay prim tgate --position s3
---half-dummies` draws the gate of s3, s4 and reset, cell tgate_vg. `--position` takes any
+--half-dummies` draws the gate of s3 and reset, cell tgate_vg, and `--position s4` the wider
+gate of s4, cell tgate_s4. `--position` takes any
 switch position of the sizing, and the cell takes the sizing's name for it. Wn and L are the
 sizing's unless `--w` and `--l` are given, and Wp is `--w-ratio` times Wn on the 0.02 um grid,
 or the sizing's Wp without the option. A position that the sizing gives no PMOS is drawn as an
@@ -384,13 +429,14 @@ pedestal was -0.064 mV at fast and 85 C after extraction against -0.015 mV on th
 couples clkb more (0.023 and 0.036 fF).
 
 The cells are signed off in `signoff/prims.toml` on the benches of section 6.3, tgate on
-tgate_ron, tgate_inj and tgate_leak, and tgate_vg on copies of them that name tgate_vg (the
-injection deck holds its input at vcm), which `make` generates from the tgate decks and signoff
-compares with the committed ones. The rows of the project's own follow the delta budget of
-section 6.2. Both pedestal rows are held to the switches' charge allotment of 0.05 mV, and
-tgate_vg's Ron row is the 600 kohm at vcm of section 6.1 (DR-22). The droop row of tgate_vg
-keeps what the OTA's input current leaves of the 0.2 mV leakage allotment. `gonlay size` prints
-this bound as (0.2 - 0.0548) mV x C2 / 1 pF x 10 us / 50.5 us = 0.0287 mV, where 0.0548 mV is
+tgate_ron, tgate_inj and tgate_leak, and tgate_vg and tgate_s4 on copies of them that name
+their cell (the injection deck holds its input at vcm), which `make` generates from the tgate
+decks and signoff compares with the committed ones. The rows of the project's own follow the
+delta budget of section 6.2. The pedestal rows are held to 0.05 mV, inside the switches' charge
+allotment of 0.055 mV, and the Ron rows of tgate_vg and tgate_s4 are the 600 kohm at vcm of
+section 6.1 (DR-22). The droop rows of tgate_vg and tgate_s4 are held to 0.028 mV, inside what
+the OTA's input current leaves of the 0.215 mV leakage allotment. `gonlay size` prints this
+bound as (0.215 - 0.0478) mV x C2 / 1 pF x 10 us / 50.5 us = 0.0331 mV, where 0.0478 mV is
 the worse of the predicted and measured input current's part and 50.5 us is the time per cycle
 that vg-side terminals leak onto C2 (reset 20 us, s4 open 11 us and closed 9.5 us, s3 10 us).
 s1 and s2 leak only into C1's bottom plate, and the charge of C1's top-plate node, which is what
@@ -411,6 +457,16 @@ extracted cells over the typ, slow and fast corners at -40, 27 and 85 C.
 | tgate_vg_droop | tgate_vg | -0.028 to 0.028 mV | 0.0167 mV | fast, 85 C |
 | area | tgate | none | 172.3 um2 | layout |
 | area | tgate_vg | none | 54.0 um2 | layout |
+
+tgate_s4 was added with DR-24 and signed off by `signoff run signoff/prims.toml` at commit
+c583e49 on the same corners, with tgate_vg's figures unchanged.
+
+| row | cell | limit | worst | where |
+|-----|------|-------|-------|-------|
+| tgate_s4_ron_vcm | tgate_s4 | at most 600 kohm | 414.7 kohm | slow, -40 C |
+| tgate_s4_pedestal_share | tgate_s4 | -0.05 to 0.05 mV | 0.0259 mV | fast, 85 C |
+| tgate_s4_droop | tgate_s4 | -0.028 to 0.028 mV | 0.0246 mV | fast, 85 C |
+| area | tgate_s4 | none | 54.0 um2 | layout |
 
 After signoff's run, `make switches` (`python -m gonlay.sim.extracted`) sets the extracted
 figures of signoff's `values.csv` beside the predictions of `gonlay size` at the points where
@@ -676,10 +732,137 @@ tests/test_block_ota.py). With the harvested templates cached, `gonlay block ota
 on all cores and 4.1 s under `taskset -c 0,1` at commit 9b4de2c, and 47 s either way from an
 empty cache, because every leaf's PCells and ring bars are harvested once.
 
-## 10 Guard rings and the kit's rules
+## 10 Switched-capacitor core block
+
+`gonlay block sc_core` draws the capacitors and switches of the integrator as one block. It
+reads the devices and switches sections of `build/size/integrator.json` and the capacitors
+section of `designs/integrator.yaml`, draws the capacitor array with the capcc generator (the
+units, ratio and dummy ring of cap_cc) and each switch with the tgate generator at its position,
+places them as subcells on the block's PlacementGrid and joins them on its Metal3 and Metal4
+RoutingGrids. The whole block is realised in one KLayout run, and equal inputs give
+byte-identical GDS. The outputs are `build/block/sc_core.gds`, `build/block/sc_core.spice` and
+`build/block/sc_core.json` (outline, area, leaf placement, tracks and every crossing of a phase
+line with vg or C1's top plate with its shield). The schematic repeats every device, capacitor
+unit and dummy leaf by leaf, names its generator in its header, and is committed as
+`cells/sc_core.spice`, which signoff's rebuilt check compares with the built one.
+
+The leaves are listed below with the nets on their ports.
+
+| leaf | cell | devices (Wn/Wp/L, um) | dummies per side (um) | a | b | clk, clkb |
+|------|------|-----------------------|-----------------------|---|---|-----------|
+| cap | cap_cc | 4 + 4 MIM units of 12.86 um (250 fF), 16 dummy units | | | | |
+| s1 | tgate | 1.02/3.56/0.13 | n 0.51, p 1.78 | vin | c1_bottom | p1, p1b |
+| s2 | tgate | 1.02/3.56/0.13 | n 0.51, p 1.78 | vcm | c1_bottom | p2, p2b |
+| s3 | tgate_vg | 0.74/-/0.13 | n 0.37 | vcm | c1_top | p1, p1b |
+| s4 | tgate_s4 | 0.9/-/0.13 | n 0.45 | c1_top | vg | p2, p2b |
+| reset | tgate_vg | 0.74/-/0.13 | n 0.37 | vo | vg | rst, rstb |
+
+The array's top plates (C1's c1_top and C2's vg) are joined on TopMetal1 and TopMetal2 at its
+right side, which faces the OTA, and C2's bottom plate is driven by vo. The ports are labelled
+on Metal3 in the top cell, as below.
+
+| edge | ports |
+|------|-------|
+| right, towards the OTA's inn and out | vg, vo |
+| left | p1, p1b, p2, p2b, rst, rstb, vin, vcm, vdd, vss |
+
+The floorplan is shown below, drawn by `doc/floorplan.py` from the GDS of commit c583e49. The
+array stands above one row of switches, s1 and s2 at the left under the bottom-plate trunks and
+s3, s4 and reset at the right under the top-plate trunks. The six phase lines enter from the
+left on Metal3 below the switch row, so they pass under no vg or c1_top wiring, and the block
+has no crossing of a phase line with either net. The signal tracks between the switches and the
+array run, from the bottom, vss, vdd, vin, vcm, vo, c1_bottom, a second vss track, vg and
+c1_top. The vss track between vo and C2's feedback side keeps the wiring from adding
+capacitance across C2, which would lower the gain C1/C2 by 0.1 % per fF. Reset's vss drop runs
+up between its vo and vg drops for the same reason. The block is 105.6 x 115.7 um (12215 um2,
+1.10 times as high as wide).
+
+![sc_core floorplan](doc/sc_core_floorplan.png)
+
+The coupling of each phase net to vg and to C1's top plate is listed below, from `signoff
+extract signoff/integrator.toml sc_core` at commit c583e49 (build/extracted/sc_core.spice,
+summed over every capacitor between the two nets), beside a hand estimate. All of it lies
+inside the switch cells, where a gate's poly edge runs 45 nm beside the Metal1 stripe of the
+net. The estimate counts that edge alone at 23.23 aF/um (the poly to Metal1 side overlap of the
+kit's Magic extraction rules), for the switch gate (W + 0.065 um) and for both edges of the
+dummy on that side (2 x (W/2 + 0.065) um). The switch gates agree within 0.84 to 1.5 times. The
+dummies read 1.6 to 2.0 times the estimate, because their gate contacts and jogs to the clkb
+track add Metal1 sidewall that the estimate leaves out.
+
+| pair | switch | hand (aF) | extracted (aF) | ratio |
+|------|--------|-----------|----------------|-------|
+| c1_top, p1 | s3 gate | 18.7 | 27.7 | 1.48 |
+| c1_top, p1b | s3 dummy | 20.2 | 36.6 | 1.81 |
+| c1_top, p2 | s4 gate | 22.4 | 18.7 | 0.83 |
+| c1_top, p2b | s4 dummy | 23.9 | 48.6 | 2.03 |
+| vg, p2 | s4 gate | 22.4 | 28.9 | 1.29 |
+| vg, p2b | s4 dummy | 23.9 | 37.9 | 1.59 |
+| vg, rst | reset gate | 18.7 | 27.7 | 1.48 |
+| vg, rstb | reset dummy | 20.2 | 36.6 | 1.81 |
+| c1_top, rst or rstb; vg, p1 or p1b | none | 0 | 0 | |
+
+With every phase at 1.2 V the largest of these moves vg by 1.2 V x 48.6 aF / 1 pF = 0.06 mV,
+and each opposite-phase pair partly cancels.
+
+The phase margin of the phase-2 loop is measured by `benches/int_loop.sp` on ota_fc and sc_core
+together. The switches are held in phase 2 (p2 high, p1 and rst low), a Tian probe lies
+between the OTA's output and sc_core's vo, the 1 pF load sits at the OTA's output, and 1 GH from
+vo to vg on the core's side sets the operating point, because only capacitors and open switches
+reach vg (DR-1). The deck reads the margin at the highest frequency at which |T| falls through
+1, and gives no figure when the OTA's output sits more than 10 mV from vcm.
+tests/test_int_loop_bench.py reads two-pole references of 44.96 and 60.0 deg within 1 deg and a
+loop that falls through 1 twice at its last fall, requires no figure for a loop that never
+reaches 1 and for offsets of 11 mV of either sign, and shows that ten times the inductance
+leaves the margin on the sized OTA unchanged. The table below gives the margin at every corner
+from `signoff run signoff/integrator.toml` on the extracted blocks at commit 0c441f6, beside
+`signoff sim signoff/integrator.toml int_loop --schematic` at the same commit.
+
+| corner | temp | schematic (deg) | extracted (deg) | crossover, extracted | offset, extracted |
+|--------|------|-----------------|-----------------|----------------------|-------------------|
+| typ | -40 C | 77.23 | 72.16 | 357 kHz | -0.004 mV |
+| typ | 27 C | 77.38 | 72.29 | 282 kHz | -0.023 mV |
+| typ | 85 C | 77.55 | 72.61 | 234 kHz | -0.054 mV |
+| slow | -40 C | 95.37 | 89.87 | 563 kHz | +0.008 mV |
+| slow | 27 C | 87.98 | 81.79 | 280 kHz | -0.009 mV |
+| slow | 85 C | 81.83 | 76.49 | 228 kHz | -0.036 mV |
+| fast | -40 C | 75.43 | 70.41 | 370 kHz | -0.012 mV |
+| fast | 27 C | 76.29 | 71.29 | 290 kHz | -0.033 mV |
+| fast | 85 C | 76.95 | 72.14 | 242 kHz | -0.118 mV |
+
+Every point meets the 55 deg row. The extraction takes about 5 deg, because the wiring loads vo
+and vg. At slow and -40 C s4 has about 415 kohm at vcm, so C1 leaves the feedback network above
+1 / (2 pi 415 kohm 1 pF) = 380 kHz, the feedback factor rises there, and the crossover moves up
+while the margin grows. One int_loop run on the extracted netlists (an operating point and two
+AC sweeps of 451 points, no transient) took 0.62 s and 24.3 MB at typ and 27 C.
+
+The integrator's step was run on the drawn core before the integrator is drawn, by
+`doc/core_step.py`, which replaces the switches and the array of `benches/int_step_sized.sp` by
+one sc_core and runs it at the sizing's hard points. With the extracted core and the sized OTA
+at commit c583e49 the steps after the first lie within -0.37 and +0.05 %. The worst is -0.37 %
+at ff and 85 C, where the extracted core's pedestal per cycle adds to the error of the positive
+steps, and at ss and -40 C the negative steps read -0.33 % against -0.19 % on the schematic. The first step after reset
+is off by up to 1.8 % (ff and -40 C). During reset p1 and p2 are low, so C1's top plate floats
+at a voltage that only leakage sets (0.725 V at ff and -40 C), and the first phase 1 takes it to
+vcm. The array couples C1's top plate to C2's, which is vg, by 18.0 fF, through the
+interleaved units and the parallel top-plate tracks, so that charge reaches C2. The gain-error
+row is held on the drawn integrator in the next step, and the choice between defining C1's top
+plate during reset and shielding the top plates in the array is made there (signoff/pending).
+
+The bad inputs below are refused with a message, a non-zero exit and no output
+(tests/cases/sc_core/bad_input.yaml): a sizing file without a switches section, a switch
+position missing from it or from its devices, a switch on the wrong phase or without dummies, a
+capacitor ratio that the array cannot draw in whole units, C1 and C2 both of an odd unit count,
+a sizing whose cs differs from the design's C1, and a missing sizing file. tests/test_block_sc_core.py
+fails on any unshielded crossing in the built JSON and draws `tests/cases/sc_core_crossing`, a
+floorplan that runs vg among the phase tracks, whose four crossings it requires to be listed as
+unshielded. With the harvested templates cached, `gonlay block sc_core` took 3.8 s on all cores
+and 3.7 s under `taskset -c 0,1` at commit c583e49, and 37.7 s from an empty cache, because the
+leaves' PCells and ring bars are harvested once.
+
+## 11 Guard rings and the kit's rules
 
 Each kind of guard ring has its own rule in rules/, and `make rules` runs both on every MOS cell
-(pair, mirror, mirror_p, tgate and tgate_vg) and on the block ota_fc, as CI does. The ptap ring rule, `rules/ptap_ring.py`, passes only
+(pair, mirror, mirror_p, tgate, tgate_vg and tgate_s4) and on the blocks ota_fc and sc_core, as CI does. The ptap ring rule, `rules/ptap_ring.py`, passes only
 when every NMOS gate lies in the hole of a closed, contacted ptap ring with a closed Metal1
 loop, and when every ptap reaches the cell's vss label through metal and vias alone, never
 through the substrate. The n-well ring rule, `rules/ntap_ring.py`, asks the same of every PMOS
@@ -694,7 +877,7 @@ check of its own for a rule of that deck. The generators place substrate and wel
 the latch-up rules hold by construction, because every device sits inside its own ring, and the
 deck reports no latch-up violation on pair, mirror, mirror_p, tgate or tgate_vg.
 
-## 11 Layout of the repository
+## 12 Layout of the repository
 
 The folders are used as below.
 
@@ -703,7 +886,7 @@ The folders are used as below.
 | gonlay/tech    | SG13G2 layers, rule values with their rule names, track grids and via templates |
 | gonlay/klayout | scripts run by `klayout -zz -r` (harvest, realise) and their callers |
 | gonlay/prim    | primitive generators (capcc, pair, mirror, tgate, single), MOS rows, tap rings, routing on grids |
-| gonlay/block   | the sized-netlist reader and the block ota_fc |
+| gonlay/block   | the sized-netlist reader and the blocks ota_fc and sc_core |
 | gonlay/roles.py | the OTA's roles and the common-centroid orders, read by prim, size and block |
 | gonlay/size    | relations of the notes and their worked values, MOS tables and Pelgrom constants, switch constants, OTA and switch sizing, the budgets and their comparison with ngspice |
 | gonlay/sim     | the project's own ngspice runs (headers, run folders, one thread each), the extracted switches against the sizing |
@@ -712,6 +895,6 @@ The folders are used as below.
 | benches        | ngspice decks shared by signoff and the tests |
 | rules          | the ptap and n-well ring rules and their shared part |
 | signoff        | configurations, the locked limits and `pending` |
-| doc            | the table of the design review, the block floorplan and its script |
+| doc            | the table of the design review, the block floorplans and their script, the step run on the drawn core |
 | tests          | pytest, with own inputs in tests/cases and planted faults in tests/faults |
 | benchmarks     | measurements of speed that gate nothing (`threads.py`: CPU over wall time of one ngspice run) |
