@@ -537,7 +537,7 @@ The step of the integrator was also run on the drawn core before the integrator 
 (``doc/core_step.py``, README section 10), and it gave two findings that no review had named.
 The block wiring first added 1.2 fF across C2 and 1.1 fF from C1's top plate to vo, which
 lowered every step by about 0.23 % at typ and 27 C. vo now runs below a second vss track and
-vg and C1's top plate above it, which leaves 5.1 fF from vg to vo (4.7 fF of it in cap_cc and
+vg and C1's top plate above it, which leaves 5.1 fF from vg to vo (4.9 fF of it in cap_cc and
 the reset cell) and 0.9 fF from C1's top plate to vo. The first step after reset is off by up
 to 1.8 %, because C1's top plate floats during reset at a voltage that leakage sets (0.725 V
 at ff and -40 C) and the array couples it to vg by 18.0 fF. The gain-error row is held on the
