@@ -785,9 +785,10 @@ summed over every capacitor between the two nets), beside a hand estimate. All o
 inside the switch cells, where a gate's poly edge runs 45 nm beside the Metal1 stripe of the
 net. The estimate counts that edge alone at 23.23 aF/um (the poly to Metal1 side overlap of the
 kit's Magic extraction rules), for the switch gate (W + 0.065 um) and for both edges of the
-dummy on that side (2 x (W/2 + 0.065) um). The switch gates agree within 0.84 to 1.5 times. The
-dummies read 1.6 to 2.0 times the estimate, because their gate contacts and jogs to the clkb
-track add Metal1 sidewall that the estimate leaves out.
+dummy on that side (2 x (W/2 + 0.065) um). The switch gates read 0.83 to 1.5 times the
+estimate and the dummies 1.6 to 2.0 times. The estimate leaves out the Metal1 and Metal2 of the
+gate contacts and their runs to the clock tracks, and what makes the dummies' excess, and the
+a side of s4 differ from its b side, has not been traced.
 
 | pair | switch | hand (aF) | extracted (aF) | ratio |
 |------|--------|-----------|----------------|-------|
