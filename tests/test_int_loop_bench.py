@@ -129,13 +129,7 @@ def test_offset_outside(tmp_path, offset):
 # ----------------------------------------------------------------------------
 # bad input
 # ----------------------------------------------------------------------------
-# run() skips every line that is not "name = number", so a figure with its unit
-# after it is dropped while the other figures come back.
-@pytest.mark.parametrize("printed", [
-    "4.49.5e1",
-    pytest.param("$&phase_margin_deg deg", marks=pytest.mark.xfail(
-        strict=True, reason="run() drops a figure line with a unit after the number")),
-])
+@pytest.mark.parametrize("printed", ["4.49.5e1", "$&phase_margin_deg deg"])
 def test_garbled_figure(tmp_path, printed):
     bench = rewritten(BENCH, tmp_path / "int_loop.sp",
                       r'^(\s*echo "phase_margin_deg = )\$&phase_margin_deg"', printed + '"')

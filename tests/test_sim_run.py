@@ -130,6 +130,16 @@ def test_garbled_figure(tmp_path, echo):
         run(text, prepare(tmp_path / "run"))
 
 
+@pytest.mark.parametrize("echo", [
+    'echo "phase_margin_deg = 44.96 deg"',
+    'echo "x = 1 2"',
+])
+def test_figure_with_more_after_it(tmp_path, echo):
+    text = deck(*RESISTOR, *control('echo "good = 1"', echo))
+    with pytest.raises(GonlayError, match="is not 'name = number'"):
+        run(text, prepare(tmp_path / "run"))
+
+
 @pytest.mark.parametrize("fault", [
     ["r9 a 0", *control('echo "good = 1"')],
     control("let z = v(nosuch)", 'echo "good = 1"'),

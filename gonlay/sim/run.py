@@ -21,6 +21,8 @@ MOS_MISMATCH = "mos_tt_mismatch"
 CAP_MISMATCH = "cap_typ_mismatch"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
+# "name = number" with more after it, a figure that must not be dropped
+TRAILING = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*\S+\s+\S")
 # An `if` on a vector that does not exist only warns "is not available" and
 # takes the false branch, so a deck's check would silently never run.
 FAULT = re.compile(r"\berror\b|no such command|aborted|timestep too small|line, ignored|is not available",
@@ -140,6 +142,8 @@ def run(deck_text, folder, timeout=600):
     for line in output.splitlines():
         match = FIGURE.match(line)
         if match is None:
+            if TRAILING.match(line):
+                raise GonlayError(f"figure line {line.strip()!r} is not 'name = number' (see {folder / LOG})")
             if FAULT.search(line) and not line.startswith("Circuit:"):
                 raise GonlayError(f"ngspice reported: {line.strip()} (see {folder / LOG})")
             continue
