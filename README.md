@@ -857,8 +857,8 @@ a sizing whose cs differs from the design's C1, and a missing sizing file. tests
 fails on any unshielded crossing in the built JSON and draws `tests/cases/sc_core_crossing`, a
 floorplan that runs vg among the phase tracks, whose four crossings it requires to be listed as
 unshielded. With the harvested templates cached, `gonlay block sc_core` took 3.8 s on all cores
-and 3.7 s under `taskset -c 0,1` at commit c583e49, and 37.7 s from an empty cache, because the
-leaves' PCells and ring bars are harvested once.
+and 3.7 s under `taskset -c 0,1` at commit c583e49, and 37.7 s on all cores and 29.2 s on two
+from an empty cache, because the leaves' PCells and ring bars are harvested once.
 
 ## 11 Guard rings and the kit's rules
 
