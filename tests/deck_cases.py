@@ -41,18 +41,11 @@ def log_of(folder):
 
 
 def figures(bench, case, folder, corner=TYPICAL):
-    deck = compose(bench, [case], **corner)
-    measured = run(deck, prepare(folder))
-    log_of(folder)
-    return measured
+    return figures_with(bench, [case], folder, corner)
 
 
 def refused(bench, case, folder, message):
-    with pytest.raises(GonlayError, match="no figure"):
-        figures(bench, case, folder)
-    text = log_of(folder)
-    assert message in text
-    return text
+    return refused_with(bench, [case], folder, message)
 
 
 def printed(text, pattern):
@@ -64,7 +57,7 @@ def printed(text, pattern):
 
 
 def figures_with(bench, cells, folder, corner=TYPICAL):
-    """figures of a bench that holds more than one cell."""
+    """Figures of a bench run with the given cell netlists."""
     measured = run(compose(bench, cells, **corner), prepare(folder))
     log_of(folder)
     return measured

@@ -14,7 +14,7 @@ import yaml
 from conftest import CASES, ROOT, run_gonlay
 from gonlay.errors import GonlayError
 from gonlay.sim.run import compose, prepare, run
-from gonlay.size import budget, delta, switch_kit, switches
+from gonlay.size import budget, delta, simulate, step, switch_kit, switches
 
 BUILT = ROOT / "build" / "size"
 DESIGN = ROOT / "designs" / "integrator.yaml"
@@ -245,10 +245,9 @@ def test_dr15_integrator_drift_by_hand(built, kit, tmp_path):
     chosen = sized(built)
     cells = {position: found["cell"] for position, found in built["devices"]["switches"].items()}
     netlists = [BUILT / f"{cell}.spice" for cell in sorted(set(cells.values()))]
-    text = compose(ROOT / "benches" / "int_zero.sp", netlists,
-                   process=HOT[0], temp=HOT[1], vdd=HOT[2])
-    # the deck's s4 is tgate_vg, so it takes s4's own cell where the sizing gives one
-    text = re.sub(r"^(xs4\s.*\s)tgate_vg$", rf"\g<1>{cells['s4']}", text, flags=re.MULTILINE)
+    job = simulate.Job("zero", "int_zero", {"process": HOT[0], "temp": HOT[1], "vdd": HOT[2]},
+                       cells=step.cells_of(cells))
+    text = simulate._renamed(compose(ROOT / "benches" / "int_zero.sp", netlists, **job.corner), job)
     measured = run(text, prepare(tmp_path / "run"))["delta_mv"]
 
     # vg's side of the reset gate and of s4, and the top plate's side of s3 and s4

@@ -83,7 +83,7 @@ def tolerance(predicted_pct):
 # runs
 # ----------------------------------------------------------------------------
 def cells_of(names):
-    """Instances of the bench whose cell differs from the bench's own."""
+    """Instances of int_zero and int_step_sized whose cell differs from the deck's own."""
     return tuple((INSTANCES[name], cell) for name, cell in names.items()
                  if cell != DEFAULT_CELLS[name])
 

@@ -93,17 +93,9 @@ def write_cells(chosen, folder, command):
             for cell, (switch, positions) in cells.items()}
 
 
-def _integrator_cells(names):
-    """Instances of int_zero whose cell differs from the bench's own."""
-    instances = {"s1": "xs1", "s2": "xs2", "s3": "xs3", "s4": "xs4", "reset": "xrst"}
-    default = {"s1": "tgate", "s2": "tgate", "s3": "tgate_vg", "s4": "tgate_vg",
-               "reset": "tgate_vg"}
-    return tuple((instances[name], cell) for name, cell in names.items() if cell != default[name])
-
-
 def integrator_job(name, condition, names, c1, c2):
     return simulate.Job(name, "int_zero", _corner(condition), params=(("c1", c1), ("c2", c2)),
-                        cells=_integrator_cells(names))
+                        cells=step.cells_of(names))
 
 
 # ----------------------------------------------------------------------------
