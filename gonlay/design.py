@@ -8,16 +8,17 @@ import yaml
 from .errors import GonlayError
 
 
-def load(path):
+def load(path, what="design file"):
+    """The mapping in the YAML file at path; what names the file in the errors."""
     path = Path(path)
     if not path.is_file():
-        raise GonlayError(f"design file {path} not found")
+        raise GonlayError(f"{what} {path} not found")
     try:
         data = yaml.safe_load(path.read_text())
     except yaml.YAMLError as error:
-        raise GonlayError(f"design file {path} is not valid YAML: {error}") from error
+        raise GonlayError(f"{what} {path} is not valid YAML: {error}") from error
     if not isinstance(data, dict):
-        raise GonlayError(f"design file {path} holds no mapping")
+        raise GonlayError(f"{what} {path} holds no mapping")
     return data
 
 

@@ -7,7 +7,6 @@ from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as kdb
-import yaml
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
@@ -104,13 +103,8 @@ def read_floorplan(path):
     if path is None:
         return {key: list(value) for key, value in FLOORPLAN.items()}
     path = Path(path)
-    if not path.is_file():
-        raise GonlayError(f"floorplan file {path} not found")
-    try:
-        data = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as error:
-        raise GonlayError(f"floorplan file {path} is not valid YAML: {error}") from error
-    if not isinstance(data, dict) or set(data) != set(FLOORPLAN):
+    data = design_file.load(path, what="floorplan file")
+    if set(data) != set(FLOORPLAN):
         raise GonlayError(f"floorplan file {path} must hold exactly the keys {', '.join(FLOORPLAN)}")
     for key, value in data.items():
         if not isinstance(value, list) or not all(isinstance(item, str) for item in value):
