@@ -2,6 +2,9 @@
 # test_kit.py  kit lookup, harvest errors and the template cache key
 # ----------------------------------------------------------------------------
 import shutil
+import subprocess
+import tempfile
+from pathlib import Path
 
 import pytest
 
@@ -89,3 +92,23 @@ def test_cache_serves_second_harvest(tmp_path, monkeypatch):
 
     monkeypatch.setattr(klayout_run, "run_script", refuse)
     assert klayout_run.harvest(tech, "cmim", {"w": "5u", "l": "5u"}, tmp_path) == first
+
+
+def test_each_klayout_run_has_its_own_temporary_folder(monkeypatch):
+    # The kit's PCell library writes /TMPDIR/bondpad_code_pre.py by a fixed name and deletes
+    # it; two klayout runs sharing TMPDIR failed so when two builds ran at once.
+    seen = []
+
+    def record(command, **kwargs):
+        folder = Path(kwargs["env"]["TMPDIR"])
+        seen.append((folder, folder.is_dir()))
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(klayout_run.subprocess, "run", record)
+    klayout_run.run_script("harvest.py", {})
+    klayout_run.run_script("harvest.py", {})
+    (first, first_existed), (second, second_existed) = seen
+    assert first_existed and second_existed
+    assert first != second
+    assert first != Path(tempfile.gettempdir())
+    assert not first.exists() and not second.exists()

@@ -16,14 +16,23 @@ DRAWER = "pcell"
 
 
 def run_script(script, variables, timeout=300):
+    """Run one klayout script in batch mode.
+
+    The kit's PCell library writes a preprocessed module under the temporary folder by a
+    fixed name and deletes it after loading, so two klayout runs that share that folder can
+    delete each other's file. Each run gets a temporary folder of its own.
+    """
     command = [kit.klayout_binary(), "-zz", "-r", str(SCRIPTS / script)]
     for name, value in variables.items():
         command += ["-rd", f"{name}={value}"]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, env=kit.klayout_env(),
-                                timeout=timeout, check=False)
-    except subprocess.TimeoutExpired as error:
-        raise GonlayError(f"klayout {script} did not finish in {timeout} s") from error
+    with tempfile.TemporaryDirectory(prefix="gonlay-klayout-") as own_tmp:
+        env = kit.klayout_env()
+        env["TMPDIR"] = own_tmp
+        try:
+            result = subprocess.run(command, capture_output=True, text=True, env=env,
+                                    timeout=timeout, check=False)
+        except subprocess.TimeoutExpired as error:
+            raise GonlayError(f"klayout {script} did not finish in {timeout} s") from error
     if result.returncode != 0:
         message = (result.stderr.strip() or result.stdout.strip()).splitlines()
         raise GonlayError(f"klayout {script} failed: {' | '.join(message[-5:])}")
