@@ -17,7 +17,7 @@ from ..prim import capcc, mos, sizing, tgate
 from ..prim import output as output_files
 from ..prim.wiring import Wiring
 from ..size.switches import POSITIONS
-from .ota_fc import Columns, block_schematic
+from .common import Columns, block_schematic, interval
 
 CELL = "sc_core"
 PORTS = ["vdd", "vss", "vcm", "vin", "vg", "vo", "p1", "p1b", "p2", "p2b", "rst", "rstb"]
@@ -335,20 +335,20 @@ def route_drops(leaves, rows, pitch, pad):
             track = target_track(leaf, net, rows)
             if leaf.role == "cap":
                 x, y = access(layer, box)
-                interval = (min(y, rows[track]) - pad, max(y, rows[track]) + pad)
-                if not columns.free(x, *interval):
+                span = interval(y, rows[track], pad)
+                if not columns.free(x, *span):
                     raise GonlayError(f"the drop of {net} from the capacitor array meets another at x = {x} nm")
-                columns.take(x, *interval, net)
+                columns.take(x, *span, net)
                 drops.append(Drop(net, leaf.role, x, y, rows[track], layer, track))
             else:
                 jobs.append((box[2] - box[0], leaf.role, port, net, layer, box, track))
 
     for _, role, port, net, layer, box, track in sorted(jobs, key=lambda job: job[:3]):
         y = (box[1] + box[3]) // 2
-        interval = (min(y, rows[track]) - pad, max(y, rows[track]) + pad)
+        span = interval(y, rows[track], pad)
         for x in columns.candidates((box[0], box[2]), (box[0] + box[2]) // 2):
-            if columns.free(x, *interval):
-                columns.take(x, *interval, net)
+            if columns.free(x, *span):
+                columns.take(x, *span, net)
                 drops.append(Drop(net, role, x, y, rows[track], layer, track))
                 break
         else:

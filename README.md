@@ -887,7 +887,7 @@ The folders are used as below.
 | gonlay/tech    | SG13G2 layers, rule values with their rule names, track grids and via templates |
 | gonlay/klayout | scripts run by `klayout -zz -r` (harvest, realise) and their callers |
 | gonlay/prim    | primitive generators (capcc, pair, mirror, tgate, single), MOS rows, tap rings, routing on grids |
-| gonlay/block   | the sized-netlist reader and the blocks ota_fc and sc_core |
+| gonlay/block   | the sized-netlist reader, the blocks ota_fc and sc_core and what they share |
 | gonlay/roles.py | the OTA's roles and the common-centroid orders, read by prim, size and block |
 | gonlay/size    | relations of the notes and their worked values, MOS tables and Pelgrom constants, switch constants, OTA and switch sizing, the budgets and their comparison with ngspice |
 | gonlay/sim     | the project's own ngspice runs (headers, run folders, one thread each), the extracted switches against the sizing |
