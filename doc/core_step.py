@@ -6,6 +6,7 @@
 #   OTA   cells/ota_fc.spice or build/extracted/ota_fc.spice
 # It prints the four step errors of int_step_sized at the sizing's hard points,
 # with +0.2 V and with -0.2 V first, for the README's core section.
+import os
 import re
 import shutil
 import sys
@@ -71,7 +72,8 @@ def main(argv):
             name = f"{simulate.tag(*condition)}_{sign}"
             jobs.append((folder / name, with_steps(deck, steps), [core, ota], condition))
             labels.append((condition, "+0.2 V first" if sign == "p" else "-0.2 V first"))
-    with ProcessPoolExecutor() as pool:
+    # as wide as the cores this process may use, each ngspice run on one thread
+    with ProcessPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         results = list(pool.map(one, jobs))
 
     print("| point | order | step 1 | step 2 | step 3 | step 4 | worst |")
