@@ -108,6 +108,10 @@ def block_sc_core(args):
     print(f"{summary['cell']}: {len(summary['leaves'])} leaves, {summary['width_um']:g} x {summary['height_um']:g} um "
           f"({summary['area_um2']:g} um2, aspect {summary['aspect']:g}), {len(summary['crossings'])} phase "
           f"crossings of vg and C1's top plate, {summary['unshielded']} unshielded, {gds}")
+    capacitors = summary["capacitors"]
+    if capacitors["c2_units"] != capacitors["c2_units_sized"]:
+        print(f"sc_core: note: C1:C2 is drawn {capacitors['c1_units']}:{capacitors['c2_units']} units, and the "
+              f"sizing's cs and ci ask for {capacitors['c1_units']}:{capacitors['c2_units_sized']}")
 
 
 def size_integrator(args):

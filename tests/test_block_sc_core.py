@@ -72,9 +72,10 @@ def test_every_unit_device_and_dummy(block):
 def test_top_instances_follow_the_sizing(block):
     sized = json.loads(SIZING.read_text())["devices"]["switches"]
     top = {words[0]: words for words in subcircuits(block["spice"])["sc_core"]}
-    assert sorted(top) == ["xcap", "xreset", "xs1", "xs2", "xs3", "xs4"]
+    assert sorted(top) == ["xcap", "xreset", "xs1", "xs2", "xs3", "xs3r", "xs4"]
     for position, entry in sized.items():
         assert top[f"x{position}"][-1] == entry["cell"]
+    assert top["xs3r"][1:] == ["vcm", "c1_top", "rst", "rstb", "vdd", "vss", sized["s3"]["cell"]]
     assert top["xcap"][1:] == ["c1_top", "c1_bottom", "vg", "vo", "vss", "cap_cc"]
     assert " m=" not in block["spice"]
     header = block["spice"].splitlines()[0]
@@ -113,7 +114,7 @@ def test_summary(block):
     x0, y0, x1, y1 = summary["outline_um"]
     assert summary["area_um2"] == pytest.approx((x1 - x0) * (y1 - y0), rel=1e-6)
     assert max(x1 - x0, y1 - y0) <= 3 * min(x1 - x0, y1 - y0)
-    assert set(summary["leaves"]) == {"cap", "s1", "s2", "s3", "s4", "reset"}
+    assert set(summary["leaves"]) == {"cap", "s1", "s2", "s3", "s3r", "s4", "reset"}
     for leaf in summary["leaves"].values():
         bx0, by0, bx1, by1 = leaf["box_um"]
         assert x0 <= bx0 < bx1 <= x1 and y0 <= by0 < by1 <= y1
@@ -177,6 +178,12 @@ def edited(tmp_path, case):
         del node[keys[-1]]
     else:
         node[keys[-1]] = case["value"]
+    if "and_set" in case:
+        node = data
+        for key in case["and_set"][:-1]:
+            node = node[key]
+        assert case["and_set"][-1] in node
+        node[case["and_set"][-1]] = case["and_value"]
     path.write_text(json.dumps(data) if source.suffix == ".json" else yaml.safe_dump(data))
     return path
 
@@ -189,3 +196,22 @@ def test_bad_input(tmp_path, case):
     assert "Traceback" not in result.stderr
     assert case["message"] in result.stderr
     assert not any(tmp_path.glob("sc_core*")), "output written by a refused run"
+
+
+# ----------------------------------------------------------------------------
+# counts drawn as the design gives them
+# ----------------------------------------------------------------------------
+def test_counts_apart_from_the_sizing_are_drawn_and_noted(tmp_path):
+    data = yaml.safe_load(DESIGN.read_text())
+    data["capacitors"]["c1_units"] = 3
+    design = tmp_path / "design.yaml"
+    design.write_text(yaml.safe_dump(data))
+    result, output = build(tmp_path, design=design)
+    assert result.returncode == 0, result.stderr
+    assert "C1:C2 is drawn 3:4 units, and the sizing's cs and ci ask for 3:3" in result.stdout
+    cells = subcircuits(output.with_suffix(".spice").read_text())
+    names = [words[0] for words in cells["cap_cc"]]
+    assert [sum(name.startswith(prefix) for name in names) for prefix in ("xc1_", "xc2_")] == [3, 4]
+    summary = json.loads(output.with_suffix(".json").read_text())
+    assert (summary["capacitors"]["c1_units"], summary["capacitors"]["c2_units"],
+            summary["capacitors"]["c2_units_sized"]) == (3, 4, 3)

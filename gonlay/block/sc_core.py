@@ -16,7 +16,7 @@ from ..errors import GonlayError
 from ..prim import capcc, mos, sizing, tgate
 from ..prim import output as output_files
 from ..prim.wiring import Wiring
-from ..size.switches import POSITIONS
+from ..size.switches import POSITIONS, Position
 from .common import Columns, block_schematic, interval
 
 CELL = "sc_core"
@@ -27,6 +27,14 @@ SHIELD = "vss"
 SHIELD_TRACK = "vss_shield"          # a second vss track, between vo and the nets of C2's feedback side
 SUPPLIES = ("vdd", "vss")
 CAP_NETS = {"c1_top": "c1_top", "c1_bottom": "c1_bottom", "c2_top": "vg", "c2_bottom": "vo", "vss": "vss"}
+
+# During reset p1 and p2 are low, and C1's top plate would float at whatever
+# leakage gives it. The array couples that plate to vg (C2's top plate) by
+# about 18 fF, so the first phase 1 after reset, taking it to vcm, moved vout
+# by up to 1.8 % of a step. s3r, a second gate of s3's size on rst, holds the
+# plate at vcm during reset. The sizing has no position for it.
+HELD = (Position("s3r", "C1 top and vcm", "rst", "vg", "vcm", "c1_top"),)
+SIZED_AS = {"s3r": "s3"}
 
 # The OTA will sit at the right, facing C1's and C2's top-plate trunks.
 OTA_EDGE = "right"
@@ -41,7 +49,7 @@ FLOORPLAN = {
     "signal_tracks": ["vss", "vdd", "vin", "vcm", "vo", "c1_bottom", SHIELD_TRACK, "vg", "c1_top"],
     "phase_tracks":  ["p1", "p1b", "p2", "p2b", "rst", "rstb"],
     "left":          ["s1", "s2"],
-    "right":         ["s3", "s4", "reset"],
+    "right":         ["s3", "s3r", "s4", "reset"],
 }
 
 LEAF_GAP_NM = 2000            # outline to outline, rings and NWell margins included
@@ -119,7 +127,7 @@ def read_floorplan(path):
 
 
 def capacitor_counts(data, design, design_path):
-    """Units of C1 and C2 from the sizing's cs and ci and the design's C1 units."""
+    """Units of C1 and C2 as the design draws them, and the C2 units that the sizing's ratio asks for."""
     cs = sizing.number(data, "inputs", "cs")
     ci = sizing.number(data, "inputs", "ci")
     c1_f = design_file.number(design, "capacitors", "c1_f", source=design_path)
@@ -130,11 +138,14 @@ def capacitor_counts(data, design, design_path):
     if c1_units != int(c1_units) or c1_units < 1:
         raise GonlayError(f"{design_path}: capacitors.c1_units must be a whole number, not {c1_units:g}")
     c1_units = int(c1_units)
-    c2_units = c1_units * ci / cs
-    if abs(c2_units - round(c2_units)) > 1e-6 or round(c2_units) < 1:
-        raise GonlayError(f"C1:C2 = 1:{ci / cs:.6g} from the sizing's cs and ci needs {c2_units:.6g} units of C2 "
+    sized = c1_units * ci / cs
+    if abs(sized - round(sized)) > 1e-6 or round(sized) < 1:
+        raise GonlayError(f"C1:C2 = 1:{ci / cs:.6g} from the sizing's cs and ci needs {sized:.6g} units of C2 "
                           f"beside C1's {c1_units}; the array draws whole units only")
-    return c1_units, int(round(c2_units)), c1_f
+    c2_units = design_file.number(design, "capacitors", "c2_units", source=design_path)
+    if c2_units != int(c2_units) or c2_units < 1:
+        raise GonlayError(f"{design_path}: capacitors.c2_units must be a whole number, not {c2_units:g}")
+    return c1_units, int(c2_units), c1_f, int(round(sized))
 
 
 def check_positions(data, sizing_path):
@@ -170,7 +181,7 @@ def plan_leaves(sizing_path, design_path, tech, cache_dir, command):
     data = sizing.load(sizing_path)
     design = design_file.load(design_path)
     check_positions(data, sizing_path)
-    c1_units, c2_units, c1_f = capacitor_counts(data, design, design_path)
+    c1_units, c2_units, c1_f, sized = capacitor_counts(data, design, design_path)
     if not design.get("capacitors", {}).get("dummy_ring", False):
         raise GonlayError(f"{design_path}: sc_core draws C1 and C2 inside their dummy ring, and "
                           f"capacitors.dummy_ring is not true")
@@ -189,18 +200,20 @@ def plan_leaves(sizing_path, design_path, tech, cache_dir, command):
              for placed in array.placements]
     leaves[0].outline = extent(leaves[0].program, units)
     leaves[0].text = capcc.netlist(array)
+    array.sized_c2_units = sized
 
     # ---- switches, one cell per distinct size
     drawn = {}
-    for position in POSITIONS:
-        cell = sizing.value(data, "devices", "switches", position.name, "cell")
+    for position in POSITIONS + HELD:
+        sized_as = SIZED_AS.get(position.name, position.name)
+        cell = sizing.value(data, "devices", "switches", sized_as, "cell")
         if cell not in drawn:
-            gate = tgate.plan(sizing_path, position=position.name, half_dummies=True, command=command)
+            gate = tgate.plan(sizing_path, position=sized_as, half_dummies=True, command=command)
             program, gate_design, guards = tgate.draw(gate, tech, cache_dir)
             outline = extent(program, [guard.extent for guard in guards.values()])
             drawn[cell] = (gate, program, gate_design, outline)
         gate = drawn[cell][0]
-        if position.name not in gate.positions:
+        if sized_as not in gate.positions:
             raise GonlayError(f"switch {position.name} is cell {cell} in {sizing_path}, as is {gate.position}, "
                               f"but their sizes differ")
         nets = {"a": position.a, "b": position.b, "clk": position.phase, "clkb": position.phase + "b",
@@ -567,10 +580,12 @@ def summarise(leaves, array, data, outline, drops, ports, bands, found, floorpla
                              [[bands[0] / 1000, bands[1] / 1000], [bands[1] / 1000, bands[2] / 1000],
                               [bands[2] / 1000, bands[3] / 1000]])),
         "capacitors": {"cell": array.cell, "c1_units": array.counts[0], "c2_units": array.counts[1],
+                       "c2_units_sized": array.sized_c2_units,
                        "dummies": sum(row.count("D") for row in array.grid), "unit_side_um": array.side_nm / 1000,
                        "pattern": ["".join(row) for row in array.grid]},
-        "switches": {position.name: {key: switches[position.name][key] for key in ("cell", "wn_um", "wp_um", "l_um")}
-                     for position in POSITIONS},
+        "switches": {position.name: {key: switches[SIZED_AS.get(position.name, position.name)][key]
+                                     for key in ("cell", "wn_um", "wp_um", "l_um")}
+                     for position in POSITIONS + HELD},
         "leaves": {leaf.role: {"cell": leaf.name, "x_um": leaf.x / 1000, "y_um": leaf.y / 1000, "mn": list(leaf.mn),
                                "mirror": leaf.mirror, "box_um": [value / 1000 for value in leaf.box()],
                                "nets": leaf.nets}

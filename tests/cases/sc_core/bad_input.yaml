@@ -39,11 +39,25 @@
   value:    1.1e-12
   message:  needs 4.4 units of C2 beside C1's 4; the array draws whole units only
 
+# The design gives both counts, so both are set odd here.
 - name:     ratio_both_counts_odd
   file:     design
   set:      [capacitors, c1_units]
   value:    3
+  and_set:  [capacitors, c2_units]
+  and_value: 3
   message:  are both odd
+
+- name:     c2_units_not_whole
+  file:     design
+  set:      [capacitors, c2_units]
+  value:    4.5
+  message:  capacitors.c2_units must be a whole number
+
+- name:     c2_units_missing
+  file:     design
+  delete:   [capacitors, c2_units]
+  message:  capacitors.c2_units
 
 - name:     cs_not_the_designs_c1
   file:     sizing

@@ -6,4 +6,4 @@
 signal_tracks:  [vss, vdd, vin, vcm, c1_bottom, vo, vss_shield, c1_top]
 phase_tracks:   [vg, p1, p1b, p2, p2b, rst, rstb]
 left:           [s1, s2]
-right:          [s3, s4, reset]
+right:          [s3, s3r, s4, reset]
