@@ -210,7 +210,8 @@ prediction's 30 % tolerance. Section 9 gives signoff's figures of the drawn bloc
 
 The integrator has five switches. s1 and s2 drive C1's bottom plate from vin and vcm, and s3 and
 s4 take C1's top plate to vcm in phase 1 and to the virtual ground vg in phase 2. The reset gate
-lies across C2. Each switch has a dummy of half its width at each side, with source and drain
+lies across C2, and a sixth gate, s3r, holds C1's top plate at vcm during reset (section 10).
+Each switch has a dummy of half its width at each side, with source and drain
 shorted and the gate on the opposite phase, so that the dummy takes back the channel charge that
 the switch releases. `gonlay size` sizes the switches after the OTA and writes their sized
 schematics to `build/size/tgate.spice`, `build/size/tgate_vg.spice` and
@@ -756,6 +757,7 @@ The leaves are listed below with the nets on their ports.
 | s3 | tgate_vg | 0.74/-/0.13 | n 0.37 | vcm | c1_top | p1, p1b |
 | s4 | tgate_s4 | 0.9/-/0.13 | n 0.45 | c1_top | vg | p2, p2b |
 | reset | tgate_vg | 0.74/-/0.13 | n 0.37 | vo | vg | rst, rstb |
+| s3r | tgate_vg | 0.74/-/0.13 | n 0.37 | vcm | c1_top | rst, rstb |
 
 The array's top plates (C1's c1_top and C2's vg) are joined on TopMetal1 and TopMetal2 at its
 right side, which faces the OTA, and C2's bottom plate is driven by vo. The ports are labelled
@@ -766,9 +768,9 @@ on Metal3 in the top cell, as below.
 | right, towards the OTA's inn and out | vg, vo |
 | left | p1, p1b, p2, p2b, rst, rstb, vin, vcm, vdd, vss |
 
-The floorplan is shown below, drawn by `doc/floorplan.py` from the GDS of commit c583e49. The
+The floorplan is shown below, drawn by `doc/floorplan.py` from the GDS of commit 6b9d008. The
 array stands above one row of switches, s1 and s2 at the left under the bottom-plate trunks and
-s3, s4 and reset at the right under the top-plate trunks. The six phase lines enter from the
+s3, s3r, s4 and reset at the right under the top-plate trunks. The six phase lines enter from the
 left on Metal3 below the switch row, so they pass under no vg or c1_top wiring, and the block
 has no crossing of a phase line with either net. The signal tracks between the switches and the
 array run, from the bottom, vss, vdd, vin, vcm, vo, c1_bottom, a second vss track, vg and
@@ -842,12 +844,33 @@ one sc_core and runs it at the sizing's hard points. With the extracted core and
 at commit c583e49 the steps after the first lie within -0.37 and +0.05 %. The worst is -0.37 %
 at ff and 85 C, where the extracted core's pedestal per cycle adds to the error of the positive
 steps, and at ss and -40 C the negative steps read -0.33 % against -0.19 % on the schematic. The first step after reset
-is off by up to 1.8 % (ff and -40 C). During reset p1 and p2 are low, so C1's top plate floats
-at a voltage that only leakage sets (0.725 V at ff and -40 C), and the first phase 1 takes it to
+was off by up to 1.8 % (ff and -40 C). During reset p1 and p2 are low, so C1's top plate floated
+at a voltage that only leakage sets (0.725 V at ff and -40 C), and the first phase 1 took it to
 vcm. The array couples C1's top plate to C2's, which is vg, by 18.0 fF, through the
-interleaved units and the parallel top-plate tracks, so that charge reaches C2. The gain-error
-row is held on the drawn integrator in the next step, and the choice between defining C1's top
-plate during reset and shielding the top plates in the array is made there (signoff/pending).
+interleaved units and the parallel top-plate tracks, so that charge reached C2. A shield between
+interleaved units cannot bring 18 fF down to the 1 to 2 fF that the row would allow, so the
+plate is held at vcm during reset instead. s3r, a second tgate_vg on rst beside s3, closes with
+the reset gate, and its injection is cleared by s3 in the first phase 1. The sizing knows no
+position for it and draws it at s3's size. Its open leakage onto C1's top plate is that of one
+more 0.74 um NMOS gate, about 1.5 uV per cycle at ff and 85 C, which the sizing's leakage share
+does not count.
+
+The table below gives the step errors in % with s3r, from `doc/core_step.py` on the extracted
+core and the extracted OTA at commit 6b9d008. The worst is now -0.37 % at ff and 85 C, and the
+first step lies within -0.34 and -0.03 %.
+
+| point | order | step 1 | step 2 | step 3 | step 4 | worst |
+|-------|-------|--------|--------|--------|--------|-------|
+| ss, -40 C, 1.08 V | +0.2 V first | -0.248 | -0.286 | -0.291 | -0.198 | -0.291 |
+| ss, -40 C, 1.08 V | -0.2 V first | -0.295 | -0.198 | -0.163 | -0.286 | -0.295 |
+| ss, 85 C, 1.08 V | +0.2 V first | -0.026 | -0.148 | -0.176 | -0.160 | -0.176 |
+| ss, 85 C, 1.08 V | -0.2 V first | -0.334 | -0.160 | -0.186 | -0.148 | -0.334 |
+| tt, 27 C, 1.2 V | +0.2 V first | -0.194 | -0.147 | -0.168 | -0.168 | -0.194 |
+| tt, 27 C, 1.2 V | -0.2 V first | -0.155 | -0.168 | -0.181 | -0.147 | -0.181 |
+| ff, -40 C, 1.32 V | +0.2 V first | -0.227 | -0.117 | -0.132 | -0.223 | -0.227 |
+| ff, -40 C, 1.32 V | -0.2 V first | -0.138 | -0.223 | -0.225 | -0.117 | -0.225 |
+| ff, 85 C, 1.32 V | +0.2 V first | -0.246 | -0.027 | -0.070 | -0.350 | -0.350 |
+| ff, 85 C, 1.32 V | -0.2 V first | -0.193 | -0.350 | -0.370 | -0.027 | -0.370 |
 
 The bad inputs below are refused with a message, a non-zero exit and no output
 (tests/cases/sc_core/bad_input.yaml): a sizing file without a switches section, a switch
