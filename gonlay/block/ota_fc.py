@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
+from .. import design as design_file
 from .. import layout as layout_export
 from ..errors import GonlayError
 from ..kit import PCELL_FINGER_UM
@@ -22,6 +23,7 @@ LEAF_GAP_NM = 2000            # outline to outline, rings and NWell margins incl
 RAIL_GAP_NM = 1500            # rail edge to the nearest leaf outline
 CHANNEL_GAP_NM = 1500         # channel's outer tracks to the leaves beside it
 PAD_LENGTH_NM = 500           # Metal3 pad of a via stack, long enough for the least area
+ASPECT_MAX = 3.0              # longer side over shorter side of the block's outline
 
 # Pairs of nets routed as mirror images about the block's axis, side a left.
 MIRRORED = [("fold_a", "fold_b")]
@@ -85,16 +87,7 @@ def plan_leaves(subcircuit, data, sizing_path, tech, cache_dir, command, rows=1)
     leaves[-1].program, leaves[-1].design, guard = pair.draw(drawn, tech, cache_dir)
     leaves[-1].outline, leaves[-1].text = guard.extent, pair.netlist(drawn)
 
-    bias = mirror.plan(sizing_path, kind="nmos", cascode=True, dummies=1, cell="ota_bias", command=command,
-                       **({"rows": rows} if rows != 1 else {}))
-    names = {"ref": "ibias", "out1": "tail", "out2": "pmos_gate", "out3": "pmos_cascode_gate",
-             "mid1": "tail_mid", "mid2": "pmos_reference_mid", "mid3": "generator_mid", "vss": "vss"}
-    if [device.sized_as for device in bias.devices] != ["reference", "tail", "pmos_reference", "generator"]:
-        raise GonlayError(f"the bias mirror's devices are {[device.sized_as for device in bias.devices]}, not "
-                          f"reference, tail, pmos_reference and generator")
-    leaves.append(Leaf("ota_bias", "bias", "nmos", 0, {port: names[port] for port in bias.ports}))
-    leaves[-1].program, leaves[-1].design, guard, _ = mirror.draw(bias, tech, cache_dir)
-    leaves[-1].outline, leaves[-1].text = guard.extent, mirror.netlist(bias)
+    leaves.append(bias_leaf(sizing_path, tech, cache_dir, command, rows))
 
     load_units = roles["load"].units
     if load_units.get("a") != load_units.get("b") or set(load_units) != {"a", "b"}:
@@ -121,6 +114,97 @@ def plan_leaves(subcircuit, data, sizing_path, tech, cache_dir, command, rows=1)
     leaves[-1].program, leaves[-1].design, guard = single.draw(triode, tech, cache_dir)
     leaves[-1].outline, leaves[-1].text = guard.extent, single.netlist(triode)
     return leaves
+
+
+def bias_leaf(sizing_path, tech, cache_dir, command, rows):
+    """The bias mirror and its cascodes, folded into rows."""
+    bias = mirror.plan(sizing_path, kind="nmos", cascode=True, dummies=1, cell="ota_bias", command=command,
+                       **({"rows": rows} if rows != 1 else {}))
+    names = {"ref": "ibias", "out1": "tail", "out2": "pmos_gate", "out3": "pmos_cascode_gate",
+             "mid1": "tail_mid", "mid2": "pmos_reference_mid", "mid3": "generator_mid", "vss": "vss"}
+    if [device.sized_as for device in bias.devices] != ["reference", "tail", "pmos_reference", "generator"]:
+        raise GonlayError(f"the bias mirror's devices are {[device.sized_as for device in bias.devices]}, not "
+                          f"reference, tail, pmos_reference and generator")
+    leaf = Leaf("ota_bias", "bias", "nmos", 0, {port: names[port] for port in bias.ports})
+    leaf.program, leaf.design, guard, _ = mirror.draw(bias, tech, cache_dir)
+    leaf.outline, leaf.text = guard.extent, mirror.netlist(bias)
+    return leaf
+
+
+# ----------------------------------------------------------------------------
+# row count of the bias mirror
+# ----------------------------------------------------------------------------
+def aspect(outline):
+    width, height = outline[2] - outline[0], outline[3] - outline[1]
+    return max(width, height) / min(width, height)
+
+
+def size_text(outline):
+    width, height = outline[2] - outline[0], outline[3] - outline[1]
+    return f"{width / 1000:g} x {height / 1000:g} um, {aspect(outline):.3g}:1"
+
+
+def design_rows(design_path):
+    """ota.block_rows of the design file, or None when it gives none."""
+    design = design_file.load(design_path)
+    value = (design.get("ota") or {}).get("block_rows")
+    if value is None:
+        return None
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise GonlayError(f"{design_path}: ota.block_rows = {value!r} must be a whole number of at least 1")
+    return value
+
+
+def first_fitting(counts, outline_of):
+    """The first count whose outline lies within ASPECT_MAX, with that outline.
+
+    outline_of gives None for a count that the mirror refuses, and the tried
+    counts are returned with their outlines for the error message.
+    """
+    tried = []
+    for count in counts:
+        outline = outline_of(count)
+        if outline is None:
+            continue
+        if aspect(outline) <= ASPECT_MAX:
+            return count, outline, tried
+        tried.append((count, outline))
+    return None, None, tried
+
+
+def fold_bias(leaves, sizing_path, tech, cache_dir, command, rows=None, source="--rows"):
+    """Leaves with the bias mirror in its row count, and that count.
+
+    leaves come from plan_leaves with the bias mirror in rows, or in one row
+    when rows is None. Then the first count that the mirror accepts and that
+    keeps the block within ASPECT_MAX is taken. Only the floorplan is worked
+    out for each count, and nothing is realised.
+    """
+    index = next(number for number, leaf in enumerate(leaves) if leaf.role == "bias")
+    if rows is not None:
+        outline = frame(leaves, tech)[1]
+        if aspect(outline) > ASPECT_MAX:
+            raise GonlayError(f"{source} = {rows} draws ota_fc at {size_text(outline)}, beyond "
+                              f"{ASPECT_MAX:g}:1; fold the bias mirror into other rows")
+        return leaves, rows
+
+    units = sum(device.units for device in mirror.plan(sizing_path, kind="nmos", cascode=True, dummies=1,
+                                                       cell="ota_bias").devices)
+    one_row = leaves[index]
+
+    def outline_of(count):
+        try:
+            leaves[index] = one_row if count == 1 else bias_leaf(sizing_path, tech, cache_dir, command, count)
+        except GonlayError:
+            return None
+        return frame(leaves, tech)[1]
+
+    count, _, tried = first_fitting(range(1, units + 1), outline_of)
+    if count is None:
+        found = "; ".join(f"{number} rows {size_text(box)}" for number, box in tried) or "none accepted"
+        raise GonlayError(f"no row count from 1 to {units} of the bias mirror keeps ota_fc within "
+                          f"{ASPECT_MAX:g}:1 ({found})")
+    return leaves, count
 
 
 # ----------------------------------------------------------------------------
@@ -226,14 +310,15 @@ def routed_nets(leaves):
     return [net for net in sorted(counts) if (counts[net] > 1 or net in PORTS) and net not in ("vdd", "vss")]
 
 
-def draw(leaves, tech):
+def frame(leaves, tech):
+    """Leaves placed, the channel holding one Metal3 track per net, and the rails.
+
+    Gives the track heights by net and the block's outline.
+    """
     track = tech.grid("block_track")
-    drop = tech.grid("block_drop")
     rail = tech.grid("block_rail")
     pitch = track["width"] + track["space"]
     signals = routed_nets(leaves)
-
-    # ---- floorplan, the channel holding one Metal3 track per net
     channel = place(leaves, (len(signals) - 1) * pitch)
     rows = {net: channel[0] + index * pitch for index, net in enumerate(signals)}
     boxes = [leaf.box() for leaf in leaves]
@@ -241,6 +326,19 @@ def draw(leaves, tech):
     bottom, top = min(box[1] for box in boxes), max(box[3] for box in boxes)
     rows["vss"] = _snap(bottom - RAIL_GAP_NM - rail["width"] // 2)
     rows["vdd"] = _snap(top + RAIL_GAP_NM + rail["width"] // 2) + 10
+    outline = (_snap(left), rows["vss"] - rail["width"] // 2, _snap(right) + 10, rows["vdd"] + rail["width"] // 2)
+    return rows, outline, channel
+
+
+def draw(leaves, tech):
+    track = tech.grid("block_track")
+    drop = tech.grid("block_drop")
+    rail = tech.grid("block_rail")
+    pitch = track["width"] + track["space"]
+
+    # ---- floorplan
+    rows, outline, channel = frame(leaves, tech)
+    left, right = outline[0], outline[2] - 10
     pad = max(tech.via_pad("via3")[0], PAD_LENGTH_NM // 2)
     drops = route_drops(leaves, rows, pitch, pad)
 
@@ -248,7 +346,7 @@ def draw(leaves, tech):
     widths = {rows[net]: rail["width"] if net in ("vdd", "vss") else track["width"] for net in rows}
     for found in drops:
         widths.setdefault(found.y, track["width"])
-    xs = sorted({found.x for found in drops} | {_snap(left), _snap(right) + 10})
+    xs = sorted({found.x for found in drops} | {left, right + 10})
     columns = [(x, drop["width"]) for x in xs]
     grid_rows = sorted(widths.items())
     column_index = {x: index for index, x in enumerate(xs)}
@@ -295,7 +393,6 @@ def draw(leaves, tech):
         part["cell"] = leaf.name
         program["cells"].append(part)
         program["instances"].append({"cell": leaf.name, "x": leaf.x, "y": leaf.y})
-    outline = (_snap(left), rows["vss"] - rail["width"] // 2, _snap(right) + 10, rows["vdd"] + rail["width"] // 2)
     return program, drops, outline, channel
 
 
@@ -327,13 +424,30 @@ def summarise(leaves, outline, drops, channel, source, sizing_path):
     }
 
 
-def build(source, sizing_path, output, tech, cache_dir, command="", rows=1):
+def plan(source, sizing_path, tech, cache_dir, command="", rows=None, design_path=None):
+    """Every leaf of the block, its bias mirror's row count and where that count comes from.
+
+    --rows comes first, then the design's ota.block_rows, then the fewest rows
+    within ASPECT_MAX.
+    """
     subcircuit = sized_netlist.read(source, CELL)
     if subcircuit.ports != PORTS:
         raise GonlayError(f"{source}: .subckt {CELL} has ports {subcircuit.ports}, not {PORTS}")
     data = sizing.load(sizing_path)
-    leaves = plan_leaves(subcircuit, data, sizing_path, tech, cache_dir, command, rows=rows)
+    rows_from = "--rows"
+    if rows is None and design_path is not None:
+        rows, rows_from = design_rows(design_path), f"ota.block_rows of {design_path}"
+    if rows is None:
+        rows_from = f"the fewest rows within {ASPECT_MAX:g}:1"
+    leaves = plan_leaves(subcircuit, data, sizing_path, tech, cache_dir, command, rows=rows or 1)
+    leaves, rows = fold_bias(leaves, sizing_path, tech, cache_dir, command, rows, rows_from)
+    return leaves, rows, rows_from
+
+
+def build(source, sizing_path, output, tech, cache_dir, command="", rows=None, design_path=None):
+    leaves, rows, rows_from = plan(source, sizing_path, tech, cache_dir, command, rows, design_path)
     program, drops, outline, channel = draw(leaves, tech)
     summary = summarise(leaves, outline, drops, channel, source, sizing_path)
+    summary["bias_rows"] = {"rows": rows, "from": rows_from}
     gds = output_files.write_cell(program, output, schematic(leaves, command), summary)
     return gds, summary

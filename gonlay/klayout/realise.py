@@ -47,21 +47,27 @@ def draw(cell, part):
         cell.shapes(index).insert(pya.Text(label["text"], pya.Trans(label["x"], label["y"])))
 
 
-# ---- leaf cells of a block, then the top cell and its instances of them
+def place(cell, part, cells):
+    for instance in part.get("instances", []):
+        if instance["cell"] not in cells or instance["cell"] == part["cell"]:
+            fail(f"instance of cell {instance['cell']} in {part['cell']}, which the program does not give before it")
+        trans = pya.Trans(instance.get("rotation", 0) // 90, instance.get("mirror", False), instance["x"],
+                          instance["y"])
+        cell.insert(pya.CellInstArray(cells[instance["cell"]].cell_index(), trans))
+
+
+# ---- cells of a block, each placing cells given before it, then the top cell
 leaves = {}
 for part in spec.get("cells", []):
     if part["cell"] in leaves or part["cell"] == spec["cell"]:
         fail(f"cell {part['cell']} is given twice")
     leaves[part["cell"]] = layout.create_cell(part["cell"])
     draw(leaves[part["cell"]], part)
+    place(leaves[part["cell"]], part, leaves)
 
 top = layout.create_cell(spec["cell"])
 draw(top, spec)
-for instance in spec.get("instances", []):
-    if instance["cell"] not in leaves:
-        fail(f"instance of cell {instance['cell']}, which the program does not hold")
-    trans = pya.Trans(instance.get("rotation", 0) // 90, instance.get("mirror", False), instance["x"], instance["y"])
-    top.insert(pya.CellInstArray(leaves[instance["cell"]].cell_index(), trans))
+place(top, spec, leaves)
 
 # ---- write
 options = pya.SaveLayoutOptions()
