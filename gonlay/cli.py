@@ -91,9 +91,12 @@ def block_ota_fc(args):
 
     kit.kit_root()
     command = command_line()
-    gds, summary = ota_fc.build(args.source, args.sizing, args.output, load(), args.cache, command, rows=args.rows)
+    gds, summary = ota_fc.build(args.source, args.sizing, args.output, load(), args.cache, command, rows=args.rows,
+                                design_path=args.design)
+    rows = summary["bias_rows"]
     print(f"{summary['cell']}: {len(summary['leaves'])} leaves, {summary['width_um']:g} x {summary['height_um']:g} um "
-          f"({summary['area_um2']:g} um2, aspect {summary['aspect']:g}), {gds}")
+          f"({summary['area_um2']:g} um2, aspect {summary['aspect']:g}), bias mirror in {rows['rows']} rows "
+          f"({rows['from']}), {gds}")
 
 
 def block_sc_core(args):
@@ -112,6 +115,21 @@ def block_sc_core(args):
     if capacitors["c2_units"] != capacitors["c2_units_sized"]:
         print(f"sc_core: note: C1:C2 is drawn {capacitors['c1_units']}:{capacitors['c2_units']} units, and the "
               f"sizing's cs and ci ask for {capacitors['c1_units']}:{capacitors['c2_units_sized']}")
+
+
+def block_integrator(args):
+    from . import kit
+    from .block import integrator
+    from .tech import load
+
+    kit.kit_root()
+    command = command_line()
+    gds, summary = integrator.build(args, load(), command)
+    lengths = summary["net_length_um"]
+    print(f"{summary['cell']}: ota_fc and sc_core, {summary['width_um']:g} x {summary['height_um']:g} um "
+          f"({summary['area_um2']:g} um2, aspect {summary['aspect']:g}), vg {lengths['vg']:g} um of "
+          f"{sum(lengths.values()):g} um of top-level wiring, {summary['unshielded']} unshielded phase "
+          f"crossings of vg, {gds}")
 
 
 def size_integrator(args):
@@ -195,7 +213,9 @@ def parser():
     ota = blocks.add_parser("ota_fc", help="the folded-cascode OTA from its sized netlist")
     ota.add_argument("--from", dest="source", required=True, help="sized netlist, for example build/ota_fc.spice")
     ota.add_argument("--sizing", default="build/size/integrator.json", help="devices section of gonlay size")
-    ota.add_argument("--rows", type=int, default=1, help="rows that the bias mirror folds into")
+    ota.add_argument("--rows", type=int, help="rows that the bias mirror folds into (default: the design's "
+                     "ota.block_rows, else the fewest that keep the block within 3:1)")
+    ota.add_argument("--design", default="designs/integrator.yaml")
     ota.add_argument("--cache", default="build/templates", help="harvested template cache")
     ota.add_argument("-o", "--output", default="build/block/ota_fc", help="output prefix; .gds, .spice and .json")
     ota.set_defaults(run=block_ota_fc)
@@ -208,6 +228,20 @@ def parser():
     core.add_argument("--cache", default="build/templates", help="harvested template cache")
     core.add_argument("-o", "--output", default="build/block/sc_core", help="output prefix; .gds, .spice and .json")
     core.set_defaults(run=block_sc_core)
+
+    whole = blocks.add_parser("integrator", help="ota_fc and sc_core side by side, joined at the top level")
+    whole.add_argument("--sizing", default="build/size/integrator.json",
+                       help="devices and switches sections of gonlay size")
+    whole.add_argument("--design", default="designs/integrator.yaml")
+    whole.add_argument("--ota-from", default="build/ota_fc.spice", help="sized netlist of the OTA")
+    whole.add_argument("--ota-layout", default="build/block/ota_fc.gds", help="ota_fc as make builds it")
+    whole.add_argument("--core-layout", default="build/block/sc_core.gds", help="sc_core as make builds it")
+    whole.add_argument("--ota-schematic", default="cells/ota_fc.spice", help="ota_fc's committed schematic")
+    whole.add_argument("--core-schematic", default="cells/sc_core.spice", help="sc_core's committed schematic")
+    whole.add_argument("--cache", default="build/templates", help="harvested template cache")
+    whole.add_argument("-o", "--output", default="build/block/integrator", help="output prefix; .gds, .spice and "
+                       ".json")
+    whole.set_defaults(run=block_integrator)
 
     size = commands.add_parser("size", help="hand analysis and sizing")
     sized = size.add_subparsers(dest="block", required=True)
