@@ -141,7 +141,7 @@ def aspect(outline):
 
 def size_text(outline):
     width, height = outline[2] - outline[0], outline[3] - outline[1]
-    return f"{width / 1000:g} x {height / 1000:g} um, {aspect(outline):.3g}:1"
+    return f"{width / 1000:g} x {height / 1000:g} um ({aspect(outline):.3g}:1)"
 
 
 def design_rows(design_path):
@@ -184,8 +184,8 @@ def fold_bias(leaves, sizing_path, tech, cache_dir, command, rows=None, source="
     if rows is not None:
         outline = frame(leaves, tech)[1]
         if aspect(outline) > ASPECT_MAX:
-            raise GonlayError(f"{source} = {rows} draws ota_fc at {size_text(outline)}, beyond "
-                              f"{ASPECT_MAX:g}:1; fold the bias mirror into other rows")
+            raise GonlayError(f"the bias mirror in {rows} {'row' if rows == 1 else 'rows'} ({source}) draws ota_fc "
+                              f"at {size_text(outline)}, beyond {ASPECT_MAX:g}:1; fold it into other rows")
         return leaves, rows
 
     units = sum(device.units for device in mirror.plan(sizing_path, kind="nmos", cascode=True, dummies=1,
@@ -439,7 +439,7 @@ def plan(source, sizing_path, tech, cache_dir, command="", rows=None, design_pat
         rows, rows_from = design_rows(design_path), f"ota.block_rows of {design_path}"
     if rows is None:
         rows_from = f"the fewest rows within {ASPECT_MAX:g}:1"
-    leaves = plan_leaves(subcircuit, data, sizing_path, tech, cache_dir, command, rows=rows or 1)
+    leaves = plan_leaves(subcircuit, data, sizing_path, tech, cache_dir, command, rows=1 if rows is None else rows)
     leaves, rows = fold_bias(leaves, sizing_path, tech, cache_dir, command, rows, rows_from)
     return leaves, rows, rows_from
 
