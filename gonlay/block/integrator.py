@@ -27,13 +27,14 @@ CELL = "integrator"
 PORTS = ["vdd", "vss", "ibias", "vcm", "vin", "vout", "p1", "p1b", "p2", "p2b", "rst", "rstb"]
 PHASES = sc_core.PHASES
 
-# make's lines for the two blocks, whose words the blocks are drawn with here and
-# whose text heads their schematics
-OTA_COMMAND = "gonlay block ota_fc --from build/ota_fc.spice --rows 3"
+# make's lines for the two blocks. Both blocks are drawn here with these options
+# and their schematics carry this text in their headers, so a change of either
+# line in the Makefile must be made here too.
+OTA_COMMAND  = "gonlay block ota_fc --from build/ota_fc.spice --rows 3"
 CORE_COMMAND = "gonlay block sc_core"
 
 # block port -> integrator net
-OTA_NETS = {"vdd": "vdd", "vss": "vss", "ibias": "ibias", "inp": "vcm", "inn": "vg", "out": "vout"}
+OTA_NETS  = {"vdd": "vdd", "vss": "vss", "ibias": "ibias", "inp": "vcm", "inn": "vg", "out": "vout"}
 CORE_NETS = {port: "vout" if port == "vo" else port for port in sc_core.PORTS}
 
 # the design that a sizing file was made for: (sizing key, design key)
@@ -43,11 +44,10 @@ IDENTITY = [
     (("inputs", "fc"), ("clock_hz",)),
     (("currents_a", "ibias"), ("ota", "ibias_a")),
 ]
-OTA_ROLES = ("pair", "bias", "bias_cascode", "fold", "fold_cascode", "load", "load_cascode", "generator")
 
-LEFT_PORTS = ["vcm", "vin"] + PHASES  # labelled over sc_core's own ports
-GAP_COLUMNS = ["vcm", "vout", "vdd"]  # Metal4 columns between the blocks, from the core outward
-SIDE_COLUMNS = ["vss", "vcm", "vdd"]  # Metal4 columns left of the core, from the core outward
+LEFT_PORTS     = ["vcm", "vin"] + PHASES     # labelled over sc_core's own ports
+GAP_COLUMNS    = ["vcm", "vout", "vdd"]      # Metal4 columns between the blocks, from the core outward
+SIDE_COLUMNS   = ["vss", "vcm", "vdd"]       # Metal4 columns left of the core, from the core outward
 PORT_LENGTH_NM = 2000
 PLACEMENT_STEP = 10
 
@@ -106,7 +106,7 @@ def check_design(data, design, sizing_path, design_path):
                               f"{'.'.join(sized_keys)} is {sized:g} and {design_path} gives "
                               f"{'.'.join(design_keys)} = {drawn:g}; rerun `gonlay size integrator`")
     devices = sizing.value(data, "devices")
-    missing = [role for role in OTA_ROLES if role not in devices]
+    missing = [role for role in ota_fc.ROLES if role not in devices]
     if missing:
         raise GonlayError(f"sizing file {sizing_path} was made for another design: its devices section has no "
                           f"role {', '.join(missing)} of ota_fc; rerun `gonlay size integrator`")
@@ -268,8 +268,6 @@ class Router:
         drop = tech.grid("block_drop")
         self.xs = sorted(set(xs))
         self.rows = sorted(rows.items())
-        if len({y for y, _ in self.rows}) != len(self.rows):
-            raise GonlayError("two top-level rows fall on one height")
         self.column = {x: index for index, x in enumerate(self.xs)}
         self.row = {y: index for index, (y, _) in enumerate(self.rows)}
         self.design = Design(name=CELL, libname="gonlay")
@@ -307,13 +305,13 @@ def centre(box):
 def route(ota, core, gap, tech):
     """Top-level wiring and the ports.
 
-    vg runs straight on Metal3 from sc_core's edge to the OTA's inn track, and
-    only vout's column crosses it, because vo lies below vg at sc_core's edge
-    and out above inn in the OTA. vdd and vcm reach sc_core's left ports over
-    the array and vss under the core, so neither crosses vg. The OTA's channel
-    tracks inn, inp and out are entered from the left along their own rows,
-    which hold no other shape there, and ibias leaves along its row to the
-    right edge.
+    vg runs straight on Metal3 from sc_core's edge to the OTA's inn track.
+    Only vout's column crosses it, because vo lies below vg at sc_core's edge
+    and out above inn in the OTA. vdd and vcm reach sc_core's left ports above
+    the array and vss below the core, so none of them crosses vg. The OTA's
+    channel tracks inn, inp and out are entered from the left along their own
+    rows, which hold no other shape there, and ibias leaves along its row to
+    the right edge.
     """
     track, drop, rail = tech.grid("block_track"), tech.grid("block_drop"), tech.grid("block_rail")
     pitch = drop["width"] + drop["space"]

@@ -18,6 +18,7 @@ from .common import Columns, block_schematic, interval
 
 CELL = "ota_fc"
 PORTS = ["vdd", "vss", "ibias", "inp", "inn", "out"]
+ROLES = ("pair", "bias", "bias_cascode", "fold", "fold_cascode", "load", "load_cascode", "generator")
 
 LEAF_GAP_NM = 2000            # outline to outline, rings and NWell margins included
 RAIL_GAP_NM = 1500            # rail edge to the nearest leaf outline
@@ -68,7 +69,7 @@ def plan_leaves(subcircuit, data, sizing_path, tech, cache_dir, command, rows=1)
     """Every leaf drawn by its generator, with its ports on the block's nets."""
     sized_netlist.check_devices(subcircuit, data, sizing_path)
     roles = subcircuit.roles
-    for name in ("pair", "bias", "bias_cascode", "fold", "fold_cascode", "load", "load_cascode", "generator"):
+    for name in ROLES:
         if name not in roles:
             raise GonlayError(f"{subcircuit.source} has no role {name}, which ota_fc draws")
     narrow = [f"{role.name} ({role.w_um / role.ng:g} um)" for role in roles.values()
