@@ -11,6 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+BUILD = ROOT / "build"
 
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
@@ -29,7 +30,7 @@ def run_gonlay(args, env=None, cwd=ROOT):
 def copy_kit_constants(target):
     """The kit constants that make's gonlay size measured, copied into target."""
     copied = 0
-    for path in (ROOT / "build" / "size").glob("*.*"):
+    for path in (BUILD / "size").glob("*.*"):
         if path.name.startswith(("mos-", "pelgrom-", "switch-")):
             shutil.copy(path, target / path.name)
             copied += 1
@@ -38,6 +39,27 @@ def copy_kit_constants(target):
     return target
 
 
+def from_build(*paths):
+    """Files that make build wrote, by their path under build/."""
+    found = [BUILD / path for path in paths]
+    missing = [str(path.relative_to(ROOT)) for path in found if not path.is_file()]
+    if missing:
+        pytest.fail(f"{', '.join(missing)} not built; make build writes them before the tests")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# template caches
+# ----------------------------------------------------------------------------
+# Every worker starts from a copy of make's harvest, because build/templates must stay
+# as make left it while several workers draw at once. A variant that make did not
+# need is harvested into the copy.
 @pytest.fixture(scope="session")
 def template_cache(tmp_path_factory):
-    return tmp_path_factory.mktemp("templates")
+    templates = sorted((BUILD / "templates").glob("*.json"))
+    if not templates:
+        pytest.fail("no harvested templates under build/templates; make build harvests them")
+    cache = tmp_path_factory.mktemp("templates")
+    for path in templates:
+        shutil.copy(path, cache / path.name)
+    return cache

@@ -10,7 +10,7 @@ import klayout.db as kdb
 import pytest
 import yaml
 
-from conftest import CASES, ROOT, run_gonlay
+from conftest import CASES, ROOT, from_build, run_gonlay
 from gonlay.block import netlist
 
 SIZED = ROOT / "build" / "ota_fc.spice"
@@ -27,13 +27,12 @@ def build(folder, cache, *args, source=SIZED, sizing=SIZING):
     return result, output
 
 
+# make's block, which test_equal_inputs_equal_gds draws again from the same inputs
 @pytest.fixture(scope="module")
-def block(tmp_path_factory, template_cache):
-    folder = tmp_path_factory.mktemp("block")
-    result, output = build(folder, template_cache, "--rows", "3")
-    assert result.returncode == 0, result.stderr
-    return {"gds": output.with_suffix(".gds"), "spice": output.with_suffix(".spice").read_text(),
-            "summary": json.loads(output.with_suffix(".json").read_text()), "folder": folder}
+def block():
+    gds, spice, summary, *_ = from_build("block/ota_fc.gds", "block/ota_fc.spice", "block/ota_fc.json",
+                                         "ota_fc.spice", "size/integrator.json")
+    return {"gds": gds, "spice": spice.read_text(), "summary": json.loads(summary.read_text())}
 
 
 def devices(text, cells=None):
@@ -180,7 +179,7 @@ def test_other_subcircuit(tmp_path, template_cache):
 
 
 def test_sizing_without_a_role(tmp_path, template_cache):
-    data = json.loads(SIZING.read_text())
+    data = json.loads(from_build("size/integrator.json")[0].read_text())
     del data["devices"]["load_cascode"]
     sizing = tmp_path / "sizing.json"
     sizing.write_text(json.dumps(data))
@@ -189,6 +188,6 @@ def test_sizing_without_a_role(tmp_path, template_cache):
 
 
 def test_sized_roles_read_whole():
-    found = netlist.read(SIZED, "ota_fc")
+    found = netlist.read(from_build("ota_fc.spice")[0], "ota_fc")
     assert found.roles["pair"].ng == 2
     assert all(role.w_um / role.ng >= 0.3 for role in found.roles.values())

@@ -15,17 +15,16 @@ from gonlay.block import sc_core
 BUILT = ROOT / "build" / "block" / "sc_core"
 SIZING = ROOT / "build" / "size" / "integrator.json"
 DESIGN = ROOT / "designs" / "integrator.yaml"
-CACHE = ROOT / "build" / "templates"
 CROSSING = CASES / "sc_core_crossing" / "floorplan.yaml"
 BAD = yaml.safe_load((CASES / "sc_core" / "bad_input.yaml").read_text())
 SHIELDS = yaml.safe_load((CASES / "sc_core" / "shield.yaml").read_text())
 METAL3_TEXT = (30, 25)
 
 
-def build(folder, *args, sizing=SIZING, design=DESIGN):
+def build(folder, cache, *args, sizing=SIZING, design=DESIGN):
     output = folder / "sc_core"
     result = run_gonlay(["block", "sc_core", "--sizing", str(sizing), "--design", str(design), "-o", str(output),
-                         "--cache", str(CACHE), *args])
+                         "--cache", str(cache), *args])
     return result, output
 
 
@@ -138,8 +137,8 @@ def test_no_unshielded_crossing(block):
     assert block["summary"]["unshielded"] == 0
 
 
-def test_crossing_case_is_listed(tmp_path, block):
-    result, output = build(tmp_path, "--floorplan", str(CROSSING))
+def test_crossing_case_is_listed(tmp_path, template_cache, block):
+    result, output = build(tmp_path, template_cache, "--floorplan", str(CROSSING))
     assert result.returncode == 0, result.stderr
     summary = json.loads(output.with_suffix(".json").read_text())
     unshielded = [item for item in summary["crossings"] if item["shield"] is None]
@@ -148,7 +147,7 @@ def test_crossing_case_is_listed(tmp_path, block):
     assert "unshielded" in result.stdout
 
     # equal inputs, equal GDS
-    result, output = build(tmp_path)
+    result, output = build(tmp_path, template_cache)
     assert result.returncode == 0, result.stderr
     assert output.with_suffix(".gds").read_bytes() == block["gds"].read_bytes()
 
@@ -189,9 +188,9 @@ def edited(tmp_path, case):
 
 
 @pytest.mark.parametrize("case", BAD, ids=[case["name"] for case in BAD])
-def test_bad_input(tmp_path, case):
+def test_bad_input(tmp_path, template_cache, case):
     path = edited(tmp_path, case)
-    result, _ = build(tmp_path, **{case["file"]: path})
+    result, _ = build(tmp_path, template_cache, **{case["file"]: path})
     assert result.returncode != 0
     assert "Traceback" not in result.stderr
     assert case["message"] in result.stderr
@@ -201,12 +200,12 @@ def test_bad_input(tmp_path, case):
 # ----------------------------------------------------------------------------
 # counts drawn as the design gives them
 # ----------------------------------------------------------------------------
-def test_counts_apart_from_the_sizing_are_drawn_and_noted(tmp_path):
+def test_counts_apart_from_the_sizing_are_drawn_and_noted(tmp_path, template_cache):
     data = yaml.safe_load(DESIGN.read_text())
     data["capacitors"]["c1_units"] = 3
     design = tmp_path / "design.yaml"
     design.write_text(yaml.safe_dump(data))
-    result, output = build(tmp_path, design=design)
+    result, output = build(tmp_path, template_cache, design=design)
     assert result.returncode == 0, result.stderr
     assert "C1:C2 is drawn 3:4 units, and the sizing's cs and ci ask for 3:3" in result.stdout
     cells = subcircuits(output.with_suffix(".spice").read_text())

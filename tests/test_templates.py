@@ -1,13 +1,37 @@
 # ----------------------------------------------------------------------------
 # test_templates.py  MOS and tap templates, routing grids and rows
 # ----------------------------------------------------------------------------
+import json
+
 import pytest
 
+from conftest import BUILD
 from gonlay.errors import GonlayError
+from gonlay.klayout import run
 from gonlay.prim import mos
 from gonlay.tech import load
 
 
+# ----------------------------------------------------------------------------
+# harvest
+# ----------------------------------------------------------------------------
+# The other tests start from make's harvest, so each PCell is harvested again
+# here into an empty cache and must give make's file byte for byte.
+@pytest.mark.parametrize("pcell", ["nmos", "pmos", "ptap1", "ntap1", "cmim"])
+def test_fresh_harvest_repeats_the_built_one(tmp_path, pcell):
+    found = sorted((BUILD / "templates").glob(f"{pcell}-*.json"))
+    if not found:
+        pytest.fail(f"no {pcell} template under build/templates; make build harvests them")
+    params = json.loads(found[0].read_text())["key"]["params"]
+    data = run.harvest(load(), pcell, params, tmp_path)
+    assert [path.name for path in tmp_path.iterdir()] == [found[0].name]
+    assert (tmp_path / found[0].name).read_bytes() == found[0].read_bytes()
+    assert data["shapes"] and data["key"]["params"] == params
+
+
+# ----------------------------------------------------------------------------
+# templates
+# ----------------------------------------------------------------------------
 @pytest.mark.parametrize("device", ["nmos", "pmos"])
 def test_mos_template_stripes(template_cache, device):
     template = load().pcell_template(device, template_cache)

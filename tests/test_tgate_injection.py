@@ -9,7 +9,7 @@ from types import SimpleNamespace
 import pytest
 import yaml
 
-from conftest import ROOT, run_gonlay
+from conftest import ROOT, from_build, run_gonlay
 from deck_cases import deck_params, figures
 from gonlay.errors import GonlayError
 from gonlay.size import switch_kit
@@ -100,18 +100,22 @@ def injection(kit, template_cache, tmp_path_factory):
         pytest.fail("build/size/integrator.json is missing; make build runs gonlay size first")
     folder = tmp_path_factory.mktemp("tgate_injection")
     vcm = deck_params(CELLS["tgate_vg"]["bench"], ["vcm"])["vcm"]
-    built, hands, pedestals = {}, {}, {}
+    drawn, hands, pedestals = {}, {}, {}
 
+    # The cells with dummies are make's, drawn from the same sizing with the same options.
     def build(cell, dummies):
-        name = f"{cell}_{'dummies' if dummies else 'bare'}"
-        if name not in built:
-            flags = ["--half-dummies"] if dummies else []
-            built[name] = run_gonlay(["prim", "tgate", *CELLS[cell]["args"], *flags, "--sizing", str(SIZING),
-                                      "-o", str(folder / name), "--cache", str(template_cache)])
-        assert built[name].returncode == 0, f"{name} not built: {built[name].stderr}"
-        summary = json.loads((folder / f"{name}.json").read_text())
+        if dummies:
+            netlist, report = from_build(f"{cell}.spice", f"{cell}.json")
+        else:
+            name = f"{cell}_bare"
+            if name not in drawn:
+                drawn[name] = run_gonlay(["prim", "tgate", *CELLS[cell]["args"], "--sizing", str(SIZING),
+                                          "-o", str(folder / name), "--cache", str(template_cache)])
+            assert drawn[name].returncode == 0, f"{name} not built: {drawn[name].stderr}"
+            netlist, report = folder / f"{name}.spice", folder / f"{name}.json"
+        summary = json.loads(report.read_text())
         assert summary["cell"] == cell and summary["half_dummies"] is dummies
-        return folder / f"{name}.spice", summary
+        return netlist, summary
 
     # hand figure on the switch devices as drawn with dummies
     def hand(cell, condition):
