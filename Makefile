@@ -113,8 +113,10 @@ rules: $(MOS_CELLS:%=build/%.gds) build/block/ota_fc.gds build/block/sc_core.gds
 	done
 
 # ---- tests
+# One pytest worker per core this process may use. The count is passed because
+# -n auto takes psutil's count of the machine's cores, where psutil is installed.
 test: build
-	$(BIN)/pytest -q
+	$(BIN)/pytest -q -n $$($(BIN)/python -c 'import os; print(len(os.sched_getaffinity(0)))')
 
 # ---- the extracted switches against the sizing's predictions, after signoff's prims run
 switches:
