@@ -116,11 +116,33 @@ def test_every_port_labelled_on_metal(block):
         assert under, f"no top-level shape on {drawing} under the label {port}"
 
 
+def ring_rule(rule, gds):
+    return subprocess.run([sys.executable, str(ROOT / "rules" / f"{rule}.py"), str(gds), "integrator"],
+                          capture_output=True, text=True, check=False)
+
+
 def test_rings(block):
     for rule in ("ptap_ring", "ntap_ring"):
-        result = subprocess.run([sys.executable, str(ROOT / "rules" / f"{rule}.py"), str(block["gds"]), "integrator"],
-                                capture_output=True, text=True, check=False)
+        result = ring_rule(rule, block["gds"])
         assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_core_rings_reach_vss_through_the_top_level(tmp_path, block):
+    # sc_core's vss port meets the integrator's vss label only through the top-level
+    # strap under the core, so without it every ptap ring of the switches is cut off
+    layout = kdb.Layout()
+    layout.read(str(block["gds"]))
+    top = layout.cell("integrator")
+    metal3 = layout.find_layer(30, 0)
+    core_bottom = round(block["summary"]["blocks"]["core"]["box_um"][1] * 1000)
+    strap = [shape for shape in top.shapes(metal3).each() if shape.bbox().top == core_bottom - 600]
+    assert len(strap) == 1
+    top.shapes(metal3).erase(strap[0])
+    cut = tmp_path / "no_strap.gds"
+    layout.write(str(cut))
+    result = ring_rule("ptap_ring", cut)
+    assert result.returncode != 0
+    assert "ring with no metal path to vss" in result.stdout + result.stderr
 
 
 # ----------------------------------------------------------------------------
