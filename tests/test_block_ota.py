@@ -103,11 +103,11 @@ def test_shape(block):
     assert bias[2] - bias[0] <= 3 * (bias[3] - bias[1])
 
 
+# One row is wider than 3:1, which gonlay block now refuses before drawing.
 def test_unfolded_bias_is_too_wide(tmp_path, template_cache):
-    result, output = build(tmp_path, template_cache)
-    assert result.returncode == 0, result.stderr
-    summary = json.loads(output.with_suffix(".json").read_text())
-    assert summary["width_um"] > 3 * summary["height_um"]
+    result, _ = build(tmp_path, template_cache, "--rows", "1")
+    message = refused(result, tmp_path)
+    assert "the bias mirror in 1 row (--rows) draws ota_fc at" in message and "beyond 3:1" in message
 
 
 def test_mirrored_branches(block):
