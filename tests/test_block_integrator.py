@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import json
 import shlex
-import shutil
 import subprocess
 import sys
 
@@ -32,13 +31,8 @@ METALS = {(8, 25): (8, 0), (10, 25): (10, 0), (30, 25): (30, 0), (50, 25): (50, 
 
 
 @pytest.fixture(scope="module")
-def cache(tmp_path_factory):
-    source = ROOT / "build" / "templates"
-    if not source.is_dir():
-        pytest.fail("build/templates not built; make build harvests it")
-    target = tmp_path_factory.mktemp("integrator") / "templates"
-    shutil.copytree(source, target)
-    return target
+def cache(template_cache):
+    return template_cache
 
 
 def build(folder, cache, **paths):

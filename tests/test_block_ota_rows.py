@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_block_ota_rows.py  the row count of ota_fc's bias mirror
 # ----------------------------------------------------------------------------
-import shutil
-
 import pytest
 import yaml
 
@@ -17,13 +15,10 @@ CASES_ROWS = yaml.safe_load((CASES / "ota_rows" / "cases.yaml").read_text())
 
 
 @pytest.fixture(scope="module")
-def cache(tmp_path_factory):
-    source = ROOT / "build" / "templates"
-    if not source.is_dir() or not BUILT.is_file():
-        pytest.fail("build/templates or build/block/ota_fc.gds not built; make build draws them")
-    target = tmp_path_factory.mktemp("rows") / "templates"
-    shutil.copytree(source, target)
-    return target
+def cache(template_cache):
+    if not BUILT.is_file():
+        pytest.fail("build/block/ota_fc.gds not built; make build draws it")
+    return template_cache
 
 
 def design_copy(tmp_path, case):
