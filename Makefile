@@ -39,7 +39,7 @@ VG_BENCHES := tgate_vg_ron tgate_vg_inj tgate_vg_leak tgate_s4_ron tgate_s4_inj 
 
 build: build/cap_cc.gds build/ota_fc.spice build/size/tgate.spice build/size/tgate_vg.spice build/size/tgate_s4.spice \
        $(MOS_CELLS:%=build/%.gds) \
-       $(VG_BENCHES:%=build/benches/%.sp) build/block/ota_fc.gds build/block/sc_core.gds
+       $(VG_BENCHES:%=build/benches/%.sp) build/block/ota_fc.gds build/block/sc_core.gds build/block/integrator.gds
 
 build/cap_cc.gds: $(SOURCES) gonlay/tech/sg13g2.yaml
 	$(GONLAY) prim capcc --ratio 1:1 --dummy-ring -o build/cap_cc
@@ -76,11 +76,17 @@ build/tgate_s4.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
 
 # the OTA drawn whole from its sized netlist
 build/block/ota_fc.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
-	$(GONLAY) block ota_fc --from build/ota_fc.spice --rows 3
+	$(GONLAY) block ota_fc --from build/ota_fc.spice
 
 # the switched-capacitor core, its switches as the sizing names them
 build/block/sc_core.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
 	$(GONLAY) block sc_core
+
+# the integrator, both blocks drawn again in its own run and compared with the
+# built ones and the committed schematics
+build/block/integrator.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice build/block/ota_fc.gds \
+                            build/block/sc_core.gds cells/ota_fc.spice cells/sc_core.spice
+	$(GONLAY) block integrator
 
 # The vg-side gates' decks are the tgate decks with the cell renamed, and the
 # injection deck holds its input at vcm, where those gates work. signoff
@@ -104,11 +110,11 @@ vg-benches: $(VG_BENCHES:%=build/benches/%.sp)
 	cp $^ benches/
 
 # ---- guard-ring rules on every MOS cell
-rules: $(MOS_CELLS:%=build/%.gds) build/block/ota_fc.gds build/block/sc_core.gds
+rules: $(MOS_CELLS:%=build/%.gds) build/block/ota_fc.gds build/block/sc_core.gds build/block/integrator.gds
 	@for cell in $(MOS_CELLS); do \
 	  for rule in ptap_ring ntap_ring; do $(BIN)/python rules/$$rule.py build/$$cell.gds $$cell || exit 1; done; \
 	done
-	@for block in ota_fc sc_core; do \
+	@for block in ota_fc sc_core integrator; do \
 	  for rule in ptap_ring ntap_ring; do $(BIN)/python rules/$$rule.py build/block/$$block.gds $$block || exit 1; done; \
 	done
 

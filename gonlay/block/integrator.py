@@ -30,7 +30,7 @@ PHASES = sc_core.PHASES
 # make's lines for the two blocks. Both blocks are drawn here with these options
 # and their schematics carry this text in their headers, so a change of either
 # line in the Makefile must be made here too.
-OTA_COMMAND  = "gonlay block ota_fc --from build/ota_fc.spice --rows 3"
+OTA_COMMAND  = "gonlay block ota_fc --from build/ota_fc.spice"
 CORE_COMMAND = "gonlay block sc_core"
 
 # block port -> integrator net

@@ -649,7 +649,7 @@ further, but the 250 nA reference then gives too little area at L = 10 um for th
 
 ## 9 Folded-cascode OTA block
 
-`gonlay block ota_fc --from build/ota_fc.spice --rows 3` draws the OTA whole from the sized
+`gonlay block ota_fc --from build/ota_fc.spice` draws the OTA whole from the sized
 subcircuit. It reads the `* gonlay: role` lines and the instances under them, checks them against
 the devices section of `build/size/integrator.json`, and draws each leaf with its primitive
 generator as a subcell of the block. The outputs are `build/block/ota_fc.gds`,
