@@ -16,7 +16,8 @@ is either a test or run that exists now or the step of gonlay architecture, sect
 work) that will build the cover. Steps are cited by number and name (for example step 7, sim).
 Steps 1 to 3 are built, with both parts of step 2, size (the OTA, then the switches and the
 per-cycle offset budget), both issues of step 4, the mirrors and the switch cells, step 5,
-the block ota_fc, and the first issue of step 6, the block sc_core with the int_loop bench.
+the block ota_fc, and both issues of step 6, the block sc_core with the int_loop bench and then
+the integrator with int_step, int_ped and the C1 fault.
 
 
 1 Findings of the plan review
@@ -70,7 +71,12 @@ The fourteen findings are listed below with the severity given in Design review 
        and fails spec:ota_dc_gain. test_fault_copy_passes_lvs of tests/test_fault_copies.py
        plants it in a copy of the project, runs its build and shows that signoff's lvs passes
        on the copy. The short fault remakes the block and fails lvs. The C1 fault
-       (step 6, sc_core and block integrator) is not built yet.
+       c1_one_unit_fewer sets c1_units to 3 beside c2_units 4 in designs/integrator.yaml, and
+       its build draws sc_core and the integrator again and commits both schematics, with
+       relative paths. benches/int_step.sp writes C1/C2 = 1 in the deck, and
+       tests/test_int_step_bench.py reads an ideal integrator with C1 = 2 pF as about +100 %.
+       signoff's faults check catches the fault by spec:gain_error, and
+       test_fault_copy_passes_lvs shows that sc_core and the integrator pass LVS on its copy.
    * - DR-3
      - high
      - With KLAYOUT_PATH unset or the kit named ``nokit``, every device would be drawn by
@@ -190,7 +196,11 @@ The fourteen findings are listed below with the severity given in Design review 
      - Benches use a maximum step of 20 to 50 ns (the output agreed within 1.4 uV across
        steps) and save only the measured nodes and the vdd current. The budget counts time
        points and peak memory.
-     - Not built yet (step 6, sc_core and block integrator, and step 7, sim).
+     - benches/int_step.sp and benches/int_ped.sp step at most 20 ns and save only v(vout)
+       and i(vdd). benchmarks/int_transient.py runs int_ped at slow on the extracted
+       integrator and prints its time points, wall time and the peak memory of ngspice beside
+       the budget of gonlay architecture, section 7 (README section 11.4). It gates nothing.
+       The sim part comes with step 7, sim.
    * - DR-14
      - none
      - No fault. The peak Ron of the planned switch is 87 to 91 kohm at the slow cold corner,
@@ -233,7 +243,9 @@ one so far.
        through Activ, GatPoly or the substrate. tests/test_ptap_ring_rule.py fails a ring tied
        only through the substrate, a lone tap without metal to vss, a ring tied only through
        Activ or GatPoly and each missing via of the stack. Make and CI run the rule on every
-       MOS cell. The top-level straps come with step 6, sc_core and block integrator.
+       MOS cell and on the blocks ota_fc, sc_core and integrator. tests/test_block_integrator.py
+       removes the integrator's top-level vss strap under sc_core and requires the rule to fail
+       the switches' rings.
 
 Note that cap_cc has no substrate tap, so its extraction shows the substrate untied. The pair's
 ptap ring is strapped to its vss track at both ends.
@@ -404,7 +416,12 @@ with their cover.
      - The step formula read -200 % on negative steps, and the mean i(vdd) is negative.
      - Each step is divided by its own signed input, and isupply_ua is the current that vdd
        delivers.
-     - Not built yet (step 6, sc_core and block integrator).
+     - benches/int_step.sp divides each step by (vin[k] - vcm) C1/C2 with that cycle's sign
+       and prints the mean of -i(vdd) over the last whole cycle. tests/test_int_step_bench.py
+       reads an ideal OTA of gain 1000 within a tenth of its shortfall with either sign first,
+       a 1 Mohm resistor from vdd as +1.45 uA with the reference current, and a current that
+       stops before the last cycle as not counted. signoff reads 1.041 to 1.049 uA on the
+       extracted integrator (README section 11.3).
    * - DR-22
      - medium
      - No vg-side switch that meets 100 kohm keeps delta within 0.4 mV. A CMOS 1/3.5 um gate
@@ -540,7 +557,24 @@ lowered every step by about 0.23 % at typ and 27 C. vo now runs below a second v
 vg and C1's top plate above it, which leaves 5.1 fF from vg to vo (4.9 fF of it in cap_cc and
 the reset cell) and 0.9 fF from C1's top plate to vo. The first step after reset is off by up
 to 1.8 %, because C1's top plate floats during reset at a voltage that leakage sets (0.725 V
-at ff and -40 C) and the array couples it to vg by 18.0 fF. The gain-error row is held on the
-drawn integrator in the next issue of step 6, where this is settled, and signoff/pending says
-so.
+at ff and -40 C) and the array couples it to vg by 18.0 fF. This was settled with the
+integrator (section 11).
+
+
+11 Cover added with the integrator
+==================================
+
+Before the integrator was drawn, the extracted sc_core and ota_fc were run together on the
+step bench at the sizing's five hard points (``doc/core_step.py``), which is how the first-step
+error above was found. A shield between interleaved units cannot bring 18 fF down to the one or
+two that the row allows, so sc_core gained s3r, a second gate of s3's size on rst, which holds
+C1's top plate at vcm during reset. The same run then gave -0.37 % at worst, and the drawn
+integrator gives -0.377 % at worst (fast, 85 C) after extraction, within the 0.5 % row
+(README section 11.3).
+
+``gonlay block integrator`` draws both blocks in its own run and refuses to write anything
+unless each equals its built layout cell for cell and its committed schematic, so the
+integrator that signoff extracts holds exactly the blocks signed off on their own.
+tests/test_block_integrator.py refuses each missing or differing block view and checks that vg
+is the shortest top-level net.
 

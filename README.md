@@ -7,9 +7,10 @@ switched-capacitor integrator with a folded-cascode OTA, clocked at 50 kHz for m
 front ends. The common-centroid capacitor array `cap_cc` that sets the gain C1/C2, the
 OTA's input pair `pair`, its cascoded current mirrors `mirror` and `mirror_p`, the
 integrator's switches `tgate`, `tgate_vg` and `tgate_s4`, the OTA itself, `ota_fc`, and the
-switched-capacitor core `sc_core` are drawn and signed off now. The OTA is sized by
-`gonlay size` and drawn by `gonlay block ota_fc` from its sized netlist, and `gonlay block
-sc_core` draws the capacitors and switches of the integrator as one block. The switches are sized by the same command, which divides the per-cycle offset at zero input among the OTA,
+switched-capacitor core `sc_core`, and the `integrator` that joins the two are drawn and signed
+off now. The OTA is sized by `gonlay size` and drawn by `gonlay block ota_fc` from its sized
+netlist, `gonlay block sc_core` draws the capacitors and switches of the integrator as one
+block, and `gonlay block integrator` joins both blocks. The switches are sized by the same command, which divides the per-cycle offset at zero input among the OTA,
 the switches' charge and leakage, and checks the step error of the assembled schematic. The other cells are listed in `signoff/pending`.
 
 ## 1 Set-up
@@ -694,6 +695,14 @@ the width. The area is a stretch row of `signoff/integrator.toml` (ota_area, at 
 contact at Metal1 spacing (the 0.13 um cascodes of the cascode fault) takes its drains down to
 the tracks below the row.
 
+The block chooses the bias mirror's row count itself. `--rows` is taken first, then `ota.block_rows`
+of the design file (3), and without either the fewest rows that the mirror generator accepts and
+that keep the block within 3:1. Each count is judged on the floorplan's outline before anything
+is realised. A count beyond 3:1 is refused with a message and no output, for example one row at
+258.36 x 81.97 um (tests/test_block_ota_rows.py, tests/cases/ota_rows/). The line
+`gonlay block ota_fc --from build/ota_fc.spice` therefore draws the signed-off block, and make
+and signoff use it as it is.
+
 The sizing now writes what the leaves draw. The devices section and the role lines give each
 role's finger count (two for the pair, one elsewhere), and every finger is at least the 0.3 um
 that the kit's PCell draws faithfully. The generator, formerly 0.26/8 um, is 0.32/10 um, the
@@ -883,10 +892,157 @@ unshielded. With the harvested templates cached, `gonlay block sc_core` took 3.8
 and 3.7 s under `taskset -c 0,1` at commit c583e49, and 37.7 s on all cores and 29.2 s on two
 from an empty cache, because the leaves' PCells and ring bars are harvested once.
 
-## 11 Guard rings and the kit's rules
+## 11 Integrator
+
+`gonlay block integrator` draws the integrator as one sc_core at the left and one ota_fc at its
+right. Both blocks are drawn by their own generators with the options that make gives them
+(`gonlay block sc_core` and `gonlay block ota_fc --from build/ota_fc.spice`) and are realised
+with the top cell in one KLayout run. Before anything is written, each drawn block is compared
+cell for cell with `build/block/sc_core.gds` and `build/block/ota_fc.gds` and its schematic with
+the committed `cells/sc_core.spice` and `cells/ota_fc.spice`, so the integrator holds exactly
+the blocks that are signed off on their own. The outputs are `build/block/integrator.gds`,
+`build/block/integrator.spice` and `build/block/integrator.json` (outline, area, placement of
+both blocks and the length of each top-level net). The schematic instantiates the two cells and
+is committed as `cells/integrator.spice`.
+
+The ports are those of the subcircuit below, labelled on Metal3 in the top cell (vout on Metal4).
+
+    .subckt integrator vdd vss ibias vcm vin vout p1 p1b p2 p2b rst rstb
+    xota  vdd vss ibias vcm vg vout ota_fc
+    xcore vdd vss vcm vin vg vout p1 p1b p2 p2b rst rstb sc_core
+
+The ports lie on the edges listed below.
+
+| edge   | ports |
+|--------|-------|
+| left   | vcm, vin, p1, p1b, p2, p2b, rst, rstb |
+| top    | vdd |
+| bottom | vss, vout |
+| right  | ibias |
+
+### 11.1 Floorplan
+
+The OTA is placed so that sc_core's vg port and the OTA's inn track lie on one Metal3 row, and vg
+is one straight run of 96.1 um, the shortest top-level net. vout leaves vo below vg and joins
+out above inn through one Metal4 column, which is the only top-level wire that crosses vg. vcm
+and vdd run over the top of the capacitor array's outline to sc_core's left-edge ports, and vss
+runs from the OTA's rail under sc_core. No top-level wire crosses a phase line or enters the
+array. The floorplan below is drawn by `doc/floorplan.py` from the GDS of commit f6a6db9.
+
+![integrator floorplan](doc/integrator_floorplan.png)
+
+The block is 317.5 x 166.5 um (52878 um2, 1.91 times as wide as high), against the stretch
+row's 30000 um2. The two blocks alone take 33297 um2, so the row cannot be met by placement
+alone. The rest is left empty because vg and inn share one row: the OTA's channel lies near its
+top, 72 um above its bottom rail, and sc_core's vg track lies just above its switch row, so
+sc_core stands about 60 um above the OTA. The area is printed by signoff and listed in
+`signoff/pending`.
+
+With make's harvested templates, `gonlay block integrator` took 4.1 s on all cores and under
+`taskset -c 0,1` at commit 641ae71. From an empty cache it took 63.8 s and 63.4 s, above the
+60 s of the plan, because the 31 templates of both blocks are harvested one after another.
+
+### 11.2 Benches
+
+int_step and int_ped drive the integrator from 5 ns PULSE phases of a 20 us cycle, with rst high
+for the first cycle, 250 nA of ibias fed from vdd and 1 pF on vout. vout is read 50 ns before
+rst falls and before each falling edge of p2. Each run steps at most 20 ns and saves only vout
+and the vdd current. Both print no figure when vout leaves 0 to vdd or starts more than 50 mV
+from vcm.
+
+| bench    | input | prints |
+|----------|-------|--------|
+| int_step | vin - vcm of +0.2, -0.2, -0.2 and +0.2 V | gain_error_pct, the step error (vout[k] - vout[k-1]) / ((vin[k] - vcm) C1/C2) - 1 of largest magnitude with its sign, and isupply_ua, the mean of -i(vdd) over the last whole cycle |
+| int_ped  | vin at vcm for eight cycles | pedestal_mv, (vout[8] - vout[1]) / 7 |
+
+C1/C2 = 1 is a parameter of the deck, so a fault in the array cannot move its own reference.
+Both decks were first run on ideal integrators in tests/test_int_step_bench.py and
+tests/test_int_ped_bench.py, with each answer computed by hand from charge conservation. An OTA
+of gain 1000 is read within a tenth of its shortfall on positive and negative steps, a 1 Mohm
+resistor from vdd reads 1.45 uA at 1.2 V with the reference current, and an offset of +-0.5 and
++-2 mV in the ideal OTA reads as that pedestal with its sign.
+
+### 11.3 Measured figures
+
+The table below gives the three rows at every corner, from `signoff sim
+signoff/integrator.toml int_step` and `int_ped` on the extracted integrator and with
+`--schematic` on `cells/integrator.spice`, at commit e2ccfa6. `signoff run
+signoff/integrator.toml` at commit f6a6db9 gave the same extracted figures.
+
+| corner | temp | isupply_ua, schematic | extracted | gain_error_pct, schematic | extracted | pedestal_mv, schematic | extracted |
+|--------|------|------|------|------|------|------|------|
+| typ  | -40 C | 1.043 | 1.043 | -0.027 | -0.204 | -0.001 | +0.022 |
+| typ  | 27 C  | 1.044 | 1.043 | -0.041 | -0.219 | -0.025 | +0.000 |
+| typ  | 85 C  | 1.044 | 1.044 | -0.063 | -0.208 | -0.056 | -0.024 |
+| slow | -40 C | 1.042 | 1.041 | -0.121 | -0.318 | +0.013 | +0.033 |
+| slow | 27 C  | 1.042 | 1.042 | -0.041 | -0.209 | -0.004 | +0.015 |
+| slow | 85 C  | 1.043 | 1.043 | -0.066 | -0.200 | -0.028 | -0.003 |
+| fast | -40 C | 1.044 | 1.043 | +0.137 | -0.247 | -0.117 | -0.077 |
+| fast | 27 C  | 1.044 | 1.044 | +0.180 | -0.293 | -0.208 | -0.158 |
+| fast | 85 C  | 1.049 | 1.049 | -0.220 | -0.377 | -0.361 | -0.298 |
+
+Every point meets its row: supply_current at most 3 uA, gain_error within 0.5 % and pedestal
+within 1 mV. The supply current is the OTA's with its reference, and the switches draw nothing
+that shows.
+
+The extraction lowers most steps by 0.15 to 0.21 %. The wiring adds capacitance across both
+capacitors. Between vg and vout it adds 5.43 fF (4.66 fF of it inside cap_cc between C2's own
+plates), and C1's top plate, which sits on vg in phase 2, adds 0.96 fF to vout, so C2 grows by
+6.39 fF. C1 grows by the 4.75 fF between its own plates. By hand, (1 + 0.00475) / (1 + 0.00639)
+- 1 = -0.16 %. Two parts lie outside this estimate and have not been traced: at fast the
+negative steps lose 0.26 to 0.29 %, which removes the positive error that the schematic shows
+there (section 6.1), and at 85 C the first step hardly moves. The extracted pedestal lies 0.02 to 0.06 mV above the schematic's at
+every point. The phase couplings into vg and C1's top plate of section 10, whose opposite-phase
+pairs differ by 9 to 30 aF (0.01 to 0.04 mV per edge at 1.2 V), are of that size, but the
+split has not been traced.
+
+The staircase of int_step below is vout against time on the extracted integrator at typ and
+27 C, drawn by `doc/staircase.py` from a fresh run at commit e2ccfa6.
+
+![int_step staircase](doc/int_step_staircase.png)
+
+### 11.4 Transient budget
+
+`benchmarks/int_transient.py` runs int_ped once at the slow corner (ss, 1.08 V, 85 C) on the
+extracted integrator and sets its time points, wall time and the peak memory of ngspice
+beside the plan's budget for one eight-cycle transient. It gates nothing.
+
+The run below was made under `taskset -c 0,1` at commit f6a6db9 on the extraction of
+`signoff extract signoff/integrator.toml integrator`, while other work loaded the machine. The
+kit's resistor corner is not applied, because the extracted netlist holds no resistors.
+
+| measure     | measured | budget |
+|-------------|----------|--------|
+| time points | 9338     | 50000  |
+| wall time   | 14.2 s   | 30 s   |
+| peak memory | 24.5 MB  | 500 MB |
+
+The 20 ns step limit sets most of the points, 9000 over the 180 us of the run.
+
+### 11.5 Planted fault
+
+c1_one_unit_fewer removes one unit of C1 from `designs/integrator.yaml` (c1_units 3 beside
+c2_units 4). Its build draws sc_core and the integrator again and commits both schematics, as a
+designer would, so the array is drawn 3:4 and LVS still passes. sc_core draws the counts that
+the design gives, and notes a count of C2 that differs from what the sizing's cs and ci ask
+for, because the gain-error row and not the generator is the judge of the ratio. Every unit is
+then 1 pF / 3, each step falls 25 % short, and signoff's faults check requires
+spec:gain_error to fail. tests/test_fault_copies.py plants the fault in a copy of the project,
+runs its build and shows that signoff's lvs passes there for sc_core and the integrator.
+
+### 11.6 Refused inputs
+
+The inputs below are refused with a message, a non-zero exit and no output
+(tests/cases/integrator/): a missing sized OTA netlist, committed schematic or built layout of
+either block, a built layout or committed schematic that differs from the block drawn here, a
+sizing file whose cs, ci, clock or ibias differ from the design's or that lacks a role of
+ota_fc, and a port of either block that is absent.
+
+## 12 Guard rings and the kit's rules
 
 Each kind of guard ring has its own rule in rules/, and `make rules` runs both on every MOS cell
-(pair, mirror, mirror_p, tgate, tgate_vg and tgate_s4) and on the blocks ota_fc and sc_core, as CI does. The ptap ring rule, `rules/ptap_ring.py`, passes only
+(pair, mirror, mirror_p, tgate, tgate_vg and tgate_s4) and on the blocks ota_fc, sc_core and
+integrator, as CI does. The ptap ring rule, `rules/ptap_ring.py`, passes only
 when every NMOS gate lies in the hole of a closed, contacted ptap ring with a closed Metal1
 loop, and when every ptap reaches the cell's vss label through metal and vias alone, never
 through the substrate. The n-well ring rule, `rules/ntap_ring.py`, asks the same of every PMOS
@@ -901,7 +1057,7 @@ check of its own for a rule of that deck. The generators place substrate and wel
 the latch-up rules hold by construction, because every device sits inside its own ring, and the
 deck reports no latch-up violation on pair, mirror, mirror_p, tgate or tgate_vg.
 
-## 12 Layout of the repository
+## 13 Layout of the repository
 
 The folders are used as below.
 
@@ -910,7 +1066,7 @@ The folders are used as below.
 | gonlay/tech    | SG13G2 layers, rule values with their rule names, track grids and via templates |
 | gonlay/klayout | scripts run by `klayout -zz -r` (harvest, realise) and their callers |
 | gonlay/prim    | primitive generators (capcc, pair, mirror, tgate, single), MOS rows, tap rings, routing on grids |
-| gonlay/block   | the sized-netlist reader, the blocks ota_fc and sc_core and what they share |
+| gonlay/block   | the sized-netlist reader, the blocks ota_fc, sc_core and integrator and what they share |
 | gonlay/roles.py | the OTA's roles and the common-centroid orders, read by prim, size and block |
 | gonlay/size    | relations of the notes and their worked values, MOS tables and Pelgrom constants, switch constants, OTA and switch sizing, the budgets and their comparison with ngspice |
 | gonlay/sim     | the project's own ngspice runs (headers, run folders, one thread each), the extracted switches against the sizing |
@@ -919,6 +1075,6 @@ The folders are used as below.
 | benches        | ngspice decks shared by signoff and the tests |
 | rules          | the ptap and n-well ring rules and their shared part |
 | signoff        | configurations, the locked limits and `pending` |
-| doc            | the table of the design review, the block floorplans and their script, the step run on the drawn core |
+| doc            | the table of the design review, the block floorplans and their script, the step run on the drawn core, the int_step staircase and its script |
 | tests          | pytest, with own inputs in tests/cases and planted faults in tests/faults |
-| benchmarks     | measurements of speed that gate nothing (`threads.py`: CPU over wall time of one ngspice run) |
+| benchmarks     | measurements of speed that gate nothing (`threads.py`: CPU over wall time of one ngspice run, `int_transient.py`: the integrator's transient budget) |
