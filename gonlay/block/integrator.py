@@ -6,6 +6,7 @@ import json
 import math
 import os
 import shlex
+from concurrent.futures import ThreadPoolExecutor
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -571,8 +572,11 @@ def build(args, tech, command=""):
     check_ota_ports(args.ota_from)
 
     # ---- both blocks, drawn as make draws them
-    ota = draw_ota(args, tech)
-    core = draw_core(args, tech)
+    # Drawn side by side, because from an empty cache each spends most of its
+    # time waiting on KLayout harvests, one after another.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        drawing = [pool.submit(draw_ota, args, tech), pool.submit(draw_core, args, tech)]
+        ota, core = [job.result() for job in drawing]
     same_text(args.ota_schematic, ota.schematic, ota.cell)
     same_text(args.core_schematic, core.schematic, core.cell)
     leaves = merge_leaves([ota, core])

@@ -939,8 +939,10 @@ sc_core stands about 60 um above the OTA. The area is printed by signoff and lis
 `signoff/pending`.
 
 With make's harvested templates, `gonlay block integrator` took 4.1 s on all cores and under
-`taskset -c 0,1` at commit 641ae71. From an empty cache it took 63.8 s and 63.4 s, above the
-60 s of the plan, because the 31 templates of both blocks are harvested one after another.
+`taskset -c 0,1` at commit 641ae71. From an empty cache the 31 templates of both blocks are
+harvested, which took 63.4 s on two cores while the blocks were drawn one after the other. Both
+blocks are now drawn at the same time, and the command took 37.0 s on two idle cores
+(`taskset -c 6,7`, 56.9 s of CPU) with byte-identical GDS.
 
 ### 11.2 Benches
 
