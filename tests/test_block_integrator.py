@@ -11,7 +11,7 @@ import pytest
 import yaml
 
 from conftest import CASES, ROOT, run_gonlay
-from gonlay.block import integrator
+from gonlay.block import integrator, ota_fc, sc_core
 from gonlay.errors import GonlayError
 from gonlay.tech import load
 
@@ -122,14 +122,15 @@ def test_rings(block):
 
 
 def test_core_rings_reach_vss_through_the_top_level(tmp_path, block):
-    # sc_core's vss port meets the integrator's vss label only through the top-level
-    # strap under the core, so without it every ptap ring of the switches is cut off
+    # sc_core's vss port meets the integrator's vss label on the OTA's rail only
+    # through the top-level strap over the array, so without it every ptap ring
+    # of the switches is cut off
     layout = kdb.Layout()
     layout.read(str(block["gds"]))
     top = layout.cell("integrator")
     metal3 = layout.find_layer(30, 0)
-    core_bottom = round(block["summary"]["blocks"]["core"]["box_um"][1] * 1000)
-    strap = [shape for shape in top.shapes(metal3).each() if shape.bbox().top == core_bottom - 600]
+    core_top = round(block["summary"]["blocks"]["core"]["box_um"][3] * 1000)
+    strap = [shape for shape in top.shapes(metal3).each() if shape.bbox().bottom == core_top + 600]
     assert len(strap) == 1
     top.shapes(metal3).erase(strap[0])
     cut = tmp_path / "no_strap.gds"
@@ -153,23 +154,97 @@ def pin_box(layout, cell, port):
     raise AssertionError(f"{cell} has no label {port}")
 
 
+def placed_pin(layout, cell, port):
+    """A block's pin in the top cell's coordinates, through the GDS instance's own transform."""
+    placed = [instance for instance in layout.cell("integrator").each_inst() if instance.cell.name == cell]
+    assert len(placed) == 1, cell
+    return pin_box(layout, cell, port).transformed(placed[0].trans)
+
+
+def top_shapes(layout, layer):
+    return [shape.bbox() for shape in layout.cell("integrator").shapes(layout.find_layer(*layer)).each()
+            if not shape.is_text()]
+
+
+def test_ota_mirrored_about_the_x_axis(block):
+    summary, layout = block["summary"], block["layout"]
+    placed = {instance.cell.name: instance.trans for instance in layout.cell("integrator").each_inst()}
+    ota, core = summary["blocks"]["ota"], summary["blocks"]["core"]
+    assert placed["ota_fc"] == kdb.Trans(kdb.Trans.M0, kdb.Vector(round(ota["x_um"] * 1000),
+                                                                   round(ota["y_um"] * 1000)))
+    assert placed["sc_core"] == kdb.Trans(kdb.Trans.R0, kdb.Vector(0, 0))
+    assert (ota["mirror"], core["mirror"]) == (True, False)
+
+    # vdd rail at the bottom, the channel near it, vss rail at the top
+    vdd, inn, vss = (placed_pin(layout, "ota_fc", port) for port in ("vdd", "inn", "vss"))
+    assert vdd.top < inn.bottom < inn.top < vss.bottom
+    assert inn.center().y - vdd.center().y < vss.center().y - inn.center().y
+    assert vdd.bottom == round(summary["outline_um"][1] * 1000)
+
+    # each pin taken through (x, y) -> (x + dx, dy - y) by hand, and met by top-level Metal3
+    dx, dy = round(ota["x_um"] * 1000), round(ota["y_um"] * 1000)
+    metal3 = top_shapes(layout, (30, 0))
+    for port in ota_fc.PORTS:
+        own = pin_box(layout, "ota_fc", port)
+        by_hand = kdb.Box(own.left + dx, dy - own.top, own.right + dx, dy - own.bottom)
+        assert placed_pin(layout, "ota_fc", port) == by_hand, port
+        assert [box for box in metal3 if box.overlaps(by_hand)], f"no top-level Metal3 on {port}"
+
+    # inn's track at 69.28 um in the OTA lands 89.91 - 69.28 um up in the top cell
+    assert (dy, inn.center().y) == (89910, 20630)
+
+
 def test_vg_is_one_straight_run_and_the_shortest(block):
     summary, layout = block["summary"], block["layout"]
-    ota, core = summary["blocks"]["ota"], summary["blocks"]["core"]
-    inn = pin_box(layout, "ota_fc", "inn").moved(round(ota["x_um"] * 1000), round(ota["y_um"] * 1000))
-    vg = pin_box(layout, "sc_core", "vg").moved(round(core["x_um"] * 1000), round(core["y_um"] * 1000))
+    inn = placed_pin(layout, "ota_fc", "inn")
+    vg = placed_pin(layout, "sc_core", "vg")
     assert inn.center().y == vg.center().y
 
     # vg runs from sc_core's outer port column to inn's first column
     lengths = summary["net_length_um"]
     assert lengths["vg"] == pytest.approx((inn.left - vg.right) / 1000, abs=1e-3)
 
-    # by hand: 0.15 um of port end inside sc_core's edge, three Metal4 columns and one
+    # by hand: 0.15 um of port end inside sc_core's edge, two Metal4 columns and one
     # more pitch of 0.6 um, the OTA's 94.48 um from its rail's end to its axis, less
     # the 0.90 um that inn's first column lies left of the axis
-    assert lengths["vg"] == pytest.approx(0.15 + 4 * 0.6 + 94.48 - 0.90, abs=0.005)
+    assert lengths["vg"] == pytest.approx(0.15 + 3 * 0.6 + 94.48 - 0.90, abs=0.005)
     assert set(lengths) == {"vg", "vout", "vcm", "vdd", "vss", "ibias"}
     assert all(lengths["vg"] < length for net, length in lengths.items() if net != "vg")
+
+
+def test_vout_one_run_and_nothing_across_vg(block):
+    layout = block["layout"]
+    vg, inn = placed_pin(layout, "sc_core", "vg"), placed_pin(layout, "ota_fc", "inn")
+    vo, out = placed_pin(layout, "sc_core", "vo"), placed_pin(layout, "ota_fc", "out")
+    assert vo.center().y == out.center().y < vg.center().y
+
+    metal3 = top_shapes(layout, (30, 0))
+    vout_run = [box for box in metal3 if box.center().y == vo.center().y and box.left <= vo.right
+                and box.right >= out.left]
+    assert len(vout_run) == 1
+    vg_run = [box for box in metal3 if box.center().y == vg.center().y and box.left <= vg.right
+              and box.right >= inn.left]
+    assert len(vg_run) == 1
+
+    # vg has no top-level Metal4, so any Metal4 over its run is another net's
+    across = [box for box in top_shapes(layout, (50, 0)) if box.overlaps(vg_run[0])]
+    assert across == []
+
+
+def test_outline_by_hand(block):
+    summary = block["summary"]
+
+    # height: the vss track's 0.3 um a pitch of 0.6 um over sc_core's top at 110.88 um, down
+    # to the mirrored OTA's vdd rail, 99.47 - 69.28 um under inn, which meets vg at 20.63 um
+    assert summary["height_um"] == pytest.approx(110.88 + 0.6 + 0.3 - (20.63 - (99.47 - 69.28)), abs=0.005)
+    assert summary["height_um"] == pytest.approx(121.34, abs=0.005)
+
+    # width: the vdd rail's end 1.0 um past the third side column, three pitches left of
+    # sc_core's -7.65 um, to the OTA's right edge 112.26 um from its axis, which lies three
+    # pitches and 94.48 um right of sc_core's 97.94 um
+    assert summary["width_um"] == pytest.approx(97.94 + 3 * 0.6 + 94.48 + 112.26 - (-7.65 - 3 * 0.6 - 1.0),
+                                                abs=0.005)
+    assert summary["area_um2"] == pytest.approx(121.34 * 316.93, abs=0.05)
 
 
 def test_no_crossing_and_clear_of_the_array(block):
@@ -192,7 +267,7 @@ def test_summary(block):
     assert summary["ports"] == integrator.PORTS
     assert set(summary["port_edges"]) == set(integrator.PORTS)
     edges = {port: entry["edge"] for port, entry in summary["port_edges"].items()}
-    assert edges == {"vdd": "top", "vss": "bottom", "vout": "bottom", "ibias": "right",
+    assert edges == {"vdd": "bottom", "vss": "top", "vout": "bottom", "ibias": "right",
                      **{port: "left" for port in ("vcm", "vin", "p1", "p1b", "p2", "p2b", "rst", "rstb")}}
     x0, y0, x1, y1 = summary["outline_um"]
     assert summary["area_um2"] == pytest.approx((x1 - x0) * (y1 - y0), rel=1e-6)
@@ -285,11 +360,11 @@ def test_bad_input(tmp_path, cache, case):
     assert not output.parent.exists() or not any(output.parent.iterdir()), "output written by a refused run"
 
 
-def core_pins():
-    """Labelled pins of the built sc_core's top cell, read as the integrator reads a drawn block's."""
+def built_pins(path, cell):
+    """Labelled pins of a built block's top cell, read as the integrator reads a drawn block's, and its bbox."""
     layout = kdb.Layout()
-    layout.read(str(DEFAULTS["core_layout"]))
-    top = layout.cell("sc_core")
+    layout.read(str(path))
+    top = layout.cell(cell)
     program = {"rects": [], "labels": []}
     for index in layout.layer_indexes():
         info = layout.get_info(index)
@@ -301,7 +376,12 @@ def core_pins():
                 box = shape.bbox()
                 program["rects"].append({"layer": [info.layer, info.datatype],
                                          "box": [box.left, box.bottom, box.right, box.top]})
-    return integrator.labelled_pins(program, load())
+    bbox = top.bbox()
+    return integrator.labelled_pins(program, load()), (bbox.left, bbox.bottom, bbox.right, bbox.top)
+
+
+def core_pins():
+    return built_pins(DEFAULTS["core_layout"], "sc_core")[0]
 
 
 @pytest.mark.parametrize("case", CORE_PORTS, ids=[case["name"] for case in CORE_PORTS])
@@ -321,3 +401,60 @@ def test_core_ports(case):
         target[case["set"][0]][case["set"][1]] = case["value"]
     with pytest.raises(GonlayError, match=case["message"]):
         integrator.check_core_ports(ports, found)
+
+
+# ----------------------------------------------------------------------------
+# floorplan and routes of the built blocks, without realising them
+# ----------------------------------------------------------------------------
+def test_mirrored_box_by_hand():
+    block = integrator.Block("ota_fc", {}, "", {"inn": ("Metal3", (-900, 69130, -610, 69430))}, (), [], {},
+                             x=194220, y=89910)
+    assert block.pin("inn") == (193320, 159040, 193610, 159340)
+    block.mirror = True
+    assert block.pin("inn") == (193320, 20480, 193610, 20780)
+
+
+@pytest.fixture
+def placed():
+    tech = load()
+    blocks = []
+    for cell, ports, path in (("ota_fc", ota_fc.PORTS, DEFAULTS["ota_layout"]),
+                              ("sc_core", sc_core.PORTS, DEFAULTS["core_layout"])):
+        found, bbox = built_pins(path, cell)
+        pins = {port: integrator.one_pin(found, cell, port) for port in ports}
+        blocks.append(integrator.Block(cell, {}, "", pins, bbox, [], {}))
+    ota, core = blocks
+    outline = json.loads((BUILT / "ota_fc.json").read_text())["outline_um"]
+    ota.extra = {"outline": tuple(round(value * 1000) for value in outline)}
+    gap = integrator.place(ota, core, tech, 600)
+    return ota, core, gap, tech
+
+
+def test_route_of_the_built_blocks(placed, block):
+    router = integrator.route(*placed)
+    lengths = {net: round(length / 1000, 3) for net, length in router.lengths.items()}
+    assert lengths == block["summary"]["net_length_um"]
+    assert placed[0].mirror and (placed[0].x, placed[0].y) == (194220, 89910)
+
+
+@pytest.mark.parametrize("shift", [600, -600])
+def test_out_off_the_vo_row(placed, shift):
+    ota = placed[0]
+    metal, box = ota.pins["out"]
+    ota.pins["out"] = (metal, (box[0], box[1] + shift, box[2], box[3] + shift))
+    with pytest.raises(GonlayError, match=f"vo at y = 18830 nm and out at y = {18830 - shift} nm are not on one row"):
+        integrator.route(*placed)
+
+
+def test_vcm_track_just_clear_of_the_core_and_just_past(placed):
+    # the vcm track lies 0.6 um over the vdd rail's top at -7.56 um, so its top at
+    # -6.66 um must stay a pitch of 0.6 um under sc_core's bottom: -6.06 um at most
+    core = placed[1]
+    x0, _, x1, y1 = core.extent
+    core.extent = (x0, -6060, x1, y1)
+    integrator.route(*placed)
+    core.extent = (x0, -6050, x1, y1)
+    integrator.route(*placed)
+    core.extent = (x0, -6070, x1, y1)
+    with pytest.raises(GonlayError, match="comes within 600 nm of sc_core's bottom at -6070 nm"):
+        integrator.route(*placed)

@@ -47,7 +47,7 @@ IDENTITY = [
 ]
 
 LEFT_PORTS     = ["vcm", "vin"] + PHASES     # labelled over sc_core's own ports
-GAP_COLUMNS    = ["vcm", "vout", "vdd"]      # Metal4 columns between the blocks, from the core outward
+GAP_COLUMNS    = ["vcm", "vout"]             # Metal4 columns between the blocks, from the core outward
 SIDE_COLUMNS   = ["vss", "vcm", "vdd"]       # Metal4 columns left of the core, from the core outward
 PORT_LENGTH_NM = 2000
 PLACEMENT_STEP = 10
@@ -64,10 +64,13 @@ class Block:
     nets: dict                # port -> integrator net
     x: int = 0
     y: int = 0
+    mirror: bool = False      # mirrored about the x axis before the shift
     mn: tuple = ()
     extra: dict = field(default_factory=dict)
 
     def at(self, box):
+        if self.mirror:
+            return (box[0] + self.x, self.y - box[3], box[2] + self.x, self.y - box[1])
         return (box[0] + self.x, box[1] + self.y, box[2] + self.x, box[3] + self.y)
 
     def pin(self, port):
@@ -237,7 +240,11 @@ def merge_leaves(blocks):
 # floorplan
 # ----------------------------------------------------------------------------
 def place(ota, core, tech, pitch):
-    """sc_core at the left, the OTA at its right at the height where vg meets inn in one Metal3 run."""
+    """sc_core at the left, the OTA mirrored at its right at the height where vg meets inn in one Metal3 run.
+
+    Mirrored, the OTA's channel lies near its bottom, so the OTA stands
+    about as high as sc_core instead of hanging below it.
+    """
     grid = tech.placement_grid(CELL, PLACEMENT_STEP, PLACEMENT_STEP)
 
     def put(block, x, y):
@@ -250,7 +257,8 @@ def place(ota, core, tech, pitch):
     vg, inn = core.pin("vg"), ota.pins["inn"][1]
     if (vg[1] + vg[3]) % 2 or (inn[1] + inn[3]) % 2:
         raise GonlayError("the vg and inn tracks have no centre on the database grid")
-    rise = (vg[1] + vg[3]) // 2 - (inn[1] + inn[3]) // 2
+    ota.mirror = True
+    rise = (vg[1] + vg[3]) // 2 + (inn[1] + inn[3]) // 2
     columns = {net: core.extent[2] + (index + 1) * pitch for index, net in enumerate(GAP_COLUMNS)}
     left = columns[GAP_COLUMNS[-1]] + pitch - ota.extent[0]
     left = -(-left // PLACEMENT_STEP) * PLACEMENT_STEP
@@ -306,13 +314,14 @@ def centre(box):
 def route(ota, core, gap, tech):
     """Top-level wiring and the ports.
 
-    vg runs straight on Metal3 from sc_core's edge to the OTA's inn track.
-    Only vout's column crosses it, because vo lies below vg at sc_core's edge
-    and out above inn in the OTA. vdd and vcm reach sc_core's left ports above
-    the array and vss below the core, so none of them crosses vg. The OTA's
-    channel tracks inn, inp and out are entered from the left along their own
-    rows, which hold no other shape there, and ibias leaves along its row to
-    the right edge.
+    The mirrored OTA's channel holds out, inp, inn and ibias from the bottom
+    up, in the order of vo and vg at sc_core's right edge, so vg and vout are
+    each one straight Metal3 run and no top-level wire crosses vg. vcm leaves
+    inp downward and vdd extends the OTA's bottom rail, both under sc_core to
+    its left ports. vss climbs from the OTA's top rail and runs over the
+    array. The channel tracks are entered from the left along their own rows,
+    which hold no other shape there, and ibias leaves along its row to the
+    right edge.
     """
     track, drop, rail = tech.grid("block_track"), tech.grid("block_drop"), tech.grid("block_rail")
     pitch = drop["width"] + drop["space"]
@@ -325,15 +334,16 @@ def route(ota, core, gap, tech):
     rail_start = ota.x + ota.extra["outline"][0]
     right_edge = ota.x + ota.extra["outline"][2]
 
-    # ---- rows: the blocks' own tracks, then the new ones over, under and beside sc_core
-    above_vcm = core.extent[3] + pitch + thin // 2
-    above_vdd = above_vcm + thin // 2 + pitch + wide // 2
-    below_vss = core.extent[1] - pitch - wide // 2
-    vout_end = ota.y + ota.extent[1] + drop["width"] // 2
+    # ---- rows: the blocks' own tracks, then the new ones under and over sc_core
+    # vcm keeps to the OTA's vdd rail, as far as it can from the phase tracks
+    # along sc_core's bottom, which would otherwise couple into it.
+    below_vcm = ota_vdd[3] + rail["space"] + thin // 2
+    above_vss = core.extent[3] + pitch + thin // 2
+    vout_end = ota.at(ota.extent)[1] + drop["width"] // 2
     vout_pin = vout_end + PORT_LENGTH_NM
-    wanted = [(centre(box), thin) for box in (vg, vo, inp, out, ibias)] + [
-        (centre(ota_vdd), wide), (centre(ota_vss), wide), (above_vcm, thin), (above_vdd, wide),
-        (below_vss, wide), (vout_end, thin), (vout_pin, thin)]
+    wanted = [(centre(box), thin) for box in (vg, vo, inp, ibias)] + [
+        (centre(ota_vdd), wide), (centre(ota_vss), wide), (below_vcm, thin), (above_vss, thin),
+        (vout_end, thin), (vout_pin, thin)]
     wanted += [(centre(core_port[port]), thin) for port in LEFT_PORTS]
     wanted += [(centre(core_port[port]), wide) for port in ("vdd", "vss")]
     rows = {}
@@ -342,50 +352,51 @@ def route(ota, core, gap, tech):
             raise GonlayError(f"a {thin} nm track and a {wide} nm rail of the top level fall on y = {y} nm")
     if centre(vg) != centre(inn):
         raise GonlayError(f"vg at y = {centre(vg)} nm and inn at y = {centre(inn)} nm are not on one row")
+    if centre(vo) != centre(out):
+        raise GonlayError(f"vo at y = {centre(vo)} nm and out at y = {centre(out)} nm are not on one row")
+    if below_vcm + thin // 2 + pitch > core.extent[1]:
+        raise GonlayError(f"the vcm track under sc_core, {rail['space']} nm over the OTA's vdd rail at y = "
+                          f"{below_vcm} nm, comes within {pitch} nm of sc_core's bottom at {core.extent[1]} nm")
 
     # ---- columns
     side = {net: core.extent[0] - (index + 1) * pitch for index, net in enumerate(SIDE_COLUMNS)}
     core_left, core_inner = core_port["vin"][0], core_port["vin"][2]
     core_right = vg[2]
-    vss_column = rail_start
     xs = list(side.values()) + list(gap.values()) + [
         core_left, core_inner, core_right, inn[0], inp[0], out[0], ibias[2], rail_start,
-        rail_start + PORT_LENGTH_NM, right_edge - PORT_LENGTH_NM, right_edge, side["vdd"] + PORT_LENGTH_NM]
+        rail_start + PORT_LENGTH_NM, right_edge - PORT_LENGTH_NM, right_edge]
     router = Router(tech, xs, rows)
 
-    # ---- vg, one Metal3 run
+    # ---- vg and vout, each one Metal3 run, vout's port at the bottom edge
     router.run("vg", core_right, inn[0], centre(vg))
-
-    # ---- vout: vo under vg, out above inn, the port at the bottom edge
-    router.run("vout", core_right, gap["vout"], centre(vo))
+    router.run("vout", core_right, out[0], centre(out))
     router.drop("vout", gap["vout"], vout_end, centre(out), vias=(False, True))
-    router.wiring.via(router.point(gap["vout"], centre(vo)), "vout")
-    router.run("vout", gap["vout"], out[0], centre(out))
     router.pin("vout", (gap["vout"], vout_end), (gap["vout"], vout_pin), "bottom", "vertical")
 
-    # ---- vcm: inp, up over the array, down to sc_core's vcm port
+    # ---- vcm: inp, down under the core, up to sc_core's vcm port
     router.run("vcm", gap["vcm"], inp[0], centre(inp))
-    router.drop("vcm", gap["vcm"], centre(inp), above_vcm)
-    router.run("vcm", side["vcm"], gap["vcm"], above_vcm)
-    router.drop("vcm", side["vcm"], centre(core_port["vcm"]), above_vcm)
+    router.drop("vcm", gap["vcm"], below_vcm, centre(inp))
+    router.run("vcm", side["vcm"], gap["vcm"], below_vcm)
+    router.drop("vcm", side["vcm"], below_vcm, centre(core_port["vcm"]))
     router.run("vcm", side["vcm"], core_left, centre(core_port["vcm"]))
 
-    # ---- vdd: the OTA's rail, up over the array, down to sc_core's vdd port
-    router.run("vdd", gap["vdd"], rail_start, centre(ota_vdd))
-    router.drop("vdd", gap["vdd"], centre(ota_vdd), above_vdd)
-    router.run("vdd", side["vdd"], gap["vdd"], above_vdd)
-    router.drop("vdd", side["vdd"], centre(core_port["vdd"]), above_vdd)
+    # ---- vdd: the OTA's bottom rail drawn on under the core, up to sc_core's vdd port
+    router.run("vdd", side["vdd"], rail_start, centre(ota_vdd))
+    router.drop("vdd", side["vdd"], centre(ota_vdd), centre(core_port["vdd"]))
     router.run("vdd", side["vdd"], core_left, centre(core_port["vdd"]))
-    router.pin("vdd", (side["vdd"], above_vdd), (side["vdd"] + PORT_LENGTH_NM, above_vdd), "top", "horizontal")
+    router.wiring.route([router.point(rail_start, centre(ota_vdd)),
+                         router.point(rail_start + PORT_LENGTH_NM, centre(ota_vdd))], "vdd", direction="horizontal")
+    router.pin("vdd", (rail_start, centre(ota_vdd)), (rail_start + PORT_LENGTH_NM, centre(ota_vdd)), "bottom",
+               "horizontal")
 
-    # ---- vss: the OTA's rail, up to under the core, across and up to sc_core's vss port
-    router.drop("vss", vss_column, centre(ota_vss), below_vss)
-    router.run("vss", side["vss"], vss_column, below_vss)
-    router.drop("vss", side["vss"], below_vss, centre(core_port["vss"]))
+    # ---- vss: the OTA's top rail, up over the array, down to sc_core's vss port
+    router.drop("vss", rail_start, centre(ota_vss), above_vss)
+    router.run("vss", side["vss"], rail_start, above_vss)
+    router.drop("vss", side["vss"], centre(core_port["vss"]), above_vss)
     router.run("vss", side["vss"], core_left, centre(core_port["vss"]))
     router.wiring.route([router.point(rail_start, centre(ota_vss)),
                          router.point(rail_start + PORT_LENGTH_NM, centre(ota_vss))], "vss", direction="horizontal")
-    router.pin("vss", (rail_start, centre(ota_vss)), (rail_start + PORT_LENGTH_NM, centre(ota_vss)), "bottom",
+    router.pin("vss", (rail_start, centre(ota_vss)), (rail_start + PORT_LENGTH_NM, centre(ota_vss)), "top",
                "horizontal")
 
     # ---- ibias out to the right edge along its own row
@@ -458,7 +469,7 @@ def summarise(args, ota, core, router, outline, found):
         "aspect": round(max(width, height) / min(width, height), 3),
         "blocks": {
             name: {"cell": block.cell, "x_um": block.x / 1000, "y_um": block.y / 1000, "mn": list(block.mn),
-                   "box_um": um(block.at(block.extent)), "nets": block.nets}
+                   "mirror": block.mirror, "box_um": um(block.at(block.extent)), "nets": block.nets}
             for name, block in (("ota", ota), ("core", core))
         },
         "bias_rows": ota.extra["bias_rows"],
@@ -609,7 +620,7 @@ def build(args, tech, command=""):
         part["cell"] = block.cell
         program["cells"].append(part)
         program["instances"].append({"cell": block.cell, "x": block.x, "y": block.y, "rotation": 0,
-                                     "mirror": False})
+                                     "mirror": block.mirror})
         boxes.append(block.at(block.extent))
     outline = extent(program, boxes)
     summary = summarise(args, ota, core, router, outline, found)
