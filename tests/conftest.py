@@ -1,10 +1,13 @@
 # ----------------------------------------------------------------------------
 # conftest.py  shared fixtures of the gonlay tests
 # ----------------------------------------------------------------------------
+import fcntl
+import json
 import os
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -63,3 +66,78 @@ def template_cache(tmp_path_factory):
     for path in templates:
         shutil.copy(path, cache / path.name)
     return cache
+
+
+# ----------------------------------------------------------------------------
+# planted faults in copies of the project
+# ----------------------------------------------------------------------------
+FAULTS = {fault["name"]: fault
+          for fault in tomllib.loads((ROOT / "signoff" / "integrator.toml").read_text())["fault"]}
+
+
+def project_copy(folder):
+    """The committed files, make's sizing and blocks, the kit constants and templates."""
+    listed = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True)
+    for name in listed.stdout.decode().split("\0"):
+        if name:
+            target = folder / name
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(ROOT / name, target)
+
+    # kit constants and harvested templates, so the copy measures nothing twice
+    (folder / "build" / "size").mkdir(parents=True)
+    copy_kit_constants(folder / "build" / "size")
+    shutil.copytree(BUILD / "templates", folder / "build" / "templates")
+
+    # make's sizing and blocks, which a fault that does not size again draws on
+    built = from_build("ota_fc.spice", "size/integrator.json") + sorted((BUILD / "size").glob("tgate*.spice"))
+    blocks = sorted((BUILD / "block").glob("*.*"))
+    if not any(path.suffix == ".gds" for path in blocks):
+        pytest.fail("build/block holds no layout; make build draws the blocks before the tests")
+    for path in built + blocks:
+        target = folder / path.relative_to(ROOT)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(path, target)
+    (folder / ".venv").symlink_to(ROOT / ".venv")
+    return folder
+
+
+@pytest.fixture(scope="session")
+def planted(tmp_path_factory, worker_id):
+    """A copy of the project with one of signoff's faults patched in and its build run.
+
+    Each fault is planted once per test run. Under xdist every worker has a
+    base folder of its own inside the run's folder, so the copies go one level
+    up and a lock lets the first worker that needs a fault build it.
+    """
+    base = tmp_path_factory.getbasetemp()
+    shared = base if worker_id == "master" else base.parent
+
+    def plant(name):
+        fault = FAULTS[name]
+        folder = shared / f"fault-{name}"
+        record = shared / f"fault-{name}.json"
+        with open(shared / f"fault-{name}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if not record.is_file():
+                shutil.rmtree(folder, ignore_errors=True)
+                copy = project_copy(folder)
+                committed = {path.name: path.read_text() for path in (copy / "cells").glob("*.spice")}
+                patched = subprocess.run(["patch", "-p1", "-i", fault["patch"]], cwd=copy,
+                                         capture_output=True, text=True, check=False)
+                built = None
+                if patched.returncode == 0:
+                    built = subprocess.run(["bash", "-c", fault["build"]], cwd=copy, capture_output=True,
+                                           text=True, check=False)
+                changed = [name for name, text in committed.items()
+                           if (copy / "cells" / name).read_text() != text]
+                record.write_text(json.dumps({
+                    "patched": patched.returncode, "patch_log": patched.stdout + patched.stderr,
+                    "built": built.returncode if built else None,
+                    "build_log": (built.stdout[-2000:] + built.stderr[-2000:]) if built else "",
+                    "build_stdout": built.stdout if built else "",
+                    "changed": changed,
+                }))
+        return folder, json.loads(record.read_text())
+
+    return plant

@@ -4,13 +4,11 @@
 import json
 import math
 import re
-import shutil
-import subprocess
 
 import pytest
 import yaml
 
-from conftest import CASES, ROOT, copy_kit_constants, run_gonlay
+from conftest import CASES, FAULTS, ROOT, copy_kit_constants, run_gonlay
 from gonlay import roles
 from gonlay.size import budget, ota
 from gonlay.units import quantity
@@ -311,13 +309,11 @@ def test_fixed_cascode_at_kit_minimum_still_writes(tmp_path, kit_cache):
 # ----------------------------------------------------------------------------
 # DR-20: the planted cascode fault misses the gain row by at least 3 dB
 # ----------------------------------------------------------------------------
-def test_cascode_fault_copy_misses_the_gain_row(tmp_path, kit_cache):
-    copy = tmp_path / "copy"
-    (copy / "designs").mkdir(parents=True)
-    shutil.copy(ROOT / "designs" / "integrator.yaml", copy / "designs" / "integrator.yaml")
-    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "cascode_l_minimum.patch")],
-                             cwd=copy, capture_output=True, text=True, check=False)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
+def test_cascode_fault_copy_misses_the_gain_row(planted):
+    # The copy is the one that signoff's fault entry builds, its first step
+    # being gonlay size with make's arguments, and the LVS test shares it.
+    copy, record = planted("cascode_l_minimum")
+    assert record["patched"] == 0, record["patch_log"]
     fixed = yaml.safe_load((copy / "designs" / "integrator.yaml").read_text())["ota"]["fixed"]
     committed = json.loads((ROOT / "build" / "size" / "integrator.json").read_text())["devices"]
     assert set(fixed) == set(roles.ROLES)
@@ -326,14 +322,14 @@ def test_cascode_fault_copy_misses_the_gain_row(tmp_path, kit_cache):
         assert pinned["l_um"] == (0.13 if cascode else committed[role]["l_um"])
         assert pinned["w_um"] == committed[role]["w_um"]
 
-    result, netlist, report = size(tmp_path, kit_cache, design=copy / "designs" / "integrator.yaml")
-    assert result.returncode == 0, result.stderr
-    found = json.loads(report.read_text())
+    assert record["built"] == 0, record["build_log"]
+    assert " ".join(ARGS) in FAULTS["cascode_l_minimum"]["build"].split("&&")[0]
+    found = json.loads((copy / "build" / "size" / "integrator.json").read_text())
     gain = next(line for line in found["budget"] if line["row"] == "ota_dc_gain")
     assert gain["predicted"] <= 60.0 - 3.0, gain
     assert any(miss.startswith("ota_dc_gain") for miss in found["misses"]), found["misses"]
     cascodes = sum(found["devices"][role]["unit_count"] for role in ("fold_cascode", "load_cascode"))
-    assert netlist.read_text().count("l=0.13u") == cascodes == 11
+    assert (copy / "build" / "ota_fc.spice").read_text().count("l=0.13u") == cascodes == 11
 
 
 # ----------------------------------------------------------------------------

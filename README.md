@@ -25,6 +25,12 @@ Two commands do all set-up on a fresh machine, from the root of a clone.
 `.ci/run` calls the same targets, installs the system packages they need, and prints the time
 of each step.
 
+`make test` runs pytest with one worker per core that the process may use (pytest-xdist), and
+the tests read what make has built. Each worker starts from a copy of the harvested templates,
+the OTA block and the switch cells are read from `build/` where a test's inputs are make's, and
+each planted fault is built once in a copy of the project and shared by the tests that judge it.
+A missing build output fails the test that needs it and names the file.
+
 The tools below are needed on the machine. The Python packages are pinned in
 `requirements.txt` and installed into `.venv` by the Makefile.
 
