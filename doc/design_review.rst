@@ -244,8 +244,8 @@ one so far.
        only through the substrate, a lone tap without metal to vss, a ring tied only through
        Activ or GatPoly and each missing via of the stack. Make and CI run the rule on every
        MOS cell and on the blocks ota_fc, sc_core and integrator. tests/test_block_integrator.py
-       removes the integrator's top-level vss strap under sc_core and requires the rule to fail
-       the switches' rings.
+       removes the integrator's top-level vss strap over sc_core's array and requires the rule
+       to fail the switches' rings.
 
 Note that cap_cc has no substrate tap, so its extraction shows the substrate untied. The pair's
 ptap ring is strapped to its vss track at both ends.

@@ -922,30 +922,39 @@ The ports lie on the edges listed below.
 | edge   | ports |
 |--------|-------|
 | left   | vcm, vin, p1, p1b, p2, p2b, rst, rstb |
-| top    | vdd |
-| bottom | vss, vout |
+| bottom | vdd, vout |
+| top    | vss, on the OTA's top rail, 18.4 um below the block's top edge over sc_core |
 | right  | ibias |
 
 ### 11.1 Floorplan
 
-The OTA is placed so that sc_core's vg port and the OTA's inn track lie on one Metal3 row, and vg
-is one straight run of 96.1 um, the shortest top-level net. vout leaves vo below vg and joins
-out above inn through one Metal4 column, which is the only top-level wire that crosses vg. vcm
-and vdd run over the top of the capacitor array's outline to sc_core's left-edge ports, and vss
-runs from the OTA's rail under sc_core. No top-level wire crosses a phase line or enters the
-array. The floorplan below is drawn by `doc/floorplan.py` from the GDS of commit f6a6db9.
+The OTA is placed mirrored about the x axis, so that its vdd rail and PMOS tier lie at the bottom
+and its channel 30.2 um above that rail. From the bottom, the channel holds out, inp, inn and
+ibias, in the order of vo and vg at sc_core's right edge. vg and inn share one Metal3 row and vo
+and out the row 1.8 um below it, so vg and vout are each one straight run and no top-level wire
+crosses vg. Along the channel the vcm run to inp lies between them. vout's port is a Metal4
+column to the bottom edge. vdd is the OTA's bottom rail drawn on under sc_core to its left-edge
+port. vcm leaves inp downward and runs under sc_core, 0.6 um above that rail and 1.86 um below
+the phase tracks. vss climbs from the OTA's top rail and runs above the capacitor array's
+outline to sc_core's left-edge port, so the switches' rings reach the vss label only through
+that strap. No top-level wire crosses a phase line or enters the array. The floorplan below is
+drawn by `doc/floorplan.py` from the GDS of commit 8da2eb1.
 
 ![integrator floorplan](doc/integrator_floorplan.png)
 
-The block is 317.5 x 166.5 um (52878 um2, 1.91 times as wide as high), against the stretch
-row's 30000 um2. The two blocks alone take 33297 um2, so the row cannot be met by placement
-alone. The rest is left empty because vg and inn share one row: the OTA's channel lies near its
-top, 72 um above its bottom rail, and sc_core's vg track lies just above its switch row, so
-sc_core stands about 60 um above the OTA. The area is printed by signoff and listed in
-`signoff/pending`.
+The top-level nets have the lengths below.
 
-With make's harvested templates, `gonlay block integrator` took 4.1 s on all cores and under
-`taskset -c 0,1` at commit 641ae71. From an empty cache the 31 templates of both blocks are
+| net | vg    | ibias | vout   | vdd    | vss    | vcm    |
+|-----|-------|-------|--------|--------|--------|--------|
+| um  | 95.53 | 98.69 | 125.58 | 137.43 | 228.16 | 258.06 |
+
+The block is 316.9 x 121.3 um (38456 um2, 2.61 times as wide as high), against the stretch
+row's 30000 um2. The two blocks alone take 33297 um2, so the row cannot be met by placement
+alone. Placed the other way up, with vg and inn on one row, the OTA stood 60 um below sc_core's
+top and the block took 52878 um2. The area is printed by signoff and listed in `signoff/pending`.
+
+With make's harvested templates, `gonlay block integrator` took 4.3 to 4.7 s on all cores and
+4.4 s under `taskset -c 0,1` at commit 8da2eb1. From an empty cache the 31 templates of both blocks are
 harvested, which took 63.4 s on two cores while the blocks were drawn one after the other. Both
 blocks are now drawn at the same time, and the command took 37.0 s on two idle cores
 (`taskset -c 6,7`, 56.9 s of CPU) with byte-identical GDS.
@@ -972,40 +981,40 @@ resistor from vdd reads 1.45 uA at 1.2 V with the reference current, and an offs
 
 ### 11.3 Measured figures
 
-The table below gives the three rows at every corner, from `signoff sim
-signoff/integrator.toml int_step` and `int_ped` on the extracted integrator and with
-`--schematic` on `cells/integrator.spice`, at commit e2ccfa6. `signoff run
-signoff/integrator.toml` at commit f6a6db9 gave the same extracted figures.
+The table below gives the three rows at every corner. The schematic columns are `signoff sim
+signoff/integrator.toml int_step` and `int_ped` with `--schematic` on `cells/integrator.spice`
+at commit e2ccfa6, and the extracted columns are `signoff run signoff/integrator.toml` at commit
+1703143, which signed the integrator off.
 
 | corner | temp | isupply_ua, schematic | extracted | gain_error_pct, schematic | extracted | pedestal_mv, schematic | extracted |
 |--------|------|------|------|------|------|------|------|
-| typ  | -40 C | 1.043 | 1.043 | -0.027 | -0.204 | -0.001 | +0.022 |
-| typ  | 27 C  | 1.044 | 1.043 | -0.041 | -0.219 | -0.025 | +0.000 |
-| typ  | 85 C  | 1.044 | 1.044 | -0.063 | -0.208 | -0.056 | -0.024 |
-| slow | -40 C | 1.042 | 1.041 | -0.121 | -0.318 | +0.013 | +0.033 |
-| slow | 27 C  | 1.042 | 1.042 | -0.041 | -0.209 | -0.004 | +0.015 |
-| slow | 85 C  | 1.043 | 1.043 | -0.066 | -0.200 | -0.028 | -0.003 |
-| fast | -40 C | 1.044 | 1.043 | +0.137 | -0.247 | -0.117 | -0.077 |
-| fast | 27 C  | 1.044 | 1.044 | +0.180 | -0.293 | -0.208 | -0.158 |
-| fast | 85 C  | 1.049 | 1.049 | -0.220 | -0.377 | -0.361 | -0.298 |
+| typ  | -40 C | 1.043 | 1.043 | -0.027 | -0.180 | -0.001 | +0.022 |
+| typ  | 27 C  | 1.044 | 1.043 | -0.041 | -0.195 | -0.025 | +0.000 |
+| typ  | 85 C  | 1.044 | 1.044 | -0.063 | -0.185 | -0.056 | -0.024 |
+| slow | -40 C | 1.042 | 1.041 | -0.121 | -0.297 | +0.013 | +0.033 |
+| slow | 27 C  | 1.042 | 1.042 | -0.041 | -0.187 | -0.004 | +0.015 |
+| slow | 85 C  | 1.043 | 1.043 | -0.066 | -0.178 | -0.028 | -0.003 |
+| fast | -40 C | 1.044 | 1.043 | +0.137 | -0.226 | -0.117 | -0.077 |
+| fast | 27 C  | 1.044 | 1.044 | +0.180 | -0.267 | -0.208 | -0.158 |
+| fast | 85 C  | 1.049 | 1.049 | -0.220 | -0.350 | -0.361 | -0.298 |
 
 Every point meets its row: supply_current at most 3 uA, gain_error within 0.5 % and pedestal
 within 1 mV. The supply current is the OTA's with its reference, and the switches draw nothing
 that shows.
 
-The extraction lowers most steps by 0.15 to 0.21 %. The wiring adds capacitance across both
-capacitors. Between vg and vout it adds 5.43 fF (4.66 fF of it inside cap_cc between C2's own
+The extraction lowers most steps by 0.12 to 0.19 %. The wiring adds capacitance across both
+capacitors. Between vg and vout it adds 5.19 fF (4.66 fF of it inside cap_cc between C2's own
 plates), and C1's top plate, which sits on vg in phase 2, adds 0.96 fF to vout, so C2 grows by
-6.39 fF. C1 grows by the 4.75 fF between its own plates. By hand, (1 + 0.00475) / (1 + 0.00639)
-- 1 = -0.16 %. Two parts lie outside this estimate and have not been traced: at fast the
-negative steps lose 0.26 to 0.29 %, which removes the positive error that the schematic shows
-there (section 6.1), and at 85 C the first step hardly moves. The extracted pedestal lies 0.02 to 0.06 mV above the schematic's at
-every point. The phase couplings into vg and C1's top plate of section 10, whose opposite-phase
-pairs differ by 9 to 30 aF (0.01 to 0.04 mV per edge at 1.2 V), are of that size, but the
-split has not been traced.
+6.15 fF. C1 grows by the 4.75 fF between its own plates. By hand, (1 + 0.00475) / (1 + 0.00615)
+- 1 = -0.14 %. Two parts lie outside this estimate and have not been traced: at fast the
+negative steps lose 0.23 to 0.27 %, which removes the positive error that the schematic shows
+there (section 6.1), and at 85 C the first step hardly moves. The extracted pedestal lies 0.02
+to 0.06 mV above the schematic's at every point. The phase couplings into vg and C1's top plate
+of section 10, whose opposite-phase pairs differ by 9 to 30 aF (0.01 to 0.04 mV per edge at
+1.2 V), are of that size, but the split has not been traced.
 
 The staircase of int_step below is vout against time on the extracted integrator at typ and
-27 C, drawn by `doc/staircase.py` from a fresh run at commit e2ccfa6.
+27 C, drawn by `doc/staircase.py` from a fresh run at commit 1703143.
 
 ![int_step staircase](doc/int_step_staircase.png)
 
@@ -1015,15 +1024,15 @@ The staircase of int_step below is vout against time on the extracted integrator
 extracted integrator and sets its time points, wall time and the peak memory of ngspice
 beside the plan's budget for one eight-cycle transient. It gates nothing.
 
-The run below was made under `taskset -c 0,1` at commit f6a6db9 on the extraction of
+The run below was made under `taskset -c 0,1` at commit 1703143 on the extraction of
 `signoff extract signoff/integrator.toml integrator`, while other work loaded the machine. The
 kit's resistor corner is not applied, because the extracted netlist holds no resistors.
 
 | measure     | measured | budget |
 |-------------|----------|--------|
 | time points | 9338     | 50000  |
-| wall time   | 14.2 s   | 30 s   |
-| peak memory | 24.5 MB  | 500 MB |
+| wall time   | 10.6 s   | 30 s   |
+| peak memory | 24.1 MB  | 500 MB |
 
 The 20 ns step limit sets most of the points, 9000 over the 180 us of the run.
 
