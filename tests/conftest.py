@@ -11,6 +11,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
+import yaml
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -49,6 +50,25 @@ def from_build(*paths):
     if missing:
         pytest.fail(f"{', '.join(missing)} not built; make build writes them before the tests")
     return found
+
+
+def edit_keys(source, case, path):
+    """A copy of a YAML or JSON file with the case's key deleted or set, written to path."""
+    data = json.loads(source.read_text()) if source.suffix == ".json" else yaml.safe_load(source.read_text())
+    edits = [(case.get("delete") or case.get("set"), "delete" in case, case.get("value"))]
+    if "and_set" in case:
+        edits.append((case["and_set"], False, case["and_value"]))
+    for keys, delete, value in edits:
+        node = data
+        for key in keys[:-1]:
+            node = node[key]
+        assert keys[-1] in node
+        if delete:
+            del node[keys[-1]]
+        else:
+            node[keys[-1]] = value
+    path.write_text(json.dumps(data) if source.suffix == ".json" else yaml.safe_dump(data))
+    return path
 
 
 # ----------------------------------------------------------------------------

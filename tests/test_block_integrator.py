@@ -10,7 +10,7 @@ import klayout.db as kdb
 import pytest
 import yaml
 
-from conftest import CASES, ROOT, run_gonlay
+from conftest import CASES, ROOT, edit_keys, run_gonlay
 from gonlay.block import integrator, ota_fc, sc_core
 from gonlay.errors import GonlayError
 from gonlay.tech import load
@@ -336,18 +336,7 @@ def edited(tmp_path, case):
         assert text.count(old) == 1, old
         path.write_text(text.replace(old, new))
         return path
-    data = json.loads(source.read_text()) if source.suffix == ".json" else yaml.safe_load(source.read_text())
-    keys = case.get("delete") or case.get("set")
-    node = data
-    for key in keys[:-1]:
-        node = node[key]
-    assert keys[-1] in node
-    if "delete" in case:
-        del node[keys[-1]]
-    else:
-        node[keys[-1]] = case["value"]
-    path.write_text(json.dumps(data) if source.suffix == ".json" else yaml.safe_dump(data))
-    return path
+    return edit_keys(source, case, path)
 
 
 @pytest.mark.parametrize("case", BAD, ids=[case["name"] for case in BAD])

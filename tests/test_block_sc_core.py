@@ -9,7 +9,7 @@ import klayout.db as kdb
 import pytest
 import yaml
 
-from conftest import CASES, ROOT, run_gonlay
+from conftest import CASES, ROOT, edit_keys, run_gonlay
 from gonlay.block import sc_core
 
 BUILT = ROOT / "build" / "block" / "sc_core"
@@ -167,24 +167,7 @@ def edited(tmp_path, case):
     path = tmp_path / f"edited{source.suffix}"
     if case.get("missing"):
         return path
-    data = json.loads(source.read_text()) if source.suffix == ".json" else yaml.safe_load(source.read_text())
-    keys = case.get("delete") or case.get("set")
-    node = data
-    for key in keys[:-1]:
-        node = node[key]
-    assert keys[-1] in node
-    if "delete" in case:
-        del node[keys[-1]]
-    else:
-        node[keys[-1]] = case["value"]
-    if "and_set" in case:
-        node = data
-        for key in case["and_set"][:-1]:
-            node = node[key]
-        assert case["and_set"][-1] in node
-        node[case["and_set"][-1]] = case["and_value"]
-    path.write_text(json.dumps(data) if source.suffix == ".json" else yaml.safe_dump(data))
-    return path
+    return edit_keys(source, case, path)
 
 
 @pytest.mark.parametrize("case", BAD, ids=[case["name"] for case in BAD])

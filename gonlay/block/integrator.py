@@ -4,10 +4,8 @@
 import hashlib
 import json
 import math
-import os
 import shlex
 from concurrent.futures import ThreadPoolExecutor
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -18,7 +16,7 @@ from .. import __version__
 from .. import design as design_file
 from .. import layout as layout_export
 from ..errors import GonlayError
-from ..klayout import run as klayout_run
+from ..prim import output as output_files
 from ..prim import sizing
 from ..prim.wiring import Wiring
 from . import netlist as sized_netlist
@@ -545,31 +543,12 @@ def compare_layouts(built_path, drawn, block):
 
 def write(program, output, netlist, summary, ota, core, args):
     """Realise, compare both blocks with the built ones, then write GDS, schematic and summary."""
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    written = []
-    try:
-        with tempfile.TemporaryDirectory(prefix="gonlay-integrator-") as work:
-            staged = klayout_run.realise(program, Path(work) / f"{CELL}.gds")
-            drawn = read_layout(staged)
-            compare_layouts(args.ota_layout, drawn, ota)
-            compare_layouts(args.core_layout, drawn, core)
-            gds = output.with_suffix(".gds")
-            partial = gds.with_name(gds.name + ".partial")
-            partial.write_bytes(staged.read_bytes())
-            os.replace(partial, gds)
-            written.append(gds)
-        for suffix, content in ((".spice", netlist), (".json", json.dumps(summary, indent=1, sort_keys=True) + "\n")):
-            path = output.with_suffix(suffix)
-            partial = path.with_name(path.name + ".partial")
-            partial.write_text(content)
-            os.replace(partial, path)
-            written.append(path)
-    except BaseException:
-        for path in written:
-            path.unlink(missing_ok=True)
-        raise
-    return written[0]
+    def check(staged):
+        drawn = read_layout(staged)
+        compare_layouts(args.ota_layout, drawn, ota)
+        compare_layouts(args.core_layout, drawn, core)
+
+    return output_files.write_cell(program, output, netlist, summary, check=check)
 
 
 # ----------------------------------------------------------------------------
