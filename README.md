@@ -935,7 +935,9 @@ and out the row 1.8 um below it, so vg and vout are each one straight run and no
 crosses vg. Along the channel the vcm run to inp lies between them. vout's port is a Metal4
 column to the bottom edge. vdd is the OTA's bottom rail drawn on under sc_core to its left-edge
 port. vcm leaves inp downward and runs under sc_core, 0.6 um above that rail and 1.86 um below
-the phase tracks. vss climbs from the OTA's top rail and runs above the capacitor array's
+the phase tracks. The outermost phase track, rstb, couples 2.1 fF to that vcm run in the
+extraction, against at most 0.18 fF from the other phases, and rstb moves only when reset ends.
+vss climbs from the OTA's top rail and runs above the capacitor array's
 outline to sc_core's left-edge port, so the switches' rings reach the vss label only through
 that strap. No top-level wire crosses a phase line or enters the array. The floorplan below is
 drawn by `doc/floorplan.py` from the GDS of commit 8da2eb1.
