@@ -562,7 +562,7 @@ def build(args, tech, command=""):
     check_ota_ports(args.ota_from)
 
     # ---- both blocks, drawn as make draws them
-    # Drawn side by side, because from an empty cache each spends most of its
+    # Drawn at the same time, because from an empty cache each spends most of its
     # time waiting on KLayout harvests, one after another.
     with ThreadPoolExecutor(max_workers=2) as pool:
         drawing = [pool.submit(draw_ota, args, tech), pool.submit(draw_core, args, tech)]
