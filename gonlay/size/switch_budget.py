@@ -198,41 +198,63 @@ def choose_by_step(kit, table, ota, plan, base, free_vg, assemble, parts, allott
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
-    entries, all_jobs = [], []
+    entries = []
     for number, (kind, switch, sizes) in enumerate(step_candidates(plan, base, free_vg)):
         chosen = assemble(sizes)
         cells = write_cells(chosen, folder / f"cells_{number}", command)
         _, names = cell_sizes(chosen)
-        includes = tuple(cells.values())
-        prefix = f"c{number}"
-        for job in step.jobs(prefix, names):
-            all_jobs.append(dataclasses.replace(job, params=(*job.params, ("ibias", ibias)),
-                                                includes=includes))
-        for condition in CHOICE_POINTS:
-            job = integrator_job(f"{prefix}_zero_{_tag(condition)}", condition, names, c1, c2)
-            all_jobs.append(dataclasses.replace(job, includes=includes))
-        entries.append((kind, switch, chosen, names, prefix))
-    for condition in CHOICE_POINTS:
-        all_jobs.append(simulate.Job(f"ota_{_tag(condition)}", "ota_mc", _corner(condition),
-                                     params=(("ibias", ibias),), gate=True))
-    figures = simulate.run_jobs(all_jobs, [ota_netlist, step.cap_netlist()], folder / "runs",
-                                params_fixed=(("vcm", vcm),))
+        points = delta_points(kit, chosen, parts, c1, c2, plan, vcm)
+        lines = delta.check(points.values(), allotted, DELTA_MAX_V)
+        entries.append((kind, switch, chosen, names, f"c{number}", tuple(cells.values()), points, lines))
+
+    def step_jobs(prefix, names, includes, conditions):
+        return [dataclasses.replace(job, params=(*job.params, ("ibias", ibias)), includes=includes)
+                for job in step.jobs(prefix, names, conditions)]
+
+    def zero_jobs(prefix, names, includes):
+        return [dataclasses.replace(integrator_job(f"{prefix}_zero_{_tag(condition)}", condition, names, c1, c2),
+                                    includes=includes)
+                for condition in CHOICE_POINTS]
+
+    # Every candidate is first run at the first hard point alone, where s4 is
+    # weakest (DR-24). A candidate over the margin there, or over a predicted
+    # share, is refused whatever its other points give, so only the others are
+    # run at every point. The first candidate, the int_zero choice, is always
+    # run in full, because it is kept when none meets the margin.
+    screen, rest = step.HARD_POINTS[:1], step.HARD_POINTS[1:]
+    first_jobs = [simulate.Job(f"ota_{_tag(condition)}", "ota_mc", _corner(condition),
+                               params=(("ibias", ibias),), gate=True) for condition in CHOICE_POINTS]
+    for index, (_, _, _, names, prefix, includes, _, _) in enumerate(entries):
+        first_jobs += step_jobs(prefix, names, includes, screen if index else step.HARD_POINTS)
+        if not index:
+            first_jobs += zero_jobs(prefix, names, includes)
+    netlists = [ota_netlist, step.cap_netlist()]
+    figures = simulate.run_jobs(first_jobs, netlists, folder / "screen", params_fixed=(("vcm", vcm),))
+
+    passed = [index for index, (_, _, _, _, prefix, _, _, lines) in enumerate(entries)
+              if index and all(line.met for line in lines)
+              and abs(step.worst_of(step.measured(figures, prefix, screen))[0]) <= plan.step_error_max]
+    more_jobs = []
+    for index in passed:
+        _, _, _, names, prefix, includes, _, _ = entries[index]
+        more_jobs += step_jobs(prefix, names, includes, rest) + zero_jobs(prefix, names, includes)
+    if more_jobs:
+        figures.update(simulate.run_jobs(more_jobs, netlists, folder / "runs", params_fixed=(("vcm", vcm),)))
 
     cycle = 2 * (switches.PHASE_S + switches.GAP_S)
     tried = []
-    for kind, switch, chosen, names, prefix in entries:
-        measured = step.measured(figures, prefix)
-        points = delta_points(kit, chosen, parts, c1, c2, plan, vcm)
+    for index, (kind, switch, chosen, names, prefix, _, points, lines) in enumerate(entries):
+        full = not index or index in passed
+        measured = step.measured(figures, prefix, step.HARD_POINTS if full else screen)
         deltas = {condition: points[condition].delta for condition in step.HARD_POINTS}
         predicted = step.predictions(kit, table, ota, chosen, deltas, c1, c2, vcm)
         delta_measured = {}
-        for condition in CHOICE_POINTS:
+        for condition in CHOICE_POINTS if full else ():
             tag = _tag(condition)
             delta_measured[condition] = (
                 _figure(figures, f"{prefix}_zero_{tag}", "delta_mv") * 1e-3
                 + _figure(figures, f"ota_{tag}", "offset_mv") * 1e-3 * c1 / c2
                 - _figure(figures, f"ota_{tag}", "input_pa") * 1e-12 * cycle / c2)
-        lines = delta.check(points.values(), allotted, DELTA_MAX_V)
         reasons = []
         worst, condition, sign = step.worst_of(measured)
         if abs(worst) > plan.step_error_max:
@@ -262,16 +284,21 @@ def step_table(tried, taken, limit):
         sizes = " ".join(f"{entry.chosen[name].wn:g}" for name in ("s3", "s4", "reset"))
         cells = []
         for condition in step.HARD_POINTS:
+            if condition not in entry.measured:
+                cells.append("-")
+                continue
             worst = max((entry.measured[condition][sign]["worst"] for sign in step.RUNS), key=abs)
             cells.append(f"{worst:+.3f}")
         shares = {line.what: line for line in entry.lines}
         verdict = "chosen" if entry is taken else ("meets" if entry.met else "; ".join(entry.reasons))
         rows.append((entry.kind, sizes, *cells,
-                     *(f"{entry.delta_measured[c] * 1e3:+.4f}" for c in CHOICE_POINTS),
+                     *(f"{entry.delta_measured[c] * 1e3:+.4f}" if c in entry.delta_measured else "-"
+                       for c in CHOICE_POINTS),
                      f"{shares['charge'].value * 1e3:.4f}", f"{shares['leakage'].value * 1e3:.4f}",
                      verdict))
     return (f"vg-side candidates on int_step_sized, worst step error in % of either sign (within "
-            f"{limit:g} %), measured delta in mV and predicted shares in mV\n"
+            f"{limit:g} %), measured delta in mV and predicted shares in mV; a candidate refused at the "
+            f"first point is not run at the others (-)\n"
             + compare.columns([header, *rows]))
 
 
@@ -401,7 +428,7 @@ def step_report(tried, taken, plan, compared):
                         "predicted_settle_pct": entry.predicted[condition][sign].settle_pct,
                         "predicted_delta_mv": entry.predicted[condition][sign].pedestal_mv}
                     for sign in step.RUNS}
-                for condition in step.HARD_POINTS}
+                for condition in step.HARD_POINTS if condition in entry.measured}
 
     worst, condition, _ = step.worst_of(taken.measured)
     return {

@@ -279,7 +279,16 @@ opposite signs, at five hard points. Each candidate must keep its worst step err
 parasitics), delta within 0.4 mV and the charge and leakage shares within their allotments. The
 candidates are the zero-input choice, then 0.78, 0.8, 0.82 and 0.9 um for all three gates and
 for s4 alone, and one cell for all three is preferred. The table below gives the worst step
-error of either order in % and the predicted shares in mV, as `gonlay size` prints them.
+error of either order in % and the predicted shares in mV, as `gonlay size` printed them at
+commit c583e49, when every candidate was run at every point.
+
+Each candidate is now run first at ss, -40 C and 1.08 V alone, where s4 is weakest. Only a
+candidate within the margin there and within its predicted shares is run at the other four
+points and on int_zero, and the zero-input choice, which is kept when none meets the margin, is
+always run in full. A refused candidate would be refused at every point, so the choice is the
+same, and the sizes, netlists and every figure of the chosen candidate came out identical. The
+step search then takes 40 runs instead of 110, and `gonlay size` took 126 s on two cores
+(`taskset -c 4,5`, kit constants cached) against about 260 s before.
 
 | candidate (s3/s4/reset, um) | ss, -40 C, 1.08 V | ss, 85 C, 1.08 V | tt, 27 C, 1.2 V | ff, -40 C, 1.32 V | ff, 85 C, 1.32 V | charge | leakage | refused by |
 |------|------|------|------|------|------|------|------|------|
