@@ -386,3 +386,25 @@ def test_bad_switch_input_is_refused(tmp_path, case):
     assert case["message"] in result.stderr, result.stderr
     assert "Traceback" not in result.stderr
     assert not out.exists()
+
+
+# A candidate is run at its other points only when the first hard point and its
+# predicted shares leave it in the running, and the zero-input choice always is.
+def test_step_search_runs_only_what_can_be_chosen(built):
+    found = built["switches"]["step_error"]
+    first = switches.label(step.HARD_POINTS[0])
+    every = {switches.label(condition) for condition in step.HARD_POINTS}
+    limit = found["margin"]["max_pct"]
+    assert set(found["candidates"][0]["runs"]) == every
+    for entry in found["candidates"][1:]:
+        runs = entry["runs"]
+        at_first = max((run["measured_worst_pct"] for run in runs[first].values()), key=abs)
+        shares_met = not any("share" in reason for reason in entry["reasons"])
+        if abs(at_first) <= limit and shares_met:
+            assert set(runs) == every and len(entry["delta_measured_mv"]) == 2, entry["switch"]
+        else:
+            assert set(runs) == {first} and not entry["delta_measured_mv"], entry["switch"]
+            assert not entry["met"] and not entry["chosen"]
+    chosen = next(entry for entry in found["candidates"] if entry["chosen"])
+    assert set(chosen["runs"]) == every
+    assert sum(set(entry["runs"]) == {first} for entry in found["candidates"]) >= 1
