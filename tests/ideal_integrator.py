@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import re
 
+from deck_cases import printed
 from gonlay.units import quantity
 
 
@@ -52,3 +53,14 @@ def solved(function, target, low, high, count=80):
         else:
             high = middle
     return (low + high) / 2
+
+
+def rail_target(side, past, vdd, vcm):
+    """vout - vcm that lies past (or, for past < 0, short of) the rail by |past|."""
+    return vdd - vcm + past if side == "high" else -vcm - past
+
+
+def rail_reached(text, side):
+    """The extreme of vout that a deck printed when it refused a run past a rail."""
+    lowest, highest = printed(text, r"vout spans (\S+) to (\S+) V")
+    return highest if side == "high" else lowest

@@ -9,7 +9,7 @@ from gonlay.errors import GonlayError
 
 import deck_cases
 from deck_cases import deck_params, printed, rewritten
-from ideal_integrator import case_params, readings, solved, swung
+from ideal_integrator import case_params, rail_reached, rail_target, readings, solved, swung
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "int_ped.sp"
@@ -131,27 +131,25 @@ def test_first_outside(tmp_path, offset):
     assert first == pytest.approx(hand(offset=float(offset[:-1]) * 1e-3)["first_mv"], rel=TOLERANCE)
 
 
-def target_of(side, past):
-    return TYPICAL["vdd"] - VCM + past if side == "high" else -VCM - past
+def judged(case, folder, side, past, target, expected):
+    """A run past a rail gives no figures and prints how far vout went; one short of it is read."""
+    if past > 0:
+        text = refused(case, folder, "V, outside 0 to vdd, so no pedestal")
+        assert rail_reached(text, side) == pytest.approx(VCM + target, abs=0.2e-3)
+    else:
+        near(figures(case, folder), expected)
 
 
 # vin moved by shift on every sample takes the last reading to the target.
 @pytest.mark.parametrize("side", ["high", "low"])
 @pytest.mark.parametrize("past", [1e-3, -1e-3], ids=["outside", "inside"])
 def test_reading_past_a_rail(tmp_path, side, past):
-    target = target_of(side, past)
+    target = rail_target(side, past, TYPICAL["vdd"], VCM)
     pick = max if side == "high" else min
     shift = solved(lambda value: pick(levels(shift=value)), target, -1.0, 1.0)
     case = with_values(tmp_path, IDEAL, shift=f"{shift:.12g}")
 
-    if past > 0:
-        text = refused(case, tmp_path / "run", "V, outside 0 to vdd, so no pedestal")
-        lowest, highest = printed(text, r"vout spans (\S+) to (\S+) V")
-        reached = highest if side == "high" else lowest
-        assert reached == pytest.approx(VCM + target, abs=0.2e-3)
-    else:
-        measured = figures(case, tmp_path / "run")
-        near(measured, hand(shift=shift))
+    judged(case, tmp_path / "run", side, past, target, hand(shift=shift))
 
 
 # A swing of the offset in the last phase 1 takes vout past a rail and back
@@ -159,20 +157,13 @@ def test_reading_past_a_rail(tmp_path, side, past):
 @pytest.mark.parametrize("side", ["high", "low"])
 @pytest.mark.parametrize("past", [1e-3, -1e-3], ids=["outside", "inside"])
 def test_swing_past_a_rail(tmp_path, side, past):
-    target = target_of(side, past)
+    target = rail_target(side, past, TYPICAL["vdd"], VCM)
     held = levels()[CYCLES - 1]
     swing = (target - held) * (1 + GAIN) / GAIN
     assert swung(held, swing, GAIN) == pytest.approx(target, abs=1e-9)
     case = with_values(tmp_path, IDEAL, swing=f"{swing:.12g}")
 
-    if past > 0:
-        text = refused(case, tmp_path / "run", "V, outside 0 to vdd, so no pedestal")
-        lowest, highest = printed(text, r"vout spans (\S+) to (\S+) V")
-        reached = highest if side == "high" else lowest
-        assert reached == pytest.approx(VCM + target, abs=0.2e-3)
-    else:
-        measured = figures(case, tmp_path / "run")
-        near(measured, hand())
+    judged(case, tmp_path / "run", side, past, target, hand())
 
 
 def test_missing_integrator(tmp_path):
