@@ -31,18 +31,18 @@ the OTA block and the switch cells are read from `build/` where a test's inputs 
 each planted fault is built once in a copy of the project and shared by the tests that judge it.
 A missing build output fails the test that needs it and names the file.
 
-The `.ci/run` of commit 55e473f on a clean clone under `taskset -c 0,1` passed in 1747 s, with
-the step times below against the budgets of the plan. A second clone ran at the same time on two
-other cores. Both steps over their budget are listed in `signoff/pending`.
+The `.ci/run` of commit 9685aad on a clean clone under `taskset -c 0,1` passed in 1143 s, with
+the step times below against the budgets of the plan. The test step is over its budget and
+listed in `signoff/pending`.
 
 | step | time | budget |
 |------|------|--------|
-| environment | 13 s | 5 min |
-| layouts and netlists | 437 s | 5 min |
-| tests (1305, two workers) | 759 s | 10 core-minutes |
-| guard-ring rules | 3 s | |
-| `signoff run signoff/prims.toml` | 70 s | 15 core-minutes |
-| `signoff run signoff/integrator.toml`, with faults | 465 s | 35 core-minutes |
+| environment | 12 s | 5 min |
+| layouts and netlists | 289 s | 5 min |
+| tests (1306, two workers) | 442 s | 10 core-minutes |
+| guard-ring rules | 4 s | |
+| `signoff run signoff/prims.toml` | 73 s | 15 core-minutes |
+| `signoff run signoff/integrator.toml`, with faults | 323 s | 35 core-minutes |
 
 The tools below are needed on the machine. The Python packages are pinned in
 `requirements.txt` and installed into `.venv` by the Makefile.
