@@ -32,8 +32,10 @@ each planted fault is built once in a copy of the project and shared by the test
 A missing build output fails the test that needs it and names the file.
 
 The `.ci/run` of commit 9685aad on a clean clone under `taskset -c 0,1` passed in 1143 s, with
-the step times below against the budgets of the plan. The test step is over its budget, and
-the build took 315 s in the run of commit 9803bb9, so both are listed in `signoff/pending`.
+the step times below against the budgets of the plan. The same steps ran up to 40 % longer in
+later runs on the same machine (the build 315 s at 9803bb9 and 410 s at daf4d37), so the build
+is about at its budget and the tests are over theirs, and both are listed in
+`signoff/pending`.
 
 | step | time | budget |
 |------|------|--------|
