@@ -41,6 +41,7 @@ class CapArray:
     unit_f: float = 0.0
     unit_gap_nm: int = 800
     placements: list = field(default_factory=list)
+    sized_c2_units: int = 0   # C2 units that the sizing's cs and ci ask for, where a block reads them
 
     @property
     def ports(self):
