@@ -28,12 +28,13 @@ vss    vss    0      0
 vcm    vcm    0      {vcm}
 iref   vdd    ibias  dc {ibias}
 
-* ---- input, each step set in the gap before its phase 1
+* ---- input, each step set in the gap before its phase 1, then one cycle at vcm
 vin    vin    0      pwl(0 {vcm}
 +                        {1 * period - tgap/2} {vcm}         {1 * period - tgap/2 + tedge} {vcm + step1}
 +                        {2 * period - tgap/2} {vcm + step1} {2 * period - tgap/2 + tedge} {vcm + step2}
 +                        {3 * period - tgap/2} {vcm + step2} {3 * period - tgap/2 + tedge} {vcm + step3}
-+                        {4 * period - tgap/2} {vcm + step3} {4 * period - tgap/2 + tedge} {vcm + step4})
++                        {4 * period - tgap/2} {vcm + step3} {4 * period - tgap/2 + tedge} {vcm + step4}
++                        {5 * period - tgap/2} {vcm + step4} {5 * period - tgap/2 + tedge} {vcm})
 
 * ---- clocks, reset for the first cycle, then p1 and p2 with 0.5 us gaps
 vrst   rst    0      pulse({vdd} 0 {period/2 + tphase} {tedge} {tedge} 1 2)
@@ -49,7 +50,7 @@ cl     vout   0      {cload}
 
 .control
 save v(vout) i(vdd)
-tran 50n 100u 0 20n
+tran 50n 120u 0 20n
 let lowest = vecmin(v(vout))
 let highest = vecmax(v(vout))
 set swept = $curplot
@@ -68,6 +69,7 @@ let vout1 = vout[first_index + cycle]
 let vout2 = vout[first_index + 2 * cycle]
 let vout3 = vout[first_index + 3 * cycle]
 let vout4 = vout[first_index + 4 * cycle]
+let vout5 = vout[first_index + 5 * cycle]
 let first_mv = (vout0 - vcm) * 1000
 let lowest = {$swept}.lowest
 let highest = {$swept}.highest
@@ -92,6 +94,26 @@ if abs(error4) > abs(worst)
   let worst = error4
 end
 
+* ---- step errors less the change of the zero-input cycle
+* The change at zero input holds the part's own offset times C1/C2 and its
+* pedestal, so what is left is the transfer of C1's charge alone.
+let drift = vout5 - vout4
+let net1 = ((vout1 - vout0 - drift) / (step1 * ratio) - 1) * 100
+let net2 = ((vout2 - vout1 - drift) / (step2 * ratio) - 1) * 100
+let net3 = ((vout3 - vout2 - drift) / (step3 * ratio) - 1) * 100
+let net4 = ((vout4 - vout3 - drift) / (step4 * ratio) - 1) * 100
+let net_worst = net1
+if abs(net2) > abs(net_worst)
+  let net_worst = net2
+end
+if abs(net3) > abs(net_worst)
+  let net_worst = net3
+end
+if abs(net4) > abs(net_worst)
+  let net_worst = net4
+end
+let zero_mv = drift * 1000
+
 * ---- figures
 * A broken switch or cell lets vout run to a rail or start far from vcm, and
 * such a run gives no figure.
@@ -106,6 +128,8 @@ else
     echo "step3_error_pct = $&error3"
     echo "step4_error_pct = $&error4"
     echo "gain_error_pct = $&worst"
+    echo "net_gain_error_pct = $&net_worst"
+    echo "zero_cycle_mv = $&zero_mv"
     echo "isupply_ua = $&isupply"
     echo "first_mv = $&first_mv"
   end

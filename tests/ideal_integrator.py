@@ -15,7 +15,7 @@ def case_params(case):
     return found
 
 
-def readings(inputs, gain, ratio, offset=0.0, dump=0.0, c2=1e-12):
+def readings(inputs, gain, ratio, offset=0.0, dump=0.0, c2=1e-12, dump_cycle=0):
     """vout - vcm at vout[0] and after each phase 2, for the inputs u = vin - vcm that s1 samples.
 
     With x = vout - vcm the OTA holds vg at vcm + offset - x / gain. Reset
@@ -28,12 +28,15 @@ def readings(inputs, gain, ratio, offset=0.0, dump=0.0, c2=1e-12):
 
     with r = C1/C2. A step from x = 0 falls short by (1 + r) / gain, a step
     from x falls short by less as x moves towards gain r (u + offset), and
-    every cycle adds offset C1/C2 with the offset's own sign.
+    every cycle adds offset C1/C2 with the offset's own sign. The charge q
+    lands in the gap before input number dump_cycle, 0 being the first.
     """
     held = gain * offset / (1 + gain)
     found = [held]
-    level = held - dump / (c2 * (1 + 1 / gain))
-    for value in inputs:
+    level = held
+    for number, value in enumerate(inputs):
+        if number == dump_cycle:
+            level -= dump / (c2 * (1 + 1 / gain))
         level = (ratio * (value + offset) + level * (1 + 1 / gain)) / (1 + (1 + ratio) / gain)
         found.append(level)
     return found

@@ -44,17 +44,25 @@ STEP_NAMES = [f"step{number}_error_pct" for number in range(1, 5)]
 # ----------------------------------------------------------------------------
 # hand model
 # ----------------------------------------------------------------------------
-def levels(steps=STEPS, offset=0.0, dump=0.0, c1=C1, shift=0.0):
-    return readings([value + shift for value in steps], GAIN, c1 / C2, offset, dump, C2)
+def levels(steps=STEPS, offset=0.0, dump=0.0, c1=C1, shift=0.0, dump_cycle=0):
+    """vout - vcm at each reading, the four steps and the zero-input cycle after them."""
+    inputs = [value + shift for value in (*steps, 0.0)]
+    return readings(inputs, GAIN, c1 / C2, offset, dump, C2, dump_cycle)
 
 
 def hand(steps=STEPS, **case):
     """Figures of the deck on an ideal case, each step against the deck's own ratio."""
     found = levels(steps, **case)
-    errors = [((after - before) / (step * RATIO) - 1) * 100
-              for before, after, step in zip(found, found[1:], steps)]
+    count = len(steps)
+    drift = found[count + 1] - found[count]
+    errors, nets = [], []
+    for before, after, step in zip(found, found[1:count + 1], steps):
+        errors.append(((after - before) / (step * RATIO) - 1) * 100)
+        nets.append(((after - before - drift) / (step * RATIO) - 1) * 100)
     figures = dict(zip(STEP_NAMES, errors))
     figures["gain_error_pct"] = max(errors, key=abs)
+    figures["net_gain_error_pct"] = max(nets, key=abs)
+    figures["zero_cycle_mv"] = drift * 1e3
     figures["first_mv"] = found[0] * 1e3
     return figures
 
@@ -91,7 +99,8 @@ def with_steps(tmp_path, steps):
 
 def figures(case, folder, corner=TYPICAL, bench=BENCH):
     measured = deck_cases.figures(bench, case, folder, corner)
-    assert set(measured) == {*STEP_NAMES, "gain_error_pct", "isupply_ua", "first_mv"}
+    assert set(measured) == {*STEP_NAMES, "gain_error_pct", "net_gain_error_pct", "zero_cycle_mv",
+                             "isupply_ua", "first_mv"}
     return measured
 
 
@@ -157,6 +166,53 @@ def test_charge_after_reset(tmp_path, dump):
     near(measured, expected)
     assert abs(measured["first_mv"]) < 1e-6
     assert measured["step1_error_pct"] == pytest.approx(-charge / C2 / STEPS[0] * 100 - 0.2, abs=0.02)
+
+
+# ----------------------------------------------------------------------------
+# step errors less the zero-input cycle
+# ----------------------------------------------------------------------------
+# An offset of 2 mV moves every raw step by about 1 % and leaves the net
+# figure at the finite gain's -0.2 %.
+@pytest.mark.parametrize("offset", ["2m", "-2m"])
+def test_offset_taken_out(tmp_path, offset):
+    case = with_values(tmp_path, IDEAL, offset=offset)
+    measured = figures(case, tmp_path / "run")
+    expected = hand(offset=float(offset[:-1]) * 1e-3)
+    near(measured, expected)
+    assert abs(measured["gain_error_pct"]) > 1.0
+    assert measured["net_gain_error_pct"] == pytest.approx(hand()["net_gain_error_pct"], abs=0.01)
+    assert measured["zero_cycle_mv"] == pytest.approx(float(offset[:-1]), rel=0.01)
+
+
+# A charge into vg in the gap before step 1 or step 4 moves that step alone by
+# 5 %, so the worst net step is the first or the last, of either sign.
+@pytest.mark.parametrize("dump", ["10f", "-10f"])
+@pytest.mark.parametrize("cycle", [1, 4])
+def test_worst_net_step(tmp_path, dump, cycle):
+    at = f"{cycle * DECK['period'] - 0.4e-6:.6g}"
+    case = with_values(tmp_path, IDEAL, dump=dump, dump_at=at)
+    measured = figures(case, tmp_path / "run")
+    charge = float(dump[:-1]) * 1e-15
+    expected = hand(dump=charge, dump_cycle=cycle - 1)
+    near(measured, expected)
+    step = STEPS[cycle - 1]
+    assert measured["net_gain_error_pct"] == pytest.approx(-charge / C2 / step * 100, abs=0.3)
+
+
+# A charge in the gap before the zero-input cycle is all of its change, and is
+# taken out of every step against that step's sign.
+@pytest.mark.parametrize("dump", ["5f", "-5f"])
+def test_zero_cycle_charge(tmp_path, dump):
+    at = f"{5 * DECK['period'] - 0.4e-6:.6g}"
+    case = with_values(tmp_path, IDEAL, dump=dump, dump_at=at)
+    measured = figures(case, tmp_path / "run")
+    charge = float(dump[:-1]) * 1e-15
+    expected = hand(dump=charge, dump_cycle=4)
+    near(measured, expected)
+    assert measured["zero_cycle_mv"] == pytest.approx(-charge / C2 * 1e3, rel=0.01)
+    assert measured["gain_error_pct"] == pytest.approx(hand()["gain_error_pct"], abs=1e-3)
+    # a +0.2 V step gains what a -0.2 V step loses
+    assert measured["net_gain_error_pct"] == pytest.approx(-abs(charge) / C2 / 0.2 * 100 - 0.2, abs=0.05)
 
 
 # ----------------------------------------------------------------------------

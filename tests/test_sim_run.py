@@ -52,6 +52,8 @@ def test_unprepared_folder_is_refused(tmp_path):
     ({"process": "ss", "cap": "wcs"},    "mos_ss",          "cap_wcs"),
     ({"process": "ff", "cap": "bcs"},    "mos_ff",          "cap_bcs"),
     ({"mismatch": True, "seed": 7},      "mos_tt_mismatch", "cap_typ_mismatch"),
+    ({"mismatch": True, "process": "ss", "cap": "wcs", "seed": 7}, "mos_ss_mismatch", "cap_wcs_mismatch"),
+    ({"mismatch": True, "process": "ff", "cap": "bcs"}, "mos_ff_mismatch", "cap_bcs_mismatch"),
 ])
 def test_header_sections(corner, mos, cap):
     lines = header(**corner)
@@ -72,8 +74,7 @@ def test_header_values():
     ({"process": "nokit"},                "process corner"),
     ({"process": "sf"},                   "process corner"),
     ({"cap": "max"},                      "capacitor corner"),
-    ({"mismatch": True, "process": "ss"}, "mismatch"),
-    ({"mismatch": True, "cap": "wcs"},    "mismatch"),
+    ({"mismatch": True, "process": "sf"}, "process corner"),
     ({"seed": -1},                        "seed"),
     ({"vdd": float("nan")},               "vdd"),
 ])

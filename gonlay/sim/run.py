@@ -17,8 +17,7 @@ THREADS = "set num_threads=1"
 
 PROCESSES = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
 CAPS = {"typ": "cap_typ", "wcs": "cap_wcs", "bcs": "cap_bcs"}
-MOS_MISMATCH = "mos_tt_mismatch"
-CAP_MISMATCH = "cap_typ_mismatch"
+MISMATCH = "_mismatch"   # the kit's section of each corner with its mismatch
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
 # "name = number" with more after it, a figure that must not be dropped
@@ -74,14 +73,12 @@ def header(process="tt", vdd=1.2, temp=27, cap="typ", mismatch=False, seed=None)
         raise GonlayError(f"unknown process corner {process!r}; use one of {', '.join(PROCESSES)}")
     if cap not in CAPS:
         raise GonlayError(f"unknown capacitor corner {cap!r}; use one of {', '.join(CAPS)}")
-    if mismatch and (process != "tt" or cap != "typ"):
-        raise GonlayError(f"mismatch samples need process tt and cap typ, not {process} and {cap}")
     if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 0):
         raise GonlayError(f"seed must be a non-negative integer, not {seed!r}")
 
     lines = [
-        _section("cornerMOSlv.lib", MOS_MISMATCH if mismatch else PROCESSES[process]),
-        _section("cornerCAP.lib", CAP_MISMATCH if mismatch else CAPS[cap]),
+        _section("cornerMOSlv.lib", PROCESSES[process] + (MISMATCH if mismatch else "")),
+        _section("cornerCAP.lib", CAPS[cap] + (MISMATCH if mismatch else "")),
         f".temp {_number('temp', temp):.12g}",
         f".param vdd={_number('vdd', vdd):.12g}",
     ]

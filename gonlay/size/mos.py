@@ -21,7 +21,7 @@ import numpy as np
 
 from .. import kit
 from ..errors import GonlayError
-from ..sim.run import MOS_MISMATCH, PROCESSES, header, prepare, run
+from ..sim.run import MISMATCH, PROCESSES, header, prepare, run
 
 SCHEMA = 1
 CORNER_LIBRARY = "cornerMOSlv.lib"
@@ -822,7 +822,7 @@ def pelgrom(cache_dir="build/size", sampling=PELGROM, workers=None):
     devices = [device for device, _ in sampling.current_per_square]
     decks = {device: pelgrom_deck(sampling, device) for device in devices}
     key = _digest(dataclasses.asdict(sampling), decks,
-                  model_files([MOS_MISMATCH]) + osdi_files())
+                  model_files([PROCESSES["tt"] + MISMATCH]) + osdi_files())
     path = Path(cache_dir) / f"pelgrom-{key}.json"
 
     if path.exists():

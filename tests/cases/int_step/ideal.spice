@@ -6,7 +6,8 @@
 .param c1       = 1p
 .param c2       = 1p
 .param shift    = 0       $ added to vin where s1 samples it
-.param dump     = 0       $ charge into vg just after reset falls
+.param dump     = 0       $ charge into vg in the gap before a phase 1
+.param dump_at  = 19.6u   $ its start, 19.6u just after reset falls
 .param load     = 1e15    $ vdd to vss
 .param gated    = 1e15    $ vdd to vss while p1 is high
 .param early    = 0       $ vdd to vss, ending before the last cycle
@@ -32,8 +33,8 @@ sreset vg     vout   rst    vss    closed
 c1     c1t    c1b    {c1}
 c2     vg     vout   {c2}
 
-* ---- charge into vg, 100 ns wide, in the gap between reset and the first phase 1
-idump  vss    vg     pulse(0 {dump / 100n} 19.6u 1n 1n 99n 1)
+* ---- charge into vg, 100 ns wide, in a gap between phase 2 and phase 1
+idump  vss    vg     pulse(0 {dump / 100n} {dump_at} 1n 1n 99n 1)
 
 * ---- OTA, vout - vcm = gain (vcm + offset - vg)
 voffset held  vcm    {offset}
