@@ -535,6 +535,11 @@ drawn). It is listed below with its cover.
        prediction misses the bench at that point and at two others, which signoff/pending
        lists (gonlay:check:step_prediction). The gain-error row itself is held on the drawn
        integrator in the next issue of step 6.
+   * - DR-24 under mismatch
+     - high
+     - Over 40 mismatch samples at slow and -40 C, 25 extracted parts step up to 39 % short.
+     - None within the droop and pedestal rows (README section 6.5).
+     - Row gain_error_mismatch, in signoff/pending.
 
 
 10 Cover added with the core block

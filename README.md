@@ -534,6 +534,46 @@ took 24.4 s, above the plan's 15 s, because every new ring height that keeps the
 contacts apart is harvested once. `signoff run signoff/prims.toml` took 30 s on all cores and
 85 s under `taskset -c 0,1` at the same commit.
 
+### 6.5 Threshold mismatch of the vg-side gates
+
+At ss, 1.08 V and -40 C the vg-side gates conduct in weak inversion. s3 returns C1's top plate
+to vcm in phase 1 of a positive step, and s4 carries C1's charge into vg in phase 2 of a
+negative step, each with its source at vcm and 0.53 V on its gate, so each passes a nearly
+constant current. Its size follows from the Ron at vcm, UT / Ron. signoff reads 563 kohm for
+tgate_vg and 415 kohm for tgate_s4 at slow and -40 C, which gives 36 and 48 nA, while C1 x
+0.2 V = 200 fC over the 9.5 us phase needs 21 nA on average. The kit's threshold mismatch is
+3.9 mV um over the root of the gate area, 12.6 mV for s3 and 11.4 mV for s4, and with a slope
+factor near 1.3 each sigma divides the current by about 1.6. A part whose s3 or s4 lies one
+sigma high therefore leaves part of C1's charge behind.
+
+The row gain_error_mismatch of `signoff/integrator.toml` holds int_step over 40 fixed-seed
+mismatch samples at slow and -40 C to 0.5 %, each step taken less the part's own change in a
+zero-input cycle (section 11.2). On the extracted integrator 25 of the 40 samples lie outside
+the row, the worst at -38.9 % (`signoff run signoff/integrator.toml`, SIGNOFF OPEN, on the
+files of the commit that added this section). The row is listed in `signoff/pending` and
+recorded out of reach with the tries below, one file each in doc/attempts.
+
+A wider gate carries more current, but its channel charge and the gate leakage of its dummies,
+which are closed whenever it is open, grow with its width. The table below gives the gates
+tried on the committed schematics, printed by `doc/vg_mismatch.py` at commit 6788dc1. Each
+line runs int_step over 40 mismatch samples at ss, wcs, -40 C and 1.08 V (seeds 1 to 40),
+int_ped and int_step at ff, bcs and 1.32 V, and tgate_vg_leak on its widest gate at ff, 85 C.
+
+| vg-side gates | samples beyond 0.5 % | worst net step error | pedestal, ff, 85 C | pedestal, ff, -40 C | gain error, ff, 85 C | droop, ff, 85 C |
+|---------------|----------------------|----------------------|--------------------|---------------------|----------------------|-----------------|
+| drawn (s3, reset, s3r 0.74 um, s4 0.9 um) | 19 of 40 | -85.3 % | -0.361 mV | -0.117 mV | -0.220 % | 0.026 mV |
+| NMOS 1.5 um | 0 of 40 | -0.251 % | -0.681 mV | -0.299 mV | -0.393 % | 0.059 mV |
+| NMOS 2.0 um | 0 of 40 | -0.151 % | -0.926 mV | -0.438 mV | -0.538 % | 0.089 mV |
+| NMOS and PMOS 1.0 um | 0 of 40 | +0.195 % | -1.049 mV | -0.142 mV | +0.559 % | 0.113 mV |
+| s3 and s4 1.1 um, reset and s3r 0.3 um | 6 of 40 | -23.6 % | -0.381 mV | -0.134 mV | +0.232 % | 0.037 mV |
+
+Every gate that holds the row takes the pedestal at ff, 85 C and 1.32 V past the 0.4 mV that
+delta may take (section 6.2) and the droop past its 0.028 mV row, and the widest NMOS and the
+CMOS gate also break the gain-error or pedestal row there. The PMOS adds its n-well junction's
+leakage at 85 C (section 6.1). The narrower reset and s3r free only 0.05 mV of pedestal, which
+is not enough for s3 and s4 to hold the row. The vg-side gates therefore stay as sized, and
+the row is recorded out of reach with these tries.
+
 ## 7 Input pair
 
 `gonlay prim pair --interdigitate ABBA --guard ptap` draws the OTA's NMOS input pair from the
@@ -995,15 +1035,20 @@ from vcm.
 
 | bench    | input | prints |
 |----------|-------|--------|
-| int_step | vin - vcm of +0.2, -0.2, -0.2 and +0.2 V | gain_error_pct, the step error (vout[k] - vout[k-1]) / ((vin[k] - vcm) C1/C2) - 1 of largest magnitude with its sign, and isupply_ua, the mean of -i(vdd) over the last whole cycle |
+| int_step | vin - vcm of +0.2, -0.2, -0.2 and +0.2 V, then one cycle at vcm | gain_error_pct, the step error (vout[k] - vout[k-1]) / ((vin[k] - vcm) C1/C2) - 1 of largest magnitude with its sign, net_gain_error_pct, the same with the change of the zero-input cycle taken from each step, and isupply_ua, the mean of -i(vdd) over the cycle of the last step |
 | int_ped  | vin at vcm for eight cycles | pedestal_mv, (vout[8] - vout[1]) / 7 |
 
-C1/C2 = 1 is a parameter of the deck, so a fault in the array cannot move its own reference.
-Both decks were first run on ideal integrators in tests/test_int_step_bench.py and
+The zero-input cycle holds the part's own OTA offset times C1/C2 and its pedestal, so
+net_gain_error_pct judges the transfer of C1's charge alone, as the mismatch row needs
+(section 6.5). C1/C2 = 1 is a parameter of the deck, so a fault in the array cannot move its
+own reference. Both decks were first run on ideal integrators in tests/test_int_step_bench.py and
 tests/test_int_ped_bench.py, with each answer computed by hand from charge conservation. An OTA
 of gain 1000 is read within a tenth of its shortfall on positive and negative steps, a 1 Mohm
 resistor from vdd reads 1.45 uA at 1.2 V with the reference current, and an offset of +-0.5 and
-+-2 mV in the ideal OTA reads as that pedestal with its sign.
++-2 mV in the ideal OTA reads as that pedestal with its sign. The same +-2 mV moves every raw
+step by about 1 % and leaves net_gain_error_pct at the finite gain's -0.2 %, and a charge into
+vg before the first, the last or the zero-input cycle moves the net figure by its hand value
+with either sign.
 
 ### 11.3 Measured figures
 
@@ -1025,7 +1070,8 @@ at commit e2ccfa6, and the extracted columns are `signoff run signoff/integrator
 | fast | 85 C  | 1.049 | 1.049 | -0.220 | -0.350 | -0.361 | -0.298 |
 
 Every point meets its row: supply_current at most 3 uA, gain_error within 0.5 % and pedestal
-within 1 mV. The supply current is the OTA's with its reference, and the switches draw nothing
+within 1 mV. The row gain_error_mismatch over 40 mismatch samples at slow and -40 C is not met
+(section 6.5). The supply current is the OTA's with its reference, and the switches draw nothing
 that shows.
 
 The extraction lowers most steps by 0.12 to 0.19 %. The wiring adds capacitance across both
@@ -1118,6 +1164,6 @@ The folders are used as below.
 | benches        | ngspice decks shared by signoff and the tests |
 | rules          | the ptap and n-well ring rules and their shared part |
 | signoff        | configurations, the locked limits and `pending` |
-| doc            | the table of the design review, the block floorplans and their script, the step run on the drawn core, the int_step staircase and its script |
+| doc            | the table of the design review, the block floorplans and their script, the step run on the drawn core, the int_step staircase and its script, the vg-side gates under mismatch (`vg_mismatch.py`) and the tries of each row recorded out of reach (doc/attempts) |
 | tests          | pytest, with own inputs in tests/cases and planted faults in tests/faults |
 | benchmarks     | measurements of speed that gate nothing (`threads.py`: CPU over wall time of one ngspice run, `int_transient.py`: the integrator's transient budget) |
