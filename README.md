@@ -549,8 +549,8 @@ sigma high therefore leaves part of C1's charge behind.
 The row gain_error_mismatch of `signoff/integrator.toml` holds int_step over 40 fixed-seed
 mismatch samples at slow and -40 C to 0.5 %, each step taken less the part's own change in a
 zero-input cycle (section 11.2). On the extracted integrator 25 of the 40 samples lie outside
-the row, the worst at -38.9 % (`signoff run signoff/integrator.toml`, SIGNOFF OPEN, on the
-files of the commit that added this section). The row is listed in `signoff/pending` and
+the row, the worst at -38.9 % (`signoff run signoff/integrator.toml`, SIGNOFF OPEN, at commit
+3ed486f). The row is listed in `signoff/pending` and
 recorded out of reach with the tries below, one file each in doc/attempts.
 
 A wider gate carries more current, but its channel charge and the gate leakage of its dummies,
