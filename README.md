@@ -446,7 +446,7 @@ rails across the cell, so that every switch cell has the ports below.
 | a    | the driven side (vin, vcm, C1's top plate for s4, vo for reset) |
 | b    | the held side (C1's bottom or top plate, vg) |
 | clk  | the phase that closes the switch, NMOS gate |
-| clkb | its complement, PMOS gate and NMOS dummies |
+| clkb | its complement, PMOS gate and NMOS dummies, switching together with clk and never ahead of it |
 | vdd  | ntap ring, PMOS bodies and dummies' phase source, a rail in tgate_vg |
 | vss  | ptap ring and NMOS bodies |
 
@@ -1033,6 +1033,13 @@ rst falls and before each falling edge of p2. Each run steps at most 20 ns and s
 and the vdd current. Both print no figure when vout leaves 0 to vdd or starts more than 50 mV
 from vcm.
 
+The figures hold with each complement (p1b, p2b, rstb) switching together with its phase, as in
+these benches. The dummies take back a switch's channel charge only when they turn on as or
+after the switch opens, so a complement that leads its phase leaves that charge on the held
+node, and a lead as long as the 5 ns edges takes the first step after reset past the gain-error
+row at fast. vout is specified with 1 pF of load, as in the benches. A lighter load lowers the
+phase margin, and with no load it fails the 55 deg row at fast and -40 C.
+
 | bench    | input | prints |
 |----------|-------|--------|
 | int_step | vin - vcm of +0.2, -0.2, -0.2 and +0.2 V, then one cycle at vcm | gain_error_pct, the step error (vout[k] - vout[k-1]) / ((vin[k] - vcm) C1/C2) - 1 of largest magnitude with its sign, net_gain_error_pct, the same with the change of the zero-input cycle taken from each step, and isupply_ua, the mean of -i(vdd) over the cycle of the last step |
@@ -1070,8 +1077,10 @@ at commit e2ccfa6, and the extracted columns are `signoff run signoff/integrator
 | fast | 85 C  | 1.049 | 1.049 | -0.220 | -0.350 | -0.361 | -0.298 |
 
 Every point meets its row: supply_current at most 3 uA, gain_error within 0.5 % and pedestal
-within 1 mV. The row gain_error_mismatch over 40 mismatch samples at slow and -40 C is not met
-(section 6.5). The supply current is the OTA's with its reference, and the switches draw nothing
+within 1 mV. These figures are without mismatch. On each part the OTA's random offset
+(ota_offset_sigma, section 9) adds C1/C2 times itself to vout every cycle, on top of the
+pedestal and of every step. The row gain_error_mismatch, which takes that change out of each
+step, is not met over 40 mismatch samples at slow and -40 C (section 6.5). The supply current is the OTA's with its reference, and the switches draw nothing
 that shows.
 
 The extraction lowers most steps by 0.12 to 0.19 %. The wiring adds capacitance across both
