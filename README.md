@@ -544,7 +544,8 @@ tgate_vg and 415 kohm for tgate_s4 at slow and -40 C, which gives 36 and 48 nA, 
 0.2 V = 200 fC over the 9.5 us phase needs 21 nA on average. The kit's threshold mismatch is
 3.9 mV um over the root of the gate area, 12.6 mV for s3 and 11.4 mV for s4, and with a slope
 factor near 1.3 each sigma divides the current by about 1.6. A part whose s3 or s4 lies one
-sigma high therefore leaves part of C1's charge behind.
+sigma high therefore leaves part of C1's charge behind. The step search of `gonlay size`
+(section 6.1) runs without mismatch, so it cannot see this.
 
 The row gain_error_mismatch of `signoff/integrator.toml` holds int_step over 40 fixed-seed
 mismatch samples at slow and -40 C to 0.5 %, each step taken less the part's own change in a
