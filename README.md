@@ -539,7 +539,7 @@ contacts apart is harvested once. `signoff run signoff/prims.toml` took 30 s on 
 At ss, 1.08 V and -40 C the vg-side gates conduct in weak inversion. s3 returns C1's top plate
 to vcm in phase 1 of a positive step, and s4 carries C1's charge into vg in phase 2 of a
 negative step, each with its source at vcm and 0.53 V on its gate, so each passes a nearly
-constant current. Its size follows from the Ron at vcm, UT / Ron. signoff reads 563 kohm for
+constant current. That current follows from the Ron at vcm as UT / Ron. signoff reads 563 kohm for
 tgate_vg and 415 kohm for tgate_s4 at slow and -40 C, which gives 36 and 48 nA, while C1 x
 0.2 V = 200 fC over the 9.5 us phase needs 21 nA on average. The kit's threshold mismatch is
 3.9 mV um over the root of the gate area, 12.6 mV for s3 and 11.4 mV for s4, and with a slope
@@ -551,8 +551,8 @@ The row gain_error_mismatch of `signoff/integrator.toml` holds int_step over 40 
 mismatch samples at slow and -40 C to 0.5 %, each step taken less the part's own change in a
 zero-input cycle (section 11.2). On the extracted integrator 25 of the 40 samples lie outside
 the row, the worst at -38.9 % (`signoff run signoff/integrator.toml`, SIGNOFF OPEN, at commit
-3ed486f). The row is listed in `signoff/pending` and
-recorded out of reach with the tries below, one file each in doc/attempts.
+3ed486f). The row is listed in `signoff/pending` and recorded out of reach with the tries
+below, one file each in doc/attempts.
 
 A wider gate carries more current, but its channel charge and the gate leakage of its dummies,
 which are closed whenever it is open, grow with its width. The table below gives the gates
