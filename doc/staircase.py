@@ -29,7 +29,7 @@ OUTPUT = ROOT / "doc" / "int_step_staircase.png"
 CORNER = {"process": "tt", "vdd": 1.2, "temp": 27}
 WAVEFORM = "vout.txt"
 READ_BEFORE = 50e-9
-READINGS = 5
+READINGS = 6
 
 
 def bench_params(text, names):
@@ -80,6 +80,7 @@ def drawn(time, vout, figures, params, source):
     axes.set_title(f"int_step on {source}, {CORNER['process']}, {CORNER['vdd']:g} V, {CORNER['temp']} C",
                    fontsize=10)
     axes.text(0.26, 0.03, f"gain_error_pct = {figures['gain_error_pct']:+.3f}\n"
+                          f"net_gain_error_pct = {figures['net_gain_error_pct']:+.3f}\n"
                           f"isupply_ua = {figures['isupply_ua']:.3f}",
               transform=axes.transAxes, ha="left", va="bottom", fontsize=8, family="monospace")
     axes.grid(True, color="0.85", linewidth=0.6)
