@@ -1103,7 +1103,8 @@ of section 10, whose opposite-phase pairs differ by 9 to 30 aF (0.01 to 0.04 mV 
 1.2 V), are of that size, but the split has not been traced.
 
 The staircase of int_step below is vout against time on the extracted integrator at typ and
-27 C, drawn by `doc/staircase.py` from a fresh run at commit c940e0b, with the zero-input cycle after the last step.
+27 C, with the zero-input cycle after the last step, drawn by `doc/staircase.py` from a fresh
+run at commit c940e0b.
 
 ![int_step staircase](doc/int_step_staircase.png)
 
