@@ -18,6 +18,8 @@ sys.path.insert(0, str(ROOT))
 
 from gonlay.errors import GonlayError  # noqa: E402
 from gonlay.sim import run  # noqa: E402
+from gonlay.size.netlist import switch_text  # noqa: E402
+from gonlay.size.switches import Switch  # noqa: E402
 
 CELLS = ROOT / "cells"
 BENCHES = ROOT / "benches"
@@ -44,23 +46,15 @@ INSTANCES = {"s3": "xs3", "s4": "xs4", "reset": "xreset", "s3r": "xs3r"}
 # ----------------------------------------------------------------------------
 # cells
 # ----------------------------------------------------------------------------
-def gate(name, wn, wp):
-    """A vg-side gate drawn as tgate draws it, half-width dummies on the opposite phase."""
-    lines = [f".subckt {name} a b clk clkb vdd vss",
-             f"xn a clk b vss sg13_lv_nmos w={wn:g}u l={LENGTH_UM:g}u ng=1",
-             f"xn_dummy_a a clkb a vss sg13_lv_nmos w={wn / 2:g}u l={LENGTH_UM:g}u ng=1",
-             f"xn_dummy_b b clkb b vss sg13_lv_nmos w={wn / 2:g}u l={LENGTH_UM:g}u ng=1"]
-    if wp:
-        lines += [f"xp a clkb b vdd sg13_lv_pmos w={wp:g}u l={LENGTH_UM:g}u ng=1",
-                  f"xp_dummy_a a clk a vdd sg13_lv_pmos w={wp / 2:g}u l={LENGTH_UM:g}u ng=1",
-                  f"xp_dummy_b b clk b vdd sg13_lv_pmos w={wp / 2:g}u l={LENGTH_UM:g}u ng=1"]
-    return "\n".join(lines + [f".ends {name}"])
+def gate(name, wn, wp, position):
+    """A vg-side gate as the sizing writes it, half-width dummies on the opposite phase."""
+    return switch_text(name, Switch(wn, wp, LENGTH_UM), [position], "doc/vg_mismatch.py")
 
 
 def core(sizes):
     """The committed sc_core with each vg-side instance on a gate of its own size."""
     text = (CELLS / "sc_core.spice").read_text()
-    cells = "\n".join(gate(f"vg_{name}", *sizes[name]) for name in INSTANCES)
+    cells = "\n".join(gate(f"vg_{name}", *sizes[name], name) for name in INSTANCES)
     text = text.replace(".subckt sc_core ", f"{cells}\n.subckt sc_core ", 1)
     for name, instance in INSTANCES.items():
         text, count = re.subn(rf"^({instance} .*) tgate_\w+$", rf"\1 vg_{name}", text, flags=re.MULTILINE)
@@ -99,9 +93,9 @@ def main(argv):
             keys.append((label, f"ped_{name}"))
         jobs.append((place / "step_hot", BENCHES / "int_step.sp", cells, HOT))
         keys.append((label, "step_hot"))
-        widest = max(sizes.values())
+        widest = max(sizes, key=lambda name: sizes[name])
         leak = place / "gate.spice"
-        leak.write_text(gate("tgate_vg", *widest) + "\n")
+        leak.write_text(gate("tgate_vg", *sizes[widest], widest))
         jobs.append((place / "droop", BENCHES / "tgate_vg_leak.sp", [leak], HOT))
         keys.append((label, "droop"))
 
