@@ -34,10 +34,10 @@ $(VENV)/.installed: requirements.txt
 # ---- layouts and netlists
 SOURCES := $(VENV)/.installed designs/integrator.yaml $(wildcard gonlay/*.py gonlay/*/*.py)
 
-MOS_CELLS := pair mirror mirror_p tgate tgate_vg tgate_s4
-VG_BENCHES := tgate_vg_ron tgate_vg_inj tgate_vg_leak tgate_s4_ron tgate_s4_inj tgate_s4_leak
+MOS_CELLS := pair mirror mirror_p tgate tgate_vg tgate_reset
+VG_BENCHES := tgate_vg_ron tgate_vg_inj tgate_vg_leak tgate_reset_ron tgate_reset_inj tgate_reset_leak
 
-build: build/cap_cc.gds build/ota_fc.spice build/size/tgate.spice build/size/tgate_vg.spice build/size/tgate_s4.spice \
+build: build/cap_cc.gds build/ota_fc.spice build/size/tgate.spice build/size/tgate_vg.spice build/size/tgate_reset.spice \
        $(MOS_CELLS:%=build/%.gds) \
        $(VG_BENCHES:%=build/benches/%.sp) build/block/ota_fc.gds build/block/sc_core.gds build/block/integrator.gds
 
@@ -51,7 +51,7 @@ SIZE_BENCHES := ota_ac ota_mc ota_loop tgate_ron tgate_inj tgate_leak int_zero i
 build/ota_fc.spice: $(SOURCES) $(SIZE_BENCHES:%=benches/%.sp) cells/cap_cc.spice signoff/integrator.limits.toml signoff/prims.limits.toml
 	$(GONLAY) size integrator --cs 1p --ci 1p --fc 50k --eps 1e-3 --itot 3u
 
-build/size/tgate.spice build/size/tgate_vg.spice build/size/tgate_s4.spice: build/ota_fc.spice
+build/size/tgate.spice build/size/tgate_vg.spice build/size/tgate_reset.spice: build/ota_fc.spice
 
 build/pair.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
 	$(GONLAY) prim pair --interdigitate ABBA --guard ptap -o build/pair
@@ -63,16 +63,16 @@ build/mirror.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
 build/mirror_p.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
 	$(GONLAY) prim mirror --type pmos --cascode --dummies 1 -o build/mirror_p
 
-# the input switch s1 (and s2), and the vg-side gate of s3 and reset
+# the input switch s1 (and s2), and the vg-side gate of s3 and s4
 build/tgate.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
 	$(GONLAY) prim tgate --w-ratio 3.5 --half-dummies -o build/tgate
 
 build/tgate_vg.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
 	$(GONLAY) prim tgate --position s3 --half-dummies -o build/tgate_vg
 
-# s4 on its own gate, wider than s3's to finish phase 2 at slow and -40 C (DR-24)
-build/tgate_s4.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
-	$(GONLAY) prim tgate --position s4 --half-dummies -o build/tgate_s4
+# the narrow gate of reset and s3r, which only act during reset
+build/tgate_reset.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
+	$(GONLAY) prim tgate --position reset --half-dummies -o build/tgate_reset
 
 # the OTA drawn whole from its sized netlist
 build/block/ota_fc.gds: $(SOURCES) gonlay/tech/sg13g2.yaml build/ota_fc.spice
@@ -103,8 +103,8 @@ endef
 build/benches/tgate_vg_%.sp: benches/tgate_%.sp
 	$(call vg_deck,tgate_vg)
 
-build/benches/tgate_s4_%.sp: benches/tgate_%.sp
-	$(call vg_deck,tgate_s4)
+build/benches/tgate_reset_%.sp: benches/tgate_%.sp
+	$(call vg_deck,tgate_reset)
 
 vg-benches: $(VG_BENCHES:%=build/benches/%.sp)
 	cp $^ benches/

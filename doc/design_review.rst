@@ -277,15 +277,14 @@ and primitive steps). They are listed below with their cover.
        bench, and ``gonlay size`` runs a zero-input integrator with the sized switches.
      - ``gonlay size`` measures the leakage of open and closed sg13_lv_nmos and sg13_lv_pmos by
        terminal, with its channel, junction and gate parts, at every corner and temperature
-       and at both supply ends, and counts it into delta at all 21 conditions. s3, s4 and the
-       reset gate are an NMOS gate of 0.74 um chosen on benches/int_zero.sp.
+       and at both supply ends, and counts it into delta at all 21 conditions. The vg-side
+       gates are NMOS only.
        tests/test_size_switches.py checks that the budget covers 85 C at both supply ends,
        that the vg-side gate has no PMOS, the droop of benches/tgate_leak.sp against the kit's
        currents times 10 us over 1 pF, and the zero-input integrator's drift against the
-       leakage on vg and C1's top plate times 20 us over C2. The project's own row
-       tgate_vg_droop holds the extracted vg-side gate to +-0.028 mV in 10 us on 1 pF, the
-       part of the leakage share that the OTA's input current leaves (0.0167 mV at fast and
-       85 C).
+       leakage on vg and C1's top plate times 20 us over C2. The project's own rows
+       tgate_vg_droop and tgate_reset_droop hold the extracted vg-side gates to +-0.069 mV in
+       10 us on 1 pF, the part of the leakage share that the OTA's input current leaves.
    * - DR-16
      - medium
      - The primitive rows were looser than the offset budget they feed. A pair at +0.45 mV
@@ -300,9 +299,9 @@ and primitive steps). They are listed below with their cover.
        bounds. tests/test_size_switches.py checks the budget arithmetic (shares just under and
        just over 0.4 mV, shares of each sign, the worst point in either order, a missing kit
        constant) and that the row lies within the built share. The rows tgate_pedestal_share
-       and tgate_vg_pedestal_share hold both switch cells' pedestals to the 0.05 mV charge
-       allotment, and tests/test_size_switches.py checks them and the droop rows against the
-       built shares.
+       and tgate_vg_pedestal_share hold both switch cells' pedestals to 0.05 mV, within the
+       charge allotment, and tests/test_size_switches.py checks them and the droop rows
+       against the built shares.
    * - DR-17
      - medium
      - An m:n mirror could not draw the OTA's mirrors, which need one reference feeding several
@@ -434,13 +433,10 @@ with their cover.
        (556.7 kohm predicted), which drifts -0.063 and -0.130 mV per cycle there. The cell
        tgate_vg is drawn by ``gonlay prim tgate --position s3 --half-dummies``, and the project's
        own row tgate_vg_ron_vcm holds it to 600 kohm at vcm at every corner (562.7 kohm on the
-       extracted cell at slow and -40 C). Since DR-24, s4 is drawn on its own cell tgate_s4
-       (NMOS 0.8 um), which the rows tgate_s4_ron_vcm, tgate_s4_pedestal_share and
-       tgate_s4_droop hold in the same way (498.4 kohm at slow and -40 C, 0.0248 mV and
-       0.0196 mV at fast and 85 C on the extracted cell). ``gonlay block sc_core`` places
-       tgate_vg at s3 and reset and tgate_s4 at s4 as the sizing names them, and
-       tests/test_block_sc_core.py checks that each position's drawn devices are the sized
-       ones.
+       extracted cell at slow and -40 C). The sizes drawn now are fixed in the design file
+       (DR-24 under mismatch). ``gonlay block sc_core`` places each cell where the sizing
+       names it, and tests/test_block_sc_core.py checks that each position's drawn devices
+       are the sized ones.
    * - DR-23
      - medium
      - A two-row common-centroid order has no centre cell for a role of one unit, and the
@@ -522,13 +518,13 @@ drawn). It is listed below with its cover.
        prediction.
      - ``gonlay size`` runs benches/int_step_sized.sp (the sized OTA, the sized switches and
        cells/cap_cc.spice with the kit's MIM model and the corner's passives) with +0.2 V and
-       -0.2 V first at five hard points on nine candidates, and keeps the smallest whose worst
-       step error lies within 0.25 %, half of the row, while delta keeps 0.4 mV and its
-       allotments. One cell for all three gates fails (-0.303 % at 0.82 um, and at 0.9 um the
-       charge and leakage shares exceed their allotments), so s4 has its own cell tgate_s4 of
-       NMOS 0.9 um, which gives -0.193 % at that point and delta -0.315 mV at ff, 85 C and
+       -0.2 V first at five hard points on nine candidates, and kept the smallest whose worst
+       step error lay within 0.25 %, half of the row, while delta kept 0.4 mV and its
+       allotments. One cell for all three gates failed (-0.303 % at 0.82 um, and at 0.9 um the
+       charge and leakage shares exceeded their allotments), so s4 had its own cell of
+       NMOS 0.9 um, which gave -0.193 % at that point and delta -0.315 mV at ff, 85 C and
        1.32 V. A first choice of 0.8 um with 0.4 % as the bound read -0.64 % there on the
-       extracted core (section 10), which is why half of the row is kept back.
+       extracted core (section 10), which is why half of the row was kept back.
        tests/test_int_step_sized.py runs the bench with today's sizes at ss, wcs, -40 C and
        1.08 V (outside the row, tests/cases/int_step_sized/) and with the chosen ones (inside),
        and reads an ideal OTA of gain 1000 within a tenth of its 0.2 % on either sign. The
@@ -537,9 +533,9 @@ drawn). It is listed below with its cover.
        integrator in the next issue of step 6.
    * - DR-24 under mismatch
      - high
-     - Over 40 mismatch samples at slow and -40 C, 25 extracted parts step up to 39 % short.
-     - None within the droop and pedestal rows (README section 6.5).
-     - Row gain_error_mismatch, in signoff/pending.
+     - 25 of 40 mismatch samples at slow, -40 C stepped up to 39 % short.
+     - s3 and s4 at 1.5 um, reset and s3r at 0.6 um.
+     - Row gain_error_mismatch, -0.361 % at worst.
 
 
 10 Cover added with the core block

@@ -74,7 +74,7 @@ def test_top_instances_follow_the_sizing(block):
     assert sorted(top) == ["xcap", "xreset", "xs1", "xs2", "xs3", "xs3r", "xs4"]
     for position, entry in sized.items():
         assert top[f"x{position}"][-1] == entry["cell"]
-    assert top["xs3r"][1:] == ["vcm", "c1_top", "rst", "rstb", "vdd", "vss", sized["s3"]["cell"]]
+    assert top["xs3r"][1:] == ["vcm", "c1_top", "rst", "rstb", "vdd", "vss", sized["reset"]["cell"]]
     assert top["xcap"][1:] == ["c1_top", "c1_bottom", "vg", "vo", "vss", "cap_cc"]
     assert " m=" not in block["spice"]
     header = block["spice"].splitlines()[0]

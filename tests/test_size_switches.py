@@ -11,10 +11,10 @@ import numpy as np
 import pytest
 import yaml
 
-from conftest import CASES, ROOT, run_gonlay
+from conftest import CASES, ROOT, copy_kit_constants, run_gonlay
 from gonlay.errors import GonlayError
 from gonlay.sim.run import compose, prepare, run
-from gonlay.size import budget, delta, simulate, step, switch_kit, switches
+from gonlay.size import budget, delta, simulate, step, switch_budget, switch_kit, switches
 
 BUILT = ROOT / "build" / "size"
 DESIGN = ROOT / "designs" / "integrator.yaml"
@@ -109,6 +109,53 @@ def test_worst_point_is_picked_in_either_order(order):
     assert lines[1].label == "hot" and lines[1].value == pytest.approx(0.08e-3)
 
 
+def test_point_limit_just_inside_and_just_over():
+    under = delta.check([delta.Point("p", ota=0.3999e-3, charge=0, leakage=0, allowance=0, limit=0.4e-3)],
+                        ALLOTTED)
+    over = delta.check([delta.Point("p", ota=-0.4001e-3, charge=0, leakage=0, allowance=0, limit=0.4e-3)],
+                       ALLOTTED)
+    assert under[0].met and under[0].limit == pytest.approx(0.4e-3)
+    assert not over[0].met
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_delta_line_is_the_least_margin_in_either_order(order):
+    # the hot point drifts most but its OTA leaves it more of the row
+    points = [delta.Point("hot", ota=0, charge=0, leakage=-0.5e-3, allowance=0, limit=0.87e-3),
+              delta.Point("cold", ota=0.07e-3, charge=0, leakage=0, allowance=0, limit=0.08e-3)]
+    lines = delta.check([points[index] for index in order], ALLOTTED, 0.4e-3)
+    assert lines[0].label == "cold" and lines[0].limit == pytest.approx(0.08e-3)
+    assert lines[0].margin == pytest.approx(0.01e-3)
+    assert lines[3].label == "hot" and lines[3].what == "leakage"
+
+
+def test_delta_limit_by_hand():
+    # A0 of 60 dB with C1 = C2 and no input capacitance: 2 / 1000 = 0.2 % of
+    # static error, so a 0.2 V step leaves delta 0.2 V x (0.5 - 0.2) % = 0.6 mV
+    parts = {HOT: switch_budget.OtaPart(offset_mv=0, input_a=0, a0_db=60, c_in=0)}
+    assert switch_budget.delta_limits(parts, 1e-12, 1e-12, 0.5)[HOT] == pytest.approx(0.6e-3)
+    # 0.5 pF of input capacitance raises the static error to 2.5 / 1000
+    parts = {HOT: switch_budget.OtaPart(offset_mv=0, input_a=0, a0_db=60, c_in=0.5e-12)}
+    assert switch_budget.delta_limits(parts, 1e-12, 1e-12, 0.5)[HOT] == pytest.approx(0.5e-3)
+
+
+def test_delta_limit_refused():
+    with pytest.raises(GonlayError, match="has no limit at p"):
+        delta.check([point()], ALLOTTED)
+    with pytest.raises(GonlayError, match="must be a finite number"):
+        delta.Point("p", ota=0, charge=0, leakage=0, allowance=0, limit=math.nan)
+
+
+def test_ota_that_breaks_the_row_alone_fails_the_delta_line():
+    # a gain so low that the static error alone passes the row leaves a negative limit
+    parts = {HOT: switch_budget.OtaPart(offset_mv=0, input_a=0, a0_db=40, c_in=0)}
+    limit = switch_budget.delta_limits(parts, 1e-12, 1e-12, 0.5)[HOT]
+    assert limit == pytest.approx(0.2 * (0.005 - 0.02))
+    line = delta.check([delta.Point("p", ota=0, charge=0, leakage=0, allowance=0, limit=limit)],
+                       ALLOTTED)[0]
+    assert not line.met
+
+
 def test_budget_points_refused():
     with pytest.raises(GonlayError, match="no point"):
         delta.check([], ALLOTTED, 0.4e-3)
@@ -190,27 +237,28 @@ def test_dr15_budget_covers_85_c_at_both_supply_ends(built):
 
 def test_dr15_vg_side_differs_from_the_input_switches(built):
     chosen = sized(built)
-    assert chosen["s3"] == chosen["reset"]
-    assert chosen["s3"] != chosen["s1"]
+    assert chosen["s3"] != chosen["s1"] and chosen["reset"] != chosen["s1"]
     # a PMOS junction in its n-well would feed vg tens of picoamperes at 85 C
-    assert chosen["s3"].wp == chosen["s4"].wp == 0
+    assert chosen["s3"].wp == chosen["s4"].wp == chosen["reset"].wp == 0
 
 
-# DR-24: s4 meets a negative step near its threshold at ss and -40 C, so the
-# step bench may widen it alone, and it then has a cell of its own.
-def test_dr24_s4_on_its_own_cell(built):
+# DR-24 and the mismatch row: s3 and s4 pass C1's charge in weak inversion at
+# ss and -40 C and share one wide cell, and the reset gate, which s3r follows,
+# is drawn narrow on a cell of its own to give back leakage on vg.
+def test_dr24_s3_and_s4_wide_and_reset_narrow(built):
     chosen = sized(built)
     devices = built["devices"]["switches"]
-    assert chosen["s4"].wn >= chosen["s3"].wn
-    if chosen["s4"] != chosen["s3"]:
-        assert devices["s4"]["cell"] == "tgate_s4"
-        assert devices["s3"]["cell"] == devices["reset"]["cell"] == "tgate_vg"
+    assert chosen["s3"] == chosen["s4"]
+    assert chosen["reset"].wn < chosen["s3"].wn / 2
+    assert devices["s3"]["cell"] == devices["s4"]["cell"] == "tgate_vg"
+    assert devices["reset"]["cell"] == "tgate_reset"
     found = built["switches"]["step_error"]
     assert found["chosen"]["wn_um"]["s4"] == chosen["s4"].wn
     assert abs(found["chosen"]["worst_pct"]) <= found["margin"]["max_pct"]
     assert sum(entry["chosen"] for entry in found["candidates"]) == 1
     positions = built["switches"]["positions"]
     assert abs(positions["s3"]["leakage_pa"]) < abs(positions["s1"]["leakage_pa"]) / 5
+    assert abs(positions["reset"]["leakage_pa"]) < abs(positions["s3"]["leakage_pa"]) / 2
 
 
 def deck_figures(bench, cells, folder, condition, cell=None):
@@ -269,7 +317,9 @@ def test_dr15_integrator_drift_by_hand(built, kit, tmp_path):
 def test_dr16_allotment_adds_up_to_delta(built):
     allotted = built["delta"]["allotment_mv"]
     assert set(allotted) == set(delta.SHARES)
-    assert sum(allotted.values()) <= built["relations"]["delta_max_v"] * 1e3 + 1e-9
+    least = built["delta"]["least_limit"]
+    assert least["mv"] == pytest.approx(min(built["delta"]["limits_mv"].values()))
+    assert sum(allotted.values()) <= least["mv"] + 1e-9
 
 
 def test_dr16_pair_offset_row_follows_the_share(built):
@@ -297,12 +347,13 @@ def test_droop_limit_by_hand():
 
 
 @pytest.mark.parametrize("row_name, cell, stretch", [("tgate_vg_droop", "tgate_vg", False),
+                                                     ("tgate_reset_droop", "tgate_reset", False),
                                                      ("tgate_droop", "tgate", True)])
 def test_dr16_droop_rows_follow_the_leakage_share(built, row_name, cell, stretch):
     config = tomllib.loads((ROOT / "signoff" / "prims.toml").read_text())
     rows = {row["name"]: row for row in config.get("spec", [])}
     row = rows[row_name]
-    bench = {"tgate": "tgate_leak", "tgate_vg": "tgate_vg_leak"}[cell]
+    bench = "tgate_leak" if cell == "tgate" else f"{cell}_leak"
     assert row["figure"] == f"{bench}.droop_mv" and row["cell"] == cell
     assert bool(row.get("stretch")) is stretch
     share = built["delta"]["droop_max_mv"]
@@ -311,11 +362,12 @@ def test_dr16_droop_rows_follow_the_leakage_share(built, row_name, cell, stretch
 
 
 @pytest.mark.parametrize("row_name, cell", [("tgate_pedestal_share", "tgate"),
-                                            ("tgate_vg_pedestal_share", "tgate_vg")])
+                                            ("tgate_vg_pedestal_share", "tgate_vg"),
+                                            ("tgate_reset_pedestal_share", "tgate_reset")])
 def test_dr16_pedestal_rows_follow_the_charge_share(built, row_name, cell):
     config = tomllib.loads((ROOT / "signoff" / "prims.toml").read_text())
     row = {row["name"]: row for row in config.get("spec", [])}[row_name]
-    bench = {"tgate": "tgate_inj", "tgate_vg": "tgate_vg_inj"}[cell]
+    bench = "tgate_inj" if cell == "tgate" else f"{cell}_inj"
     assert row["figure"] == f"{bench}.pedestal_mv" and row["cell"] == cell
     assert row.get("stretch") is not True
     assert 0 < row["max"] <= built["delta"]["allotment_mv"]["charge"]
@@ -329,6 +381,15 @@ def test_dr22_vg_ron_row_is_the_design_limit(built):
     row = {row["name"]: row for row in config.get("spec", [])}["tgate_vg_ron_vcm"]
     assert row["figure"] == "tgate_vg_ron.ron_vcm_kohm" and row["cell"] == "tgate_vg"
     assert row["max"] == built["switches"]["vg_ron_vcm_max_kohm"]
+
+
+def test_reset_ron_row_settles_within_the_reset():
+    # the benches hold reset for one cycle less its gap; 1 pF to 0.05 % takes ln 2000 time constants
+    config = tomllib.loads((ROOT / "signoff" / "prims.toml").read_text())
+    row = {row["name"]: row for row in config.get("spec", [])}["tgate_reset_ron_vcm"]
+    assert row["figure"] == "tgate_reset_ron.ron_vcm_kohm" and row["cell"] == "tgate_reset"
+    reset = 2 * (switches.PHASE_S + switches.GAP_S) - switches.GAP_S
+    assert row["max"] * 1e3 <= reset / (1e-12 * math.log(2000))
 
 
 # ----------------------------------------------------------------------------
@@ -388,10 +449,44 @@ def test_bad_switch_input_is_refused(tmp_path, case):
     assert not out.exists()
 
 
+# The design fixes every vg-side gate, so the step search runs on a copy of it
+# whose vg-side positions are free.
+@pytest.fixture(scope="module")
+def searched(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("step_search")
+    design = yaml.safe_load(DESIGN.read_text())
+    for name in ("s3", "s4", "reset"):
+        design["switches"]["fixed"].pop(name, None)
+    path = folder / "design.yaml"
+    path.write_text(yaml.safe_dump(design))
+    cache = copy_kit_constants(folder)
+    out = folder / "out"
+    result = run_gonlay([*ARGS, "--design", str(path), "--cache", str(cache),
+                         "--netlist", str(out / "ota_fc.spice"), "--json", str(out / "integrator.json")])
+    if result.returncode != 0:
+        pytest.fail(f"gonlay size on the free copy failed: {result.stderr[-2000:]}")
+    return json.loads((out / "integrator.json").read_text())
+
+
+def test_fixed_vg_gates_are_taken_as_given(built):
+    found = built["switches"]["step_error"]
+    assert len(found["candidates"]) == 1 and found["candidates"][0]["chosen"]
+    assert all(built["devices"]["switches"][name]["fixed"] for name in ("s3", "s4", "reset"))
+
+
+# The search runs without mismatch, so it stops at gates that 40 mismatch
+# samples at ss and -40 C leave short (README section 6.5).
+def test_search_without_mismatch_stops_narrower(searched, built):
+    free = searched["devices"]["switches"]
+    fixed = built["devices"]["switches"]
+    assert free["s4"]["wn_um"] < fixed["s4"]["wn_um"]
+    assert free["s3"]["wn_um"] < fixed["s3"]["wn_um"]
+
+
 # A candidate is run at its other points only when the first hard point and its
 # predicted shares leave it in the running, and the zero-input choice always is.
-def test_step_search_runs_only_what_can_be_chosen(built):
-    found = built["switches"]["step_error"]
+def test_step_search_runs_only_what_can_be_chosen(searched):
+    found = searched["switches"]["step_error"]
     first = switches.label(step.HARD_POINTS[0])
     every = {switches.label(condition) for condition in step.HARD_POINTS}
     limit = found["margin"]["max_pct"]

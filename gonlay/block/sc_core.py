@@ -31,10 +31,10 @@ CAP_NETS = {"c1_top": "c1_top", "c1_bottom": "c1_bottom", "c2_top": "vg", "c2_bo
 # During reset p1 and p2 are low, and C1's top plate would float at whatever
 # leakage gives it. The array couples that plate to vg (C2's top plate) by
 # about 18 fF, so the first phase 1 after reset, taking it to vcm, moved vout
-# by up to 1.8 % of a step. s3r, a second gate of s3's size on rst, holds the
-# plate at vcm during reset. The sizing has no position for it.
+# by up to 1.8 % of a step. s3r, a second gate of the reset gate's size on rst,
+# holds the plate at vcm during reset. The sizing has no position for it.
 HELD = (Position("s3r", "C1 top and vcm", "rst", "vg", "vcm", "c1_top"),)
-SIZED_AS = {"s3r": "s3"}
+SIZED_AS = {"s3r": "reset"}
 
 # The OTA will sit at the right, facing C1's and C2's top-plate trunks.
 OTA_EDGE = "right"

@@ -14,8 +14,9 @@ from . import relations
 
 LIMITS = {"integrator": "signoff/integrator.limits.toml", "prims": "signoff/prims.limits.toml"}
 
-# The plan holds the per-cycle change at zero input to this, so the gain error
-# row leaves 1/(alpha A0) only what remains of it.
+# The plan's share of the gain error row for the per-cycle change at zero
+# input, which sets the OTA's gain target. The switches are then held at each
+# condition to what the sized OTA's own gain there leaves of the row.
 DELTA_MAX_V = 0.4e-3
 
 # The pair takes this share of its own sigma row, leaving room for the loads

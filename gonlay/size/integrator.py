@@ -139,7 +139,8 @@ def size(args, command):
     design = design_file.load(args.design)
     plan = ota_model.plan(design, source=args.design)
     switch_plan = switches.plan(design, source=args.design)
-    allotted = delta.allotment(design.get("delta_allotment_mv"), budget.DELTA_MAX_V)
+    # the allotment is held to delta's limits once the OTA is sized
+    allotted = delta.allotment(design.get("delta_allotment_mv"))
     rows = budget.limits()
     goal = budget.targets(values["cs"], values["ci"], values["fc"], values["eps"], values["itot"],
                           rows)

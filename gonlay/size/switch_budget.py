@@ -9,7 +9,6 @@ from pathlib import Path
 
 from ..errors import GonlayError
 from . import compare, delta, netlist, simulate, step, switch_kit, switches
-from .budget import DELTA_MAX_V
 from . import ota as ota_model
 
 # the compared points of the OTA, and tt at 85 C, where leakage first shows
@@ -49,26 +48,49 @@ def _tag(condition):
 class OtaPart:
     offset_mv: float      # systematic follower offset
     input_a: float        # current that the inn device delivers into vg
+    a0_db: float = math.inf   # least gain at vcm and vcm -+ the swing
+    c_in: float = 0.0     # input capacitance
 
 
 def ota_parts(table, ota, kit, conditions):
-    """Systematic offset and input current of the sized OTA at every condition."""
+    """Systematic offset, input current and least gain of the sized OTA at every condition."""
     pair = ota["pair"]
     width = pair.w_um * dict(pair.units)["b"]
+    swing = ota.plan.swing
     found = {}
     for condition in conditions:
-        net = ota_model.network(table, ota, ota_model.Point(*condition))
+        point = ota_model.Point(*condition)
+        net = ota_model.network(table, ota, point)
+        a0_db = min(ota_model.network(table, ota, point.shifted(shift), net.bias).a0_db
+                    for shift in (-swing, 0.0, swing))
         vgs = ota.plan.vcm - net.bias.tail
         found[condition] = OtaPart(offset_mv=ota_model.systematic_offset_mv(net),
-                                   input_a=kit.input_gate(condition, pair.l_um, width, vgs))
+                                   input_a=kit.input_gate(condition, pair.l_um, width, vgs),
+                                   a0_db=a0_db, c_in=net.c_in)
     return found
 
 
-def delta_points(kit, chosen, parts, c1, c2, plan, vcm):
+def delta_limits(parts, c1, c2, gain_error_pct, step_v=step.STEP_V):
+    """delta's limit at every condition: what the OTA's finite gain there leaves of the gain-error row (V).
+
+    The raw step carries delta and the static error (1 + (C1 + Cin) / C2) / A0,
+    so the two together must stay within the row at each condition. A0 is the
+    least of vcm and vcm -+ the swing.
+    """
+    found = {}
+    for condition, part in parts.items():
+        static = (1 + (c1 + part.c_in) / c2) / 10 ** (part.a0_db / 20)
+        found[condition] = step_v * (gain_error_pct / 100 - static)
+    return found
+
+
+def delta_points(kit, chosen, parts, c1, c2, plan, vcm, limits=None):
     """delta at every condition. The follower offset moves vout by C1/C2 of it each cycle."""
+    limits = limits or {}
     return {condition: switches.delta_point(kit, condition, chosen, c2,
                                             parts[condition].offset_mv * 1e-3 * c1 / c2,
-                                            parts[condition].input_a, plan.split_error, vcm)
+                                            parts[condition].input_a, plan.split_error, vcm,
+                                            limits.get(condition))
             for condition in parts}
 
 
@@ -187,7 +209,7 @@ def step_candidates(plan, base, free_vg):
     return found
 
 
-def choose_by_step(kit, table, ota, plan, base, free_vg, assemble, parts, allotted, ota_netlist,
+def choose_by_step(kit, table, ota, plan, base, free_vg, assemble, parts, limits, allotted, ota_netlist,
                    ibias, folder, vcm, c1, c2, command):
     """Every candidate on the step bench and int_zero, and the one taken.
 
@@ -203,8 +225,8 @@ def choose_by_step(kit, table, ota, plan, base, free_vg, assemble, parts, allott
         chosen = assemble(sizes)
         cells = write_cells(chosen, folder / f"cells_{number}", command)
         _, names = cell_sizes(chosen)
-        points = delta_points(kit, chosen, parts, c1, c2, plan, vcm)
-        lines = delta.check(points.values(), allotted, DELTA_MAX_V)
+        points = delta_points(kit, chosen, parts, c1, c2, plan, vcm, limits)
+        lines = delta.check(points.values(), allotted)
         entries.append((kind, switch, chosen, names, f"c{number}", tuple(cells.values()), points, lines))
 
     def step_jobs(prefix, names, includes, conditions):
@@ -260,7 +282,7 @@ def choose_by_step(kit, table, ota, plan, base, free_vg, assemble, parts, allott
         if abs(worst) > plan.step_error_max:
             reasons.append(f"step error {worst:+.3f} % at {switches.label(condition)}")
         for condition, value in delta_measured.items():
-            if abs(value) > DELTA_MAX_V:
+            if abs(value) > limits[condition]:
                 reasons.append(f"delta {value * 1e3:+.3f} mV at {switches.label(condition)}")
         reasons += [f"{line.what} share {line.value * 1e3:.4f} mV over {line.limit * 1e3:.4g}"
                     for line in lines if not line.met]
@@ -514,11 +536,24 @@ def size(values, plan, switch_plan, allotted, rows, table, evaluation, ota_netli
         chosen.update(sizes)
         return chosen
 
+    # delta's limit at each condition, and the allotment within the least of them.
+    # A designer's fixed OTA can leave less than the allotment, and then the miss
+    # is listed.
     parts = ota_parts(table, evaluation.ota, kit, conditions)
+    delta_limit = delta_limits(parts, c1, c2, rows["gain_error"]["max"])
+    least = min(delta_limit, key=delta_limit.get)
+    if sum(allotted.values()) > delta_limit[least] * (1 + 1e-9):
+        message = (f"delta_allotment_mv adds up to {sum(allotted.values()) * 1e3:.4g} mV, more "
+                   f"than the {delta_limit[least] * 1e3:.4g} mV that the OTA's gain at "
+                   f"{switches.label(least)} leaves delta of the gain_error row")
+        if not any(role.fixed for _, role in evaluation.ota.roles):
+            raise GonlayError(message)
+        misses.append(message)
+
     base = vg_switch if free_vg else fixed["s4"]
     taken, step_tried, step_figures = choose_by_step(
-        kit, table, evaluation.ota, switch_plan, base, free_vg, assemble_sizes, parts, allotted,
-        ota_netlist, plan.ibias, Path(work) / "step_candidates", vcm, c1, c2, command)
+        kit, table, evaluation.ota, switch_plan, base, free_vg, assemble_sizes, parts, delta_limit,
+        allotted, ota_netlist, plan.ibias, Path(work) / "step_candidates", vcm, c1, c2, command)
     step_text = step_table(step_tried, taken, switch_plan.step_error_max)
     # A designer's fixed OTA or switch sizes can put the row out of reach, and
     # then the int_zero choice is kept and the miss listed.
@@ -538,8 +573,8 @@ def size(values, plan, switch_plan, allotted, rows, table, evaluation, ota_netli
               for cell, (_, positions) in cells.items()}
 
     # delta at every condition
-    points = delta_points(kit, chosen, parts, c1, c2, switch_plan, vcm)
-    lines = delta.check(points.values(), allotted, DELTA_MAX_V)
+    points = delta_points(kit, chosen, parts, c1, c2, switch_plan, vcm, delta_limit)
+    lines = delta.check(points.values(), allotted)
     ota_worst = max(abs(point.ota) for point in points.values())
 
     # predicted figures of every cell
@@ -551,7 +586,9 @@ def size(values, plan, switch_plan, allotted, rows, table, evaluation, ota_netli
         if groups[cell] == "input" and found.ron_peak > limit:
             misses.append(f"tgate_ron_peak: {cell} predicted {found.ron_peak / 1e3:.4g} kohm at "
                           f"{found.ron_peak_at}, limit {limit / 1e3:.4g} kohm")
-        if groups[cell] == "vg" and found.ron_vcm > switch_plan.vg_ron_max:
+        # the reset gate has the whole reset to settle in, not a phase in series with s1
+        transfers = set(cells[cell][1]) & {"s3", "s4"}
+        if groups[cell] == "vg" and transfers and found.ron_vcm > switch_plan.vg_ron_max:
             misses.append(f"vg-side Ron at vcm: {cell} predicted {found.ron_vcm / 1e3:.4g} kohm at "
                           f"{found.ron_vcm_at}, limit {switch_plan.vg_ron_max / 1e3:.4g} kohm")
     misses += [f"delta budget: {line.what} {line.value * 1e3:.4g} mV at {line.label}, "
@@ -590,10 +627,10 @@ def size(values, plan, switch_plan, allotted, rows, table, evaluation, ota_netli
         through = -_figure(ota_figures, f"ota_{tag}", "input_pa") * 1e-12 * cycle / c2
         measured[condition] = {"switches": switch_part, "ota": ota, "ota_input": through,
                                "delta": switch_part + ota + through}
-        if abs(measured[condition]["delta"]) > DELTA_MAX_V:
+        if abs(measured[condition]["delta"]) > delta_limit[condition]:
             misses.append(f"delta: {measured[condition]['delta'] * 1e3:.4g} mV at "
                           f"{switches.label(condition)} from the zero-input integrator with the "
-                          f"OTA's offset and input current, over {DELTA_MAX_V * 1e3:.4g} mV")
+                          f"OTA's offset and input current, over {delta_limit[condition] * 1e3:.4g} mV")
 
     # The pair keeps what the OTA's systematic offset leaves of its share, taken
     # at the worse of the prediction and the compared points' measurement.
@@ -656,7 +693,7 @@ def size(values, plan, switch_plan, allotted, rows, table, evaluation, ota_netli
     print(_table(header, [(point.label, _mv(point.ota), _mv(point.charge), f"{point.allowance * 1e3:.4f}",
                            _mv(point.leakage - point.ota_input), _mv(point.ota_input),
                            _mv(point.delta), f"{point.worst * 1e3:.4f}",
-                           f"{DELTA_MAX_V * 1e3:.4g}") for point in points.values()]))
+                           f"{point.limit * 1e3:.4f}") for point in points.values()]))
     print()
     header = ("share", "worst point", "value", "allotted", "margin", "")
     print(_table(header, [(line.what, line.label, f"{line.value * 1e3:.4f} mV",
@@ -723,7 +760,8 @@ def size(values, plan, switch_plan, allotted, rows, table, evaluation, ota_netli
         "step_error": step_report(step_tried, taken, switch_plan, compared),
     }
     delta_report = {
-        "max_mv": DELTA_MAX_V * 1e3,
+        "limits_mv": {point.label: point.limit * 1e3 for point in points.values()},
+        "least_limit": {"point": switches.label(least), "mv": delta_limit[least] * 1e3},
         "allotment_mv": {share: value * 1e3 for share, value in allotted.items()},
         "points": [{"point": point.label, "ota_mv": point.ota * 1e3,
                     "charge_mv": point.charge * 1e3, "allowance_mv": point.allowance * 1e3,

@@ -452,8 +452,8 @@ def cells_of(chosen):
 # ----------------------------------------------------------------------------
 # delta at one condition
 # ----------------------------------------------------------------------------
-def delta_point(kit, condition, chosen, c2, ota_v, ota_input, split_error, vcm):
-    """delta's shares at one condition for the chosen switches."""
+def delta_point(kit, condition, chosen, c2, ota_v, ota_input, split_error, vcm, limit=None):
+    """delta's shares at one condition for the chosen switches, with the limit there if known."""
     charge = 0.0
     allowance = 0.0
     # s3 leaves its held-side residue on C1's top plate, which phase 2 moves onto
@@ -467,4 +467,4 @@ def delta_point(kit, condition, chosen, c2, ota_v, ota_input, split_error, vcm):
     leakage = integrator_leakage(kit, condition, chosen, c2, ota_input)
     through_ota = -ota_input * 2 * (PHASE_S + GAP_S) / c2
     return DeltaPoint(label(condition), ota=ota_v, charge=-charge / c2, leakage=leakage,
-                      allowance=allowance / c2, ota_input=through_ota)
+                      allowance=allowance / c2, ota_input=through_ota, limit=limit)

@@ -51,8 +51,8 @@
 
 - name:     allotment_over_delta
   path:     delta_allotment_mv.leakage
-  value:    0.2151
-  message:  "adds up to 0.4001 mV, more than the 0.4 mV"
+  value:    0.42
+  message:  "adds up to 0.65 mV, more than the 0.6472 mV that the OTA's gain at ss -40C 1.08V leaves"
 
 - name:     allotment_missing_share
   path:     delta_allotment_mv.charge

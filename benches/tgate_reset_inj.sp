@@ -1,4 +1,4 @@
-* tgate_s4_inj: pedestal of tgate_s4 on a 1 pF hold after the switch opens
+* tgate_reset_inj: pedestal of tgate_reset on a 1 pF hold after the switch opens
 * generated from benches/tgate_inj.sp by make, do not edit
 
 .param vcm      = 0.55     $ integrator common mode
@@ -28,7 +28,7 @@ vclkb  clkb   0      pulse({vdd} 0 {tclosing} {tedge} {tedge} {tclosed} 1)
 vin    a      0      pwl(0 {vin} {tstep} {vin} {tstep + tedge} {vin - vstep})
 
 * ---- switch and hold, hold empty at the start
-xdut   a b clk clkb vdd vss tgate_s4
+xdut   a b clk clkb vdd vss tgate_reset
 chold  b      0      {chold}
 .ic v(b) = 0
 

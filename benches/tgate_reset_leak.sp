@@ -1,4 +1,4 @@
-* tgate_s4_leak: droop of a 1 pF hold at vcm through the open tgate_s4 in 10 us
+* tgate_reset_leak: droop of a 1 pF hold at vcm through the open tgate_reset in 10 us
 * generated from benches/tgate_leak.sp by make, do not edit
 
 .param vcm   = 0.55    $ integrator common mode
@@ -19,8 +19,8 @@ vlow   low    0      {vcm - vside}
 vhigh  high   0      {vcm + vside}
 
 * ---- switches and holds
-xlow   low hold_low clk clkb vdd vss tgate_s4
-xhigh  high hold_high clk clkb vdd vss tgate_s4
+xlow   low hold_low clk clkb vdd vss tgate_reset
+xhigh  high hold_high clk clkb vdd vss tgate_reset
 clow   hold_low  0   {chold}
 chigh  hold_high 0   {chold}
 

@@ -1,4 +1,4 @@
-* tgate_s4_ron: on-resistance of tgate_s4, closed, input swept from 0 to vdd
+* tgate_reset_ron: on-resistance of tgate_reset, closed, input swept from 0 to vdd
 * generated from benches/tgate_ron.sp by make, do not edit
 
 .param vcm   = 0.55    $ integrator common mode
@@ -25,7 +25,7 @@ vdrop  a      held   dc {vdrop}
 vsense b      held   dc 0
 
 * ---- switch
-xdut   a b clk clkb vdd vss tgate_s4
+xdut   a b clk clkb vdd vss tgate_reset
 
 .control
 save v(a) i(vsense)
