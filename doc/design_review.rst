@@ -568,10 +568,10 @@ integrator (section 11).
 Before the integrator was drawn, the extracted sc_core and ota_fc were run together on the
 step bench at the sizing's five hard points (``doc/core_step.py``), which is how the first-step
 error above was found. A shield between interleaved units cannot bring 18 fF down to the one or
-two that the row allows, so sc_core gained s3r, a second gate of s3's size on rst, which holds
-C1's top plate at vcm during reset. The same run then gave -0.37 % at worst, and the drawn
-integrator gives -0.377 % at worst (fast, 85 C) after extraction, within the 0.5 % row
-(README section 11.3).
+two that the row allows, so sc_core gained s3r, a second gate on rst, which holds C1's top
+plate at vcm during reset. The same run then gave -0.37 % at worst, and the drawn integrator
+gives -0.419 % at worst (fast, 85 C) after extraction, within the 0.5 % row (README section
+11.3).
 
 ``gonlay block integrator`` draws both blocks in its own run and refuses to write anything
 unless each equals its built layout cell for cell and its committed schematic, so the

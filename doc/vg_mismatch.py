@@ -2,10 +2,10 @@
 # vg_mismatch.py  vg-side gate sizes under mismatch and leakage
 # ----------------------------------------------------------------------------
 # Run as: .venv/bin/python doc/vg_mismatch.py FOLDER
-# It prints, for the drawn vg-side gates and for each tried size, the int_step
-# figures over 40 mismatch samples at ss, -40 C and 1.08 V, the pedestal and
-# gain error at ff and 1.32 V, and the droop of the widest gate, all on the
-# committed schematics, for the README's section on the vg-side gates.
+# It prints, for each set of vg-side gate sizes, the int_step figures over 40
+# mismatch samples at ss, -40 C and 1.08 V, the pedestal and gain error at ff
+# and 1.32 V, and the droop of the widest gate, all on the committed schematics
+# with those gates put in, for the records in doc/attempts.
 import os
 import re
 import shutil
@@ -32,13 +32,14 @@ HOT = {"process": "ff", "temp": 85, "vdd": 1.32, "cap": "bcs"}
 COLD = {"process": "ff", "temp": -40, "vdd": 1.32, "cap": "bcs"}
 
 # position: (wn, wp) in um, for s3, s4, reset and s3r
-DRAWN = {"s3": (0.74, 0.0), "s4": (0.9, 0.0), "reset": (0.74, 0.0), "s3r": (0.74, 0.0)}
+SIZED = {"s3": (0.74, 0.0), "s4": (0.9, 0.0), "reset": (0.74, 0.0), "s3r": (0.74, 0.0)}
 TRIED = {
-    "drawn":              DRAWN,
-    "nmos 1.5":           {name: (1.5, 0.0) for name in DRAWN},
-    "nmos 2.0":           {name: (2.0, 0.0) for name in DRAWN},
-    "cmos 1.0":           {name: (1.0, 1.0) for name in DRAWN},
+    "sized, s4 0.9":      SIZED,
+    "nmos 1.5":           {name: (1.5, 0.0) for name in SIZED},
+    "nmos 2.0":           {name: (2.0, 0.0) for name in SIZED},
+    "cmos 1.0":           {name: (1.0, 1.0) for name in SIZED},
     "nmos 1.1, rst 0.3":  {"s3": (1.1, 0.0), "s4": (1.1, 0.0), "reset": (0.3, 0.0), "s3r": (0.3, 0.0)},
+    "nmos 1.5, rst 0.6":  {"s3": (1.5, 0.0), "s4": (1.5, 0.0), "reset": (0.6, 0.0), "s3r": (0.6, 0.0)},
 }
 INSTANCES = {"s3": "xs3", "s4": "xs4", "reset": "xreset", "s3r": "xs3r"}
 

@@ -30,6 +30,7 @@ CONDITIONS = [FF_COLD, FF_HOT, TYPICAL]
 CELLS = {
     "tgate":    {"args": ["--w-ratio", "3.5"],      "bench": BENCHES / "tgate_inj.sp"},
     "tgate_vg": {"args": ["--position", "s3"],      "bench": BENCHES / "tgate_vg_inj.sp"},
+    "tgate_reset": {"args": ["--position", "reset"], "bench": BENCHES / "tgate_reset_inj.sp"},
 }
 
 # measured over hand sum, and with dummies over without
@@ -232,7 +233,7 @@ def test_bare_pedestal_has_the_sign_of_the_channel_share(injection, cell, condit
     assert (bare > 0) == (hand > 0), f"{bare:+.4f} mV measured, {hand:+.4f} mV by hand"
 
 
-# At L = 0.13 um the held edge's overlap couples 5 to 13 times the channel's
+# At L = 0.13 um the held edge's overlap couples 4 to 13 times the channel's
 # half, so the size is judged against both together.
 @pytest.mark.parametrize("cell, condition", CASES, ids=IDS)
 def test_bare_pedestal_follows_channel_and_overlap(injection, cell, condition):
