@@ -19,7 +19,7 @@ SIZED = json.loads(SIZING.read_text())["devices"]["switches"]
 ACTIV, GATPOLY, NWELL = (1, 0), (5, 0), (31, 0)
 TEXT_DATATYPE = 25
 
-# the Makefile's commands for the two cells
+# the Makefile's commands for two of the switch cells
 CELLS = {
     "tgate":    ["--w-ratio", "3.5", "--half-dummies"],
     "tgate_vg": ["--position", "s3", "--half-dummies"],

@@ -58,7 +58,7 @@ class Point:
     leakage: float
     allowance: float
     ota_input: float = 0.0    # the part of leakage that the OTA's own input carries
-    limit: float = None       # what the OTA's gain here leaves of the gain-error row, V
+    limit: float | None = None    # what the OTA's gain here leaves of the gain-error row, V
 
     def __post_init__(self):
         for name in (*SHARES, "allowance", "ota_input"):

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import GonlayError
-from . import compare, delta, netlist, simulate, step, switch_kit, switches
+from . import compare, delta, netlist, relations, simulate, step, switch_kit, switches
 from . import ota as ota_model
 
 # the compared points of the OTA, and tt at 85 C, where leakage first shows
@@ -48,8 +48,8 @@ def _tag(condition):
 class OtaPart:
     offset_mv: float      # systematic follower offset
     input_a: float        # current that the inn device delivers into vg
-    a0_db: float = math.inf   # least gain at vcm and vcm -+ the swing
-    c_in: float = 0.0     # input capacitance
+    a0_db: float          # least gain at vcm and vcm -+ the swing
+    c_in: float           # input capacitance
 
 
 def ota_parts(table, ota, kit, conditions):
@@ -73,14 +73,14 @@ def ota_parts(table, ota, kit, conditions):
 def delta_limits(parts, c1, c2, gain_error_pct, step_v=step.STEP_V):
     """delta's limit at every condition: what the OTA's finite gain there leaves of the gain-error row (V).
 
-    The raw step carries delta and the static error (1 + (C1 + Cin) / C2) / A0,
-    so the two together must stay within the row at each condition. A0 is the
-    least of vcm and vcm -+ the swing.
+    The raw step carries delta and the static error 1 / (alpha A0), so the two
+    together must stay within the row at each condition. A0 is the least of vcm
+    and vcm -+ the swing.
     """
     found = {}
     for condition, part in parts.items():
-        static = (1 + (c1 + part.c_in) / c2) / 10 ** (part.a0_db / 20)
-        found[condition] = step_v * (gain_error_pct / 100 - static)
+        alpha = relations.feedback_factor(c1, c2, part.c_in)
+        found[condition] = step_v * (gain_error_pct / 100 - 1 / (alpha * 10 ** (part.a0_db / 20)))
     return found
 
 
