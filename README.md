@@ -47,11 +47,11 @@ is about at its budget and the tests are over theirs, and both are listed in
 | `signoff run signoff/integrator.toml`, with faults | 323 s | 35 core-minutes |
 
 The row gain_error_mismatch (section 6.5) added 40 extracted int_step runs to the integrator's
-signoff. The `.ci/run` of commit bd13a47 passed in 2841 s, with 676 s for the layouts and
-netlists, 902 s for the tests and 1089 s (36 core-minutes) for `signoff run
-signoff/integrator.toml`, of which the spec check took 604 s and the faults 484 s. signoff
-prims, which had not changed, took 132 s in that run against 70 to 111 s before, so the host ran
-slower than in the run above. The integrator's signoff is listed in `signoff/pending` as well.
+signoff. The `.ci/run` of commit 4c67ca1 passed in 1623 s, with 290 s for the layouts and
+netlists, 703 s for the tests (1335, two workers) and 508 s (17 core-minutes) for `signoff run
+signoff/integrator.toml`, of which the spec check took 340 s and the faults 166 s, and both
+signoff runs ended in SIGNOFF PASS. The same steps took up to twice as long on slower hosts
+(the build 676 s, the tests 902 s and the integrator's signoff 1089 s at bd13a47).
 
 The tools below are needed on the machine. The Python packages are pinned in
 `requirements.txt` and installed into `.venv` by the Makefile.
