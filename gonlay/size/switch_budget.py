@@ -84,13 +84,12 @@ def delta_limits(parts, c1, c2, gain_error_pct, step_v=step.STEP_V):
     return found
 
 
-def delta_points(kit, chosen, parts, c1, c2, plan, vcm, limits=None):
+def delta_points(kit, chosen, parts, c1, c2, plan, vcm, limits):
     """delta at every condition. The follower offset moves vout by C1/C2 of it each cycle."""
-    limits = limits or {}
     return {condition: switches.delta_point(kit, condition, chosen, c2,
                                             parts[condition].offset_mv * 1e-3 * c1 / c2,
                                             parts[condition].input_a, plan.split_error, vcm,
-                                            limits.get(condition))
+                                            limits[condition])
             for condition in parts}
 
 
